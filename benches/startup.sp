@@ -1,0 +1,63 @@
+* Rail generator start-up
+.include $ROOT/netlist/row.spice
+.include $ROOT/netlist/ret_gen.spice
+
+* drowsy row: bitlines on VDD, wordline off, rail on VRET
+.subckt drowsy_row VRET AWAKE VDD VSS
+XR VSS VSS AWAKE VRET VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
++ VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VSS row
+.ends drowsy_row
+
+* designed low level, read back in the control section
+VLVL lvl 0 {vref*45/120}
+
+* supply and reference ramp from 0 in 10 us, the reference behind 10 kohm
+VVDD vdd 0 pwl(0 0 10u {vdd})
+VVREF vref_src 0 pwl(0 0 10u {vref})
+RVREF vref_src vref 10k
+
+* level low, every row asleep as after reset
+VLEVEL level_src 0 0
+RLEVEL level_src level 1k
+VAWAKE awake_src 0 0
+RAWAKE awake_src awake 1k
+
+XGEN vref level vret vdd 0 ret_gen
+XR0 vret awake vdd 0 drowsy_row
+XR1 vret awake vdd 0 drowsy_row
+XR2 vret awake vdd 0 drowsy_row
+XR3 vret awake vdd 0 drowsy_row
+XR4 vret awake vdd 0 drowsy_row
+XR5 vret awake vdd 0 drowsy_row
+XR6 vret awake vdd 0 drowsy_row
+XR7 vret awake vdd 0 drowsy_row
+XR8 vret awake vdd 0 drowsy_row
+XR9 vret awake vdd 0 drowsy_row
+XR10 vret awake vdd 0 drowsy_row
+XR11 vret awake vdd 0 drowsy_row
+XR12 vret awake vdd 0 drowsy_row
+XR13 vret awake vdd 0 drowsy_row
+XR14 vret awake vdd 0 drowsy_row
+XR15 vret awake vdd 0 drowsy_row
+
+.option klu
+.control
+set num_threads=1
+save v(vret) v(vdd) v(lvl)
+tran 50n 250u 0 200n uic
+
+* last exit from the 20 mV band around V_L, from below or above
+let vlow = v(lvl)[0] - 0.02
+let vhigh = v(lvl)[0] + 0.02
+let t_low = 0
+let t_high = 0
+meas tran t_low when v(vret)=vlow cross=last
+meas tran t_high when v(vret)=vhigh cross=last
+let settle_us = t_low*1e6
+if t_high > t_low
+  let settle_us = t_high*1e6
+end
+meas tran vret_final avg v(vret) from=230u to=250u
+print settle_us vret_final
+.endc
+.end

@@ -1,0 +1,415 @@
+#!/usr/bin/env python3
+"""Macro bench writer
+
+Types out the whole-macro decks benches/function.sp, benches/retention.sp,
+benches/access.sp and benches/standby.sp from the request sequences below. Each request names the
+stall that the drowsy policy must give it, so the deck checks STALL, DOUT and
+the row rails against a schedule written here once.
+"""
+import argparse
+import pathlib
+
+PERIOD_NS = 10.0
+HIGH_NS = 5.0
+EDGE_NS = 0.1
+SETUP_NS = 2.5
+SAMPLE_NS = 8.0
+STALL_SAMPLE_NS = 5.0
+
+# designed retention levels as shares of VREF (set by the divider in ret_gen)
+LOW_SHARE = 0.375
+HIGH_SHARE = 0.375 + 0.1 / 1.2
+
+INPUTS = (["RST_N", "CE", "WE"] + [f"A{i}" for i in range(5)] + [f"DI{b}" for b in range(8)]
+          + ["SLEEP", "LEVEL", "DROWSY_EN"])
+
+INCLUDES = ["macro", "array", "row", "column_slice", "ret_gen", "ctrl"]
+
+
+class Schedule:
+    """Clock edges, pin values and the checks that go with them."""
+
+    def __init__(self, settle_us):
+        self.time = settle_us * 1000.0
+        self.start = self.time
+        self.levels = {name: 0 for name in INPUTS}
+        self.waves = {name: [(0.0, 0)] for name in INPUTS}
+        # RST_N falls just after t=0 so the controller sees a reset edge
+        self.waves["RST_N"] = [(0.0, 1), (1.0, 1), (1.0 + EDGE_NS, 0)]
+        self.clock = [(0.0, 0)]
+        self.edges = []
+        self.reads = []
+        self.stalls = []
+        self.pauses = []
+        self.memory = {}
+
+    def set(self, **values):
+        at = self.time - SETUP_NS
+        for name, value in values.items():
+            name = name.upper()
+            if self.levels[name] != value:
+                self.waves[name].append((at, self.levels[name]))
+                self.waves[name].append((at + EDGE_NS, value))
+                self.levels[name] = value
+
+    def edge(self, **values):
+        """One CLK rising edge with the given pins, then the clock's high phase."""
+        self.set(**values)
+        edge = self.time
+        self.clock += [(edge, 0), (edge + EDGE_NS, 1), (edge + HIGH_NS, 1),
+                       (edge + HIGH_NS + EDGE_NS, 0)]
+        self.edges.append(edge)
+        self.time += PERIOD_NS
+        return edge
+
+    def idle(self, **values):
+        return self.edge(CE=0, WE=0, **values)
+
+    def address(self, row, column):
+        word = row * 2 + column
+        return {f"A{i}": (word >> i) & 1 for i in range(5)}
+
+    def request(self, row, column, data=None, stall=False, **values):
+        """A read (data None) or a write; a stalled one gets its held edge."""
+        pins = dict(CE=1, WE=0 if data is None else 1, **self.address(row, column), **values)
+        if data is not None:
+            pins.update({f"DI{b}": (data >> b) & 1 for b in range(8)})
+        edge = self.edge(**pins)
+        self.stalls.append((edge, 1 if stall else 0))
+        performed = self.idle() if stall else edge
+        if data is None:
+            self.reads.append(dict(request=edge, performed=performed, row=row, column=column,
+                                   expected=self.memory[(row, column)], woken=stall))
+        else:
+            self.memory[(row, column)] = data
+        return edge
+
+    def pause(self, us, level_share):
+        """Clock stopped low; every row must sit on the retention rail."""
+        start = self.time - PERIOD_NS + HIGH_NS + 1.0
+        self.time += us * 1000.0
+        self.pauses.append(dict(start=start, end=self.time - SETUP_NS - 1.0,
+                                share=level_share))
+
+    def stop(self):
+        return self.time + PERIOD_NS
+
+
+def pwl(points, vdd="{vdd}"):
+    text = " ".join(f"{t:.3f}n {vdd if v else 0}" for t, v in points)
+    return f"pwl({text})"
+
+
+def reset(schedule, release=True):
+    """One edge in reset; the next edge, idle or not, is the first after it."""
+    schedule.idle(RST_N=0)
+    if release:
+        schedule.idle(RST_N=1)
+
+
+def function_sequence(settle_us=30.0, sleep_us=5.0):
+    """Active mode from reset, drowsy wakes, SLEEP in a stall, both levels."""
+    s = Schedule(settle_us)
+    reset(s, release=False)
+    words = {(0, 0): 0xA5, (5, 1): 0x3C, (10, 0): 0x96, (15, 1): 0x0F, (0, 1): 0xC3}
+
+    # write in active mode at the first edge after reset: it stalls and wakes every row
+    s.request(0, 0, words[(0, 0)], stall=True, RST_N=1)
+    for row, column in [(5, 1), (10, 0), (15, 1), (0, 1)]:
+        s.request(row, column, words[(row, column)])
+
+    # enable drowsy with a read of an awake row at the same edge
+    s.request(0, 1, DROWSY_EN=1)
+    s.request(5, 1, stall=True)
+
+    # raise SLEEP during the stall; its held read completes first
+    s.edge(CE=1, WE=0, **s.address(10, 0))
+    s.stalls.append((s.edges[-1], 1))
+    held = s.idle(SLEEP=1)
+    s.reads.append(dict(request=s.edges[-2], performed=held, row=10, column=0,
+                        expected=s.memory[(10, 0)], woken=True))
+    s.idle(SLEEP=1)
+    s.pause(sleep_us, LOW_SHARE)
+    s.idle(SLEEP=0)
+
+    # read back, each row waking with one stall
+    for row, column in [(15, 1), (0, 0), (5, 1), (10, 0), (0, 1)]:
+        s.request(row, column, stall=True)
+
+    # inverse pattern at the high level
+    s.idle(LEVEL=1)
+    s.request(0, 1, words[(0, 1)] ^ 0xFF)
+    s.request(0, 0, words[(0, 0)] ^ 0xFF)
+    for row, column in [(5, 1), (10, 0)]:
+        s.request(row, column, words[(row, column)] ^ 0xFF, stall=True)
+    s.edge(CE=1, WE=1, **s.address(15, 1),
+           **{f"DI{b}": ((words[(15, 1)] ^ 0xFF) >> b) & 1 for b in range(8)})
+    s.stalls.append((s.edges[-1], 1))
+    s.memory[(15, 1)] = words[(15, 1)] ^ 0xFF
+    s.idle(SLEEP=1)
+    s.idle(SLEEP=1)
+    s.pause(sleep_us, HIGH_SHARE)
+    s.idle(SLEEP=0)
+
+    # back to active mode: one stall wakes every row
+    s.request(15, 1, stall=True, DROWSY_EN=0)
+    for row, column in [(0, 0), (5, 1), (10, 0), (0, 1)]:
+        s.request(row, column)
+    s.idle()
+    return s
+
+
+def checkerboard(row, column, inverse):
+    return 0xFF if ((row + column) % 2 == 1) != inverse else 0x00
+
+
+def serpentine():
+    for row in range(16):
+        columns = (0, 1) if row % 2 == 0 else (1, 0)
+        for column in columns:
+            yield row, column
+
+
+def retention_sequence(settle_us=30.0, sleep_us=40.0):
+    """Checkerboard at the low level, its inverse at the high level."""
+    s = Schedule(settle_us)
+    reset(s)
+    s.idle(DROWSY_EN=1)
+    for inverse, share, level in ((False, LOW_SHARE, 0), (True, HIGH_SHARE, 1)):
+        s.idle(LEVEL=level)
+        for row in range(16):
+            for column in (0, 1):
+                s.request(row, column, checkerboard(row, column, inverse), stall=(column == 0))
+
+        # the word read before SLEEP is the complement of the first word after it
+        s.request(15, 0)
+        s.idle(SLEEP=1)
+        s.idle(SLEEP=1)
+        s.pause(sleep_us, share)
+        s.idle(SLEEP=0)
+        previous_row = None
+        for row, column in serpentine():
+            s.request(row, column, stall=(row != previous_row))
+            previous_row = row
+    s.idle()
+    return s
+
+
+def access_sequence(settle_us=30.0):
+    """Reads of 0x00 and 0xFF from one awake row, each after the other."""
+    s = Schedule(settle_us)
+    reset(s)
+    s.request(3, 0, 0x00, stall=True)
+    s.request(3, 1, 0xFF)
+    for column in (0, 1, 0, 1):
+        s.request(3, column)
+    s.idle()
+    return s
+
+
+def standby_sequence(settle_us=20.0, sleep_us=30.0):
+    """Reset, SLEEP for two edges, then the clock stopped."""
+    s = Schedule(settle_us)
+    reset(s)
+    s.idle(SLEEP=1)
+    s.idle(SLEEP=1)
+    s.pause(sleep_us, LOW_SHARE)
+    return s
+
+
+def deck_header(title, schedule):
+    lines = [f"* {title}", "* Generated by benches/stimulus.py; edit the script, not this file"]
+    lines += [f".include $ROOT/netlist/{name}.spice" for name in INCLUDES]
+    pins = " ".join(["vdd", "0", "vref_pin", "clk", "rst_n", "ce", "we"]
+                    + [f"a{i}" for i in range(5)] + [f"di{b}" for b in range(8)]
+                    + ["sleep", "level", "drowsy_en"] + [f"do{b}" for b in range(8)] + ["stall"])
+    lines.append(wrap(f"XM {pins} macro"))
+    lines += [
+        "",
+        ".csparam vdd={vdd}",
+        ".csparam vref={vref}",
+        "",
+        "* supply and the 1.2 V reference behind 10 kohm",
+        "vvdd vdd 0 {vdd}",
+        "vvref vref_src 0 {vref}",
+        "rvref vref_src vref_pin 10k",
+        "",
+        "* clock and pins through their drivers' impedance",
+        wrap(f"vclk clk_src 0 {pwl(schedule.clock)}"),
+        "rclk clk_src clk 50",
+    ]
+    for name in INPUTS:
+        node = name.lower()
+        lines.append(wrap(f"v{node} {node}_src 0 {pwl(schedule.waves[name])}"))
+        lines.append(f"r{node} {node}_src {node} 200")
+    lines += ["", "* output pins into a next stage and 10 fF of wire, on a supply of their own",
+              "vvload vload 0 {vdd}"]
+    for b in range(8):
+        lines.append(f"XLD{b} do{b} 0 0 vload vload load{b} sky130_fd_sc_hd__buf_2")
+        lines.append(f"cdo{b} do{b} 0 10f")
+    lines.append("XLDS stall 0 0 vload vload load_stall sky130_fd_sc_hd__buf_2")
+    lines.append("cstall stall 0 10f")
+    lines += ["", "* KLU is four times faster than SPARSE on the whole macro",
+              ".option klu"]
+    return lines
+
+
+def wrap(text, width=100):
+    words = text.split()
+    lines, current = [], words[0]
+    for word in words[1:]:
+        if len(current) + 1 + len(word) > width:
+            lines.append(current)
+            current = "+ " + word
+        else:
+            current += " " + word
+    lines.append(current)
+    return "\n".join(lines)
+
+
+def check_lines(schedule):
+    """Bit, stall and sleep checks as ngspice measures."""
+    lines = ["let bit_errors = 0", "let stall_errors = 0", "let awake_in_sleep = 0"]
+    for number, read in enumerate(schedule.reads):
+        at = read["performed"] + SAMPLE_NS
+        for b in range(8):
+            bit = (read["expected"] >> b) & 1
+            lines.append(f"meas tran r{number}b{b} find v(do{b}) at={at:.3f}n")
+            lines.append(f"let bit_errors = bit_errors + ((r{number}b{b} gt vdd/2) ne {bit})")
+    for number, (edge, stall) in enumerate(schedule.stalls):
+        lines.append(f"meas tran s{number} find v(stall) at={edge + STALL_SAMPLE_NS:.3f}n")
+        lines.append(f"let stall_errors = stall_errors + ((s{number} gt vdd/2) ne {stall})")
+    for number, pause in enumerate(schedule.pauses):
+        for row in range(16):
+            lines.append(f"meas tran p{number}w{row} max v(xm.awake{row})"
+                         f" from={pause['start']:.3f}n to={pause['end']:.3f}n")
+            lines.append(f"let awake_in_sleep = awake_in_sleep + (p{number}w{row} gt vdd/2)")
+    return lines
+
+
+def rail_lines(schedule):
+    """Distance of every row rail from its designed level at the end of each sleep."""
+    lines = ["let rail_error = 0"]
+    for number, pause in enumerate(schedule.pauses):
+        for row in range(16):
+            name = f"e{number}r{row}"
+            lines.append(f"meas tran {name} find v(xm.xarr.xr{row}.vddr) at={pause['end']:.3f}n")
+            lines.append(f"let {name} = abs({name} - vref*{pause['share']:.6f})")
+            lines.append(f"if {name} gt rail_error")
+            lines.append(f"let rail_error = {name}")
+            lines.append("end")
+    lines.append("let rail_error_mv = rail_error*1000")
+    return lines
+
+
+def vret_lines(schedule):
+    start = schedule.edges[2]
+    return [f"meas tran vret_min_v min v(xm.vret) from={start:.3f}n to={schedule.stop() - 1:.3f}n",
+            f"meas tran vret_max_v max v(xm.vret) from={start:.3f}n to={schedule.stop() - 1:.3f}n"]
+
+
+def figures(*names):
+    return [f'echo "{name} = $&{name}"' for name in names]
+
+
+def preamble():
+    """Control lines every macro deck starts with."""
+    # XSPICE bridges drop trtol to 1, which takes 1.6x the steps with no change in the
+    # figures on this macro; restore the SPICE default
+    return ["set num_threads=1", "set xtrtol=7"]
+
+
+def saves(extra=()):
+    nodes = ["clk", "stall", "xm.vret"] + [f"do{b}" for b in range(8)] + list(extra)
+    return wrap("save " + " ".join(f"v({n})" for n in nodes))
+
+
+def function_deck(schedule):
+    lines = deck_header("Whole macro function, two patterns and two sleeps", schedule)
+    awake = [f"xm.awake{r}" for r in range(16)]
+    lines += ["", ".control", *preamble(), saves(awake),
+              f"tran 20p {schedule.stop():.3f}n 0 10n"]
+    lines += check_lines(schedule) + vret_lines(schedule)
+    lines += ["let bit_errors = bit_errors + awake_in_sleep",
+              "let vret_min_mv = vret_min_v*1000", "let vret_max_mv = vret_max_v*1000",
+              *figures("bit_errors", "stall_errors", "awake_in_sleep", "vret_min_mv",
+                       "vret_max_mv"),
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def retention_deck(schedule):
+    lines = deck_header("Retention at both levels, 40 us asleep each", schedule)
+    rails = [f"xm.xarr.xr{r}.vddr" for r in range(16)] + [f"xm.awake{r}" for r in range(16)]
+    lines += ["", ".control", *preamble(), saves(rails),
+              f"tran 20p {schedule.stop():.3f}n 0 10n"]
+    lines += check_lines(schedule) + rail_lines(schedule) + vret_lines(schedule)
+    lines += ["let bit_errors = bit_errors + awake_in_sleep",
+              "let vret_min_mv = vret_min_v*1000", "let vret_max_mv = vret_max_v*1000",
+              *figures("bit_errors", "stall_errors", "awake_in_sleep", "rail_error_mv",
+                       "vret_min_mv", "vret_max_mv"),
+              wrap("wrdata retention_dout.txt v(clk) " + " ".join(f"v(do{b})" for b in range(8))),
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def access_deck(schedule):
+    lines = deck_header("Read access, clock to output", schedule)
+    lines += ["", ".control", *preamble(), saves(),
+              f"tran 10p {schedule.stop():.3f}n 0 1n"]
+    lines += check_lines(schedule)
+    lines.append("let read_access = 0")
+    for number, read in enumerate(schedule.reads):
+        if number == 0:
+            continue
+        edge = read["performed"]
+        previous = schedule.reads[number - 1]["expected"]
+        lines.append(f"meas tran ck{number} when v(clk)=vdd/2 rise=1"
+                     f" from={edge - 1:.3f}n to={edge + 1:.3f}n")
+        for b in range(8):
+            if ((read["expected"] ^ previous) >> b) & 1 == 0:
+                continue
+            direction = "rise" if (read["expected"] >> b) & 1 else "fall"
+            name = f"t{number}b{b}"
+            lines.append(f"meas tran {name} when v(do{b})=vdd/2 {direction}=1"
+                         f" from={edge - PERIOD_NS / 2:.3f}n to={edge + PERIOD_NS:.3f}n")
+            lines.append(f"let {name} = {name} - ck{number}")
+            lines.append(f"if {name} gt read_access")
+            lines.append(f"let read_access = {name}")
+            lines.append("end")
+    lines += ["let read_access_ns = read_access*1e9",
+              *figures("read_access_ns", "bit_errors"), ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def standby_deck(schedule):
+    lines = deck_header("Macro standby current at the low level", schedule)
+    pause = schedule.pauses[-1]
+    lines += ["", ".control", *preamble(), "save v(xm.vret) i(vvdd) i(vvref)",
+              f"tran 1n {pause['end']:.3f}n 0 20n",
+              "let itotal = -(i(vvdd) + i(vvref))",
+              f"meas tran i_total avg itotal from={pause['end'] - 10000:.3f}n to={pause['end']:.3f}n",
+              f"meas tran i_ref avg i(vvref) from={pause['end'] - 10000:.3f}n to={pause['end']:.3f}n",
+              f"meas tran vret_v avg v(xm.vret) from={pause['end'] - 10000:.3f}n to={pause['end']:.3f}n",
+              "let total_na = i_total*1e9", "let reference_na = -i_ref*1e9",
+              "let vret_mv = vret_v*1000",
+              *figures("total_na", "reference_na", "vret_mv"), ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--out", default=pathlib.Path(__file__).resolve().parent, type=pathlib.Path)
+    args = parser.parse_args()
+    decks = {"function": function_deck(function_sequence()),
+             "retention": retention_deck(retention_sequence()),
+             "access": access_deck(access_sequence()),
+             "standby": standby_deck(standby_sequence())}
+    for name, text in decks.items():
+        path = args.out / f"{name}.sp"
+        path.write_text(text)
+        print(f"wrote {path}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,33 @@
+* Overshoot discharger
+.subckt ret_discharger REF30 SENSE VRET VBP VDD VSS
+* tail: two pfet units, about 20 nA
+XT0 TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XT1 TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* pfet pair on its own well
+XP1 MIR SENSE TAIL TAIL sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP2 DG REF30 TAIL TAIL sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* mirror: minimum width to keep the discharger gate fast, L 2 against drain-induced offset
+XN3 MIR MIR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XN4 DG MIR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* discharger: six minimum devices, about 10 uA at the gate clamp below; a short gate needs
+* the least charge moved per decade of current, so it turns off fastest
+XD0 VRET DG VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XD1 VRET DG VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XD2 VRET DG VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XD3 VRET DG VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XD4 VRET DG VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XD5 VRET DG VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* gate clamp: a pfet from the gate to VSS holds the gate near one pfet threshold, about 0.8 V
+XC VSS VSS DG DG sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* tail boost while engaged: a degenerated copy of the gate drive, up to about 60 nA, is
+* added to the tail so the gate swings back within tens of ns when the rail returns
+XBN BD DG BS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBR BS VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=540
+XBD BD BD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBT TAIL BD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends ret_discharger

@@ -1,0 +1,134 @@
+// Drowsy row controller
+
+`timescale 1ps / 1ps
+
+module drowsy_ctrl (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        ce,
+    input  logic        we,
+    input  logic [4:0]  addr,
+    input  logic [7:0]  din,
+    input  logic        sleep,
+    input  logic        drowsy_en,
+    output logic [15:0] awake,
+    output logic [15:0] rowsel,
+    output logic        colsel,
+    output logic        rden,
+    output logic        wren,
+    output logic [7:0]  d,
+    output logic        stall
+);
+
+    logic       held;
+    logic       held_we;
+    logic [4:0] held_addr;
+    logic [7:0] held_din;
+    logic [3:0] last_row;
+
+    logic        request;
+    logic        request_we;
+    logic [4:0]  request_addr;
+    logic [7:0]  request_din;
+    logic [3:0]  request_row;
+    logic [15:0] request_onehot;
+    logic [15:0] last_onehot;
+    logic        row_ready;
+    logic        perform;
+    logic        hold_next;
+    logic        stall_next;
+    logic [15:0] awake_next;
+
+    // Pick the held request over the pins
+    always_comb begin
+        if (held) begin
+            request      = 1'b1;
+            request_we   = held_we;
+            request_addr = held_addr;
+            request_din  = held_din;
+        end else begin
+            request      = ce;
+            request_we   = we;
+            request_addr = addr;
+            request_din  = din;
+        end
+    end
+
+    assign request_row    = request_addr[4:1];
+    assign request_onehot = 16'b1 << request_row;
+    assign last_onehot    = 16'b1 << last_row;
+    assign row_ready      = |(awake & request_onehot);
+
+    // Decide perform, stall and the next rails
+    // A request made while SLEEP is high is dropped, but a held one still
+    // completes, so SLEEP takes effect only at an edge with nothing held.
+    always_comb begin
+        perform    = 1'b0;
+        hold_next  = 1'b0;
+        stall_next = 1'b0;
+        awake_next = awake;
+
+        if (sleep && !held) begin
+            stall_next = ce;
+            awake_next = 16'b0;
+        end else if (sleep) begin
+            perform   = row_ready;
+            hold_next = !row_ready;
+            stall_next = !row_ready;
+        end else begin
+            perform    = request && row_ready;
+            hold_next  = request && !row_ready;
+            stall_next = hold_next;
+            if (drowsy_en)
+                awake_next = request ? request_onehot : (awake & last_onehot);
+            else
+                awake_next = 16'hffff;
+        end
+    end
+
+    // Register rails, held request and STALL
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            awake     <= 16'b0;
+            stall     <= 1'b0;
+            held      <= 1'b0;
+            held_we   <= 1'b0;
+            held_addr <= 5'b0;
+            held_din  <= 8'b0;
+            last_row  <= 4'b0;
+        end else begin
+            awake <= awake_next;
+            stall <= stall_next;
+            held  <= hold_next;
+            if (hold_next && !held) begin
+                held_we   <= request_we;
+                held_addr <= request_addr;
+                held_din  <= request_din;
+            end
+            if (perform || hold_next)
+                last_row <= request_row;
+        end
+    end
+
+    // Register the decoded access
+    // ROWSEL is decoded ahead of its flops, so CLK to ROWSEL is one
+    // clock-to-q and a stall or SLEEP edge loads zeros.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            rowsel <= 16'b0;
+            rden   <= 1'b0;
+            wren   <= 1'b0;
+            colsel <= 1'b0;
+            d      <= 8'b0;
+        end else begin
+            rowsel <= perform ? request_onehot : 16'b0;
+            rden   <= perform && !request_we;
+            wren   <= perform && request_we;
+            if (perform) begin
+                colsel <= request_addr[0];
+                d      <= request_din;
+            end
+        end
+    end
+
+endmodule
