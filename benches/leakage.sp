@@ -31,7 +31,9 @@ XCOL7 0 vdd vdd 0 0 0 0 0 dout7 bl14 blb14 bl15 blb15 vdd 0 column_slice
 XLD7 dout7 0 0 vdd vdd load7 sky130_fd_sc_hd__buf_2
 
 * generator on the low level, reference behind 10 kohm
-XGEN vref_pin 0 vret vdd 0 ret_gen
+XGEN vref_pin 0 vret_gen vdd 0 ret_gen
+* zero-volt ammeter between the generator and the array (a bench probe only)
+vmeter vret_gen vret 0
 vvdd vdd 0 {vdd}
 vvref vref_src 0 {vref}
 rvref vref_src vref_pin 10k
@@ -40,9 +42,44 @@ rvref vref_src vref_pin 10k
 vawake awake_src 0 pwl(0 {vdd} 10u {vdd} 10.0001u 0)
 rawake awake_src awake 200
 
+
+* power-up state: a checkerboard, so no cell starts metastable
+.ic v(xa.xr0.xc0.q)=0 v(xa.xr0.xc1.qb)=0 v(xa.xr0.xc2.q)=0 v(xa.xr0.xc3.qb)=0 v(xa.xr0.xc4.q)=0 v(xa.xr0.xc5.qb)=0 v(xa.xr0.xc6.q)=0 v(xa.xr0.xc7.qb)=0
+.ic v(xa.xr0.xc8.q)=0 v(xa.xr0.xc9.qb)=0 v(xa.xr0.xc10.q)=0 v(xa.xr0.xc11.qb)=0 v(xa.xr0.xc12.q)=0 v(xa.xr0.xc13.qb)=0 v(xa.xr0.xc14.q)=0 v(xa.xr0.xc15.qb)=0
+.ic v(xa.xr1.xc0.qb)=0 v(xa.xr1.xc1.q)=0 v(xa.xr1.xc2.qb)=0 v(xa.xr1.xc3.q)=0 v(xa.xr1.xc4.qb)=0 v(xa.xr1.xc5.q)=0 v(xa.xr1.xc6.qb)=0 v(xa.xr1.xc7.q)=0
+.ic v(xa.xr1.xc8.qb)=0 v(xa.xr1.xc9.q)=0 v(xa.xr1.xc10.qb)=0 v(xa.xr1.xc11.q)=0 v(xa.xr1.xc12.qb)=0 v(xa.xr1.xc13.q)=0 v(xa.xr1.xc14.qb)=0 v(xa.xr1.xc15.q)=0
+.ic v(xa.xr2.xc0.q)=0 v(xa.xr2.xc1.qb)=0 v(xa.xr2.xc2.q)=0 v(xa.xr2.xc3.qb)=0 v(xa.xr2.xc4.q)=0 v(xa.xr2.xc5.qb)=0 v(xa.xr2.xc6.q)=0 v(xa.xr2.xc7.qb)=0
+.ic v(xa.xr2.xc8.q)=0 v(xa.xr2.xc9.qb)=0 v(xa.xr2.xc10.q)=0 v(xa.xr2.xc11.qb)=0 v(xa.xr2.xc12.q)=0 v(xa.xr2.xc13.qb)=0 v(xa.xr2.xc14.q)=0 v(xa.xr2.xc15.qb)=0
+.ic v(xa.xr3.xc0.qb)=0 v(xa.xr3.xc1.q)=0 v(xa.xr3.xc2.qb)=0 v(xa.xr3.xc3.q)=0 v(xa.xr3.xc4.qb)=0 v(xa.xr3.xc5.q)=0 v(xa.xr3.xc6.qb)=0 v(xa.xr3.xc7.q)=0
+.ic v(xa.xr3.xc8.qb)=0 v(xa.xr3.xc9.q)=0 v(xa.xr3.xc10.qb)=0 v(xa.xr3.xc11.q)=0 v(xa.xr3.xc12.qb)=0 v(xa.xr3.xc13.q)=0 v(xa.xr3.xc14.qb)=0 v(xa.xr3.xc15.q)=0
+.ic v(xa.xr4.xc0.q)=0 v(xa.xr4.xc1.qb)=0 v(xa.xr4.xc2.q)=0 v(xa.xr4.xc3.qb)=0 v(xa.xr4.xc4.q)=0 v(xa.xr4.xc5.qb)=0 v(xa.xr4.xc6.q)=0 v(xa.xr4.xc7.qb)=0
+.ic v(xa.xr4.xc8.q)=0 v(xa.xr4.xc9.qb)=0 v(xa.xr4.xc10.q)=0 v(xa.xr4.xc11.qb)=0 v(xa.xr4.xc12.q)=0 v(xa.xr4.xc13.qb)=0 v(xa.xr4.xc14.q)=0 v(xa.xr4.xc15.qb)=0
+.ic v(xa.xr5.xc0.qb)=0 v(xa.xr5.xc1.q)=0 v(xa.xr5.xc2.qb)=0 v(xa.xr5.xc3.q)=0 v(xa.xr5.xc4.qb)=0 v(xa.xr5.xc5.q)=0 v(xa.xr5.xc6.qb)=0 v(xa.xr5.xc7.q)=0
+.ic v(xa.xr5.xc8.qb)=0 v(xa.xr5.xc9.q)=0 v(xa.xr5.xc10.qb)=0 v(xa.xr5.xc11.q)=0 v(xa.xr5.xc12.qb)=0 v(xa.xr5.xc13.q)=0 v(xa.xr5.xc14.qb)=0 v(xa.xr5.xc15.q)=0
+.ic v(xa.xr6.xc0.q)=0 v(xa.xr6.xc1.qb)=0 v(xa.xr6.xc2.q)=0 v(xa.xr6.xc3.qb)=0 v(xa.xr6.xc4.q)=0 v(xa.xr6.xc5.qb)=0 v(xa.xr6.xc6.q)=0 v(xa.xr6.xc7.qb)=0
+.ic v(xa.xr6.xc8.q)=0 v(xa.xr6.xc9.qb)=0 v(xa.xr6.xc10.q)=0 v(xa.xr6.xc11.qb)=0 v(xa.xr6.xc12.q)=0 v(xa.xr6.xc13.qb)=0 v(xa.xr6.xc14.q)=0 v(xa.xr6.xc15.qb)=0
+.ic v(xa.xr7.xc0.qb)=0 v(xa.xr7.xc1.q)=0 v(xa.xr7.xc2.qb)=0 v(xa.xr7.xc3.q)=0 v(xa.xr7.xc4.qb)=0 v(xa.xr7.xc5.q)=0 v(xa.xr7.xc6.qb)=0 v(xa.xr7.xc7.q)=0
+.ic v(xa.xr7.xc8.qb)=0 v(xa.xr7.xc9.q)=0 v(xa.xr7.xc10.qb)=0 v(xa.xr7.xc11.q)=0 v(xa.xr7.xc12.qb)=0 v(xa.xr7.xc13.q)=0 v(xa.xr7.xc14.qb)=0 v(xa.xr7.xc15.q)=0
+.ic v(xa.xr8.xc0.q)=0 v(xa.xr8.xc1.qb)=0 v(xa.xr8.xc2.q)=0 v(xa.xr8.xc3.qb)=0 v(xa.xr8.xc4.q)=0 v(xa.xr8.xc5.qb)=0 v(xa.xr8.xc6.q)=0 v(xa.xr8.xc7.qb)=0
+.ic v(xa.xr8.xc8.q)=0 v(xa.xr8.xc9.qb)=0 v(xa.xr8.xc10.q)=0 v(xa.xr8.xc11.qb)=0 v(xa.xr8.xc12.q)=0 v(xa.xr8.xc13.qb)=0 v(xa.xr8.xc14.q)=0 v(xa.xr8.xc15.qb)=0
+.ic v(xa.xr9.xc0.qb)=0 v(xa.xr9.xc1.q)=0 v(xa.xr9.xc2.qb)=0 v(xa.xr9.xc3.q)=0 v(xa.xr9.xc4.qb)=0 v(xa.xr9.xc5.q)=0 v(xa.xr9.xc6.qb)=0 v(xa.xr9.xc7.q)=0
+.ic v(xa.xr9.xc8.qb)=0 v(xa.xr9.xc9.q)=0 v(xa.xr9.xc10.qb)=0 v(xa.xr9.xc11.q)=0 v(xa.xr9.xc12.qb)=0 v(xa.xr9.xc13.q)=0 v(xa.xr9.xc14.qb)=0 v(xa.xr9.xc15.q)=0
+.ic v(xa.xr10.xc0.q)=0 v(xa.xr10.xc1.qb)=0 v(xa.xr10.xc2.q)=0 v(xa.xr10.xc3.qb)=0 v(xa.xr10.xc4.q)=0 v(xa.xr10.xc5.qb)=0 v(xa.xr10.xc6.q)=0 v(xa.xr10.xc7.qb)=0
+.ic v(xa.xr10.xc8.q)=0 v(xa.xr10.xc9.qb)=0 v(xa.xr10.xc10.q)=0 v(xa.xr10.xc11.qb)=0 v(xa.xr10.xc12.q)=0 v(xa.xr10.xc13.qb)=0 v(xa.xr10.xc14.q)=0 v(xa.xr10.xc15.qb)=0
+.ic v(xa.xr11.xc0.qb)=0 v(xa.xr11.xc1.q)=0 v(xa.xr11.xc2.qb)=0 v(xa.xr11.xc3.q)=0 v(xa.xr11.xc4.qb)=0 v(xa.xr11.xc5.q)=0 v(xa.xr11.xc6.qb)=0 v(xa.xr11.xc7.q)=0
+.ic v(xa.xr11.xc8.qb)=0 v(xa.xr11.xc9.q)=0 v(xa.xr11.xc10.qb)=0 v(xa.xr11.xc11.q)=0 v(xa.xr11.xc12.qb)=0 v(xa.xr11.xc13.q)=0 v(xa.xr11.xc14.qb)=0 v(xa.xr11.xc15.q)=0
+.ic v(xa.xr12.xc0.q)=0 v(xa.xr12.xc1.qb)=0 v(xa.xr12.xc2.q)=0 v(xa.xr12.xc3.qb)=0 v(xa.xr12.xc4.q)=0 v(xa.xr12.xc5.qb)=0 v(xa.xr12.xc6.q)=0 v(xa.xr12.xc7.qb)=0
+.ic v(xa.xr12.xc8.q)=0 v(xa.xr12.xc9.qb)=0 v(xa.xr12.xc10.q)=0 v(xa.xr12.xc11.qb)=0 v(xa.xr12.xc12.q)=0 v(xa.xr12.xc13.qb)=0 v(xa.xr12.xc14.q)=0 v(xa.xr12.xc15.qb)=0
+.ic v(xa.xr13.xc0.qb)=0 v(xa.xr13.xc1.q)=0 v(xa.xr13.xc2.qb)=0 v(xa.xr13.xc3.q)=0 v(xa.xr13.xc4.qb)=0 v(xa.xr13.xc5.q)=0 v(xa.xr13.xc6.qb)=0 v(xa.xr13.xc7.q)=0
+.ic v(xa.xr13.xc8.qb)=0 v(xa.xr13.xc9.q)=0 v(xa.xr13.xc10.qb)=0 v(xa.xr13.xc11.q)=0 v(xa.xr13.xc12.qb)=0 v(xa.xr13.xc13.q)=0 v(xa.xr13.xc14.qb)=0 v(xa.xr13.xc15.q)=0
+.ic v(xa.xr14.xc0.q)=0 v(xa.xr14.xc1.qb)=0 v(xa.xr14.xc2.q)=0 v(xa.xr14.xc3.qb)=0 v(xa.xr14.xc4.q)=0 v(xa.xr14.xc5.qb)=0 v(xa.xr14.xc6.q)=0 v(xa.xr14.xc7.qb)=0
+.ic v(xa.xr14.xc8.q)=0 v(xa.xr14.xc9.qb)=0 v(xa.xr14.xc10.q)=0 v(xa.xr14.xc11.qb)=0 v(xa.xr14.xc12.q)=0 v(xa.xr14.xc13.qb)=0 v(xa.xr14.xc14.q)=0 v(xa.xr14.xc15.qb)=0
+.ic v(xa.xr15.xc0.qb)=0 v(xa.xr15.xc1.q)=0 v(xa.xr15.xc2.qb)=0 v(xa.xr15.xc3.q)=0 v(xa.xr15.xc4.qb)=0 v(xa.xr15.xc5.q)=0 v(xa.xr15.xc6.qb)=0 v(xa.xr15.xc7.q)=0
+.ic v(xa.xr15.xc8.qb)=0 v(xa.xr15.xc9.q)=0 v(xa.xr15.xc10.qb)=0 v(xa.xr15.xc11.q)=0 v(xa.xr15.xc12.qb)=0 v(xa.xr15.xc13.q)=0 v(xa.xr15.xc14.qb)=0 v(xa.xr15.xc15.q)=0
+
 .control
 set num_threads=1
-save v(vret) v(vdd) @m.xa.xr0.xsw.xhdr.msky130_fd_pr__pfet_01v8[id]
+save v(vret) v(vdd) i(vmeter) @m.xa.xr0.xsw.xhdr.msky130_fd_pr__pfet_01v8[id]
 + @m.xa.xr0.xsw.xret.msky130_fd_pr__nfet_01v8[id] @m.xa.xr1.xsw.xhdr.msky130_fd_pr__pfet_01v8[id]
 + @m.xa.xr1.xsw.xret.msky130_fd_pr__nfet_01v8[id] @m.xa.xr2.xsw.xhdr.msky130_fd_pr__pfet_01v8[id]
 + @m.xa.xr2.xsw.xret.msky130_fd_pr__nfet_01v8[id] @m.xa.xr3.xsw.xhdr.msky130_fd_pr__pfet_01v8[id]
@@ -76,35 +113,23 @@ save v(vret) v(vdd) @m.xa.xr0.xsw.xhdr.msky130_fd_pr__pfet_01v8[id]
 + @m.xcol7.xpre0.xpblb.msky130_fd_pr__pfet_01v8[id] @m.xcol7.xpre1.xpbl.msky130_fd_pr__pfet_01v8[id]
 + @m.xcol7.xpre1.xpblb.msky130_fd_pr__pfet_01v8[id]
 tran 1n 40u 0 20n
-* current into the rails: headers from VDD, switches from VRET
-let iheaders = -(@m.xa.xr0.xsw.xhdr.msky130_fd_pr__pfet_01v8[id] +
-+ @m.xa.xr1.xsw.xhdr.msky130_fd_pr__pfet_01v8[id] + @m.xa.xr2.xsw.xhdr.msky130_fd_pr__pfet_01v8[id]
-+ + @m.xa.xr3.xsw.xhdr.msky130_fd_pr__pfet_01v8[id] +
-+ @m.xa.xr4.xsw.xhdr.msky130_fd_pr__pfet_01v8[id] + @m.xa.xr5.xsw.xhdr.msky130_fd_pr__pfet_01v8[id]
-+ + @m.xa.xr6.xsw.xhdr.msky130_fd_pr__pfet_01v8[id] +
-+ @m.xa.xr7.xsw.xhdr.msky130_fd_pr__pfet_01v8[id] + @m.xa.xr8.xsw.xhdr.msky130_fd_pr__pfet_01v8[id]
-+ + @m.xa.xr9.xsw.xhdr.msky130_fd_pr__pfet_01v8[id] +
-+ @m.xa.xr10.xsw.xhdr.msky130_fd_pr__pfet_01v8[id] +
+* array power: header current from VDD (a pfet's id leaves its drain) and the current
+* that the array takes from VRET, each times its source voltage
+let iheaders = (@m.xa.xr0.xsw.xhdr.msky130_fd_pr__pfet_01v8[id] + @m.xa.xr1.xsw.xhdr.msky130_fd_pr__pfet_01v8[id] +
++ @m.xa.xr2.xsw.xhdr.msky130_fd_pr__pfet_01v8[id] + @m.xa.xr3.xsw.xhdr.msky130_fd_pr__pfet_01v8[id]
++ + @m.xa.xr4.xsw.xhdr.msky130_fd_pr__pfet_01v8[id] +
++ @m.xa.xr5.xsw.xhdr.msky130_fd_pr__pfet_01v8[id] + @m.xa.xr6.xsw.xhdr.msky130_fd_pr__pfet_01v8[id]
++ + @m.xa.xr7.xsw.xhdr.msky130_fd_pr__pfet_01v8[id] +
++ @m.xa.xr8.xsw.xhdr.msky130_fd_pr__pfet_01v8[id] + @m.xa.xr9.xsw.xhdr.msky130_fd_pr__pfet_01v8[id]
++ + @m.xa.xr10.xsw.xhdr.msky130_fd_pr__pfet_01v8[id] +
 + @m.xa.xr11.xsw.xhdr.msky130_fd_pr__pfet_01v8[id] +
 + @m.xa.xr12.xsw.xhdr.msky130_fd_pr__pfet_01v8[id] +
 + @m.xa.xr13.xsw.xhdr.msky130_fd_pr__pfet_01v8[id] +
 + @m.xa.xr14.xsw.xhdr.msky130_fd_pr__pfet_01v8[id] +
 + @m.xa.xr15.xsw.xhdr.msky130_fd_pr__pfet_01v8[id])
-let iswitches = -(@m.xa.xr0.xsw.xret.msky130_fd_pr__nfet_01v8[id] +
-+ @m.xa.xr1.xsw.xret.msky130_fd_pr__nfet_01v8[id] + @m.xa.xr2.xsw.xret.msky130_fd_pr__nfet_01v8[id]
-+ + @m.xa.xr3.xsw.xret.msky130_fd_pr__nfet_01v8[id] +
-+ @m.xa.xr4.xsw.xret.msky130_fd_pr__nfet_01v8[id] + @m.xa.xr5.xsw.xret.msky130_fd_pr__nfet_01v8[id]
-+ + @m.xa.xr6.xsw.xret.msky130_fd_pr__nfet_01v8[id] +
-+ @m.xa.xr7.xsw.xret.msky130_fd_pr__nfet_01v8[id] + @m.xa.xr8.xsw.xret.msky130_fd_pr__nfet_01v8[id]
-+ + @m.xa.xr9.xsw.xret.msky130_fd_pr__nfet_01v8[id] +
-+ @m.xa.xr10.xsw.xret.msky130_fd_pr__nfet_01v8[id] +
-+ @m.xa.xr11.xsw.xret.msky130_fd_pr__nfet_01v8[id] +
-+ @m.xa.xr12.xsw.xret.msky130_fd_pr__nfet_01v8[id] +
-+ @m.xa.xr13.xsw.xret.msky130_fd_pr__nfet_01v8[id] +
-+ @m.xa.xr14.xsw.xret.msky130_fd_pr__nfet_01v8[id] +
-+ @m.xa.xr15.xsw.xret.msky130_fd_pr__nfet_01v8[id])
-let parray = iheaders*v(vdd) + iswitches*v(vret)
-let pbitline = -(@m.xcol0.xpre0.xpbl.msky130_fd_pr__pfet_01v8[id] +
+let iret = i(vmeter)
+let parray = iheaders*v(vdd) + iret*v(vret)
+let pbitline = (@m.xcol0.xpre0.xpbl.msky130_fd_pr__pfet_01v8[id] +
 + @m.xcol0.xpre0.xpblb.msky130_fd_pr__pfet_01v8[id] +
 + @m.xcol0.xpre1.xpbl.msky130_fd_pr__pfet_01v8[id] +
 + @m.xcol0.xpre1.xpblb.msky130_fd_pr__pfet_01v8[id] +
@@ -138,21 +163,23 @@ let pbitline = -(@m.xcol0.xpre0.xpbl.msky130_fd_pr__pfet_01v8[id] +
 + @m.xcol7.xpre1.xpblb.msky130_fd_pr__pfet_01v8[id])*v(vdd)
 meas tran p_active avg parray from=6u to=10u
 meas tran p_drowsy avg parray from=30u to=40u
-meas tran p_headers avg iheaders from=30u to=40u
-meas tran i_switches avg iswitches from=30u to=40u
+meas tran i_headers avg iheaders from=30u to=40u
+meas tran i_vret avg iret from=30u to=40u
 meas tran p_bitline avg pbitline from=30u to=40u
 meas tran vret_avg avg v(vret) from=30u to=40u
 let ratio_pct = 100*p_drowsy/p_active
 let bitline_leak_nw = p_bitline*1e9
 let active_nw = p_active*1e9
 let drowsy_nw = p_drowsy*1e9
-let header_share_pct = 100*p_headers*vdd/p_active
+let header_share_pct = 100*i_headers*vdd/p_active
+let vret_load_na = i_vret*1e9
 let vret_mv = vret_avg*1000
 echo "ratio_pct = $&ratio_pct"
 echo "bitline_leak_nw = $&bitline_leak_nw"
 echo "active_nw = $&active_nw"
 echo "drowsy_nw = $&drowsy_nw"
 echo "header_share_pct = $&header_share_pct"
+echo "vret_load_na = $&vret_load_na"
 echo "vret_mv = $&vret_mv"
 .endc
 .end

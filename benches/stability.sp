@@ -68,13 +68,15 @@ XR16_13 vret16 awake vdd 0 drowsy_row
 XR16_14 vret16 awake vdd 0 drowsy_row
 XR16_15 vret16 awake vdd 0 drowsy_row
 
-* discharger loop opened at its sense input, engaged by 2.5 uA pushed into the rail
+* discharger loop opened at its sense input, engaged by 4 uA pushed into the rail, the average
+* of a row change every 20 ns; the margin is the angle of the loop gain from -1 at its last
+* unity crossing
 RVREFD vref_src vrefd 10k
 XGD vrefd level vretd vretd sd vdd 0 ret_gen_core
 LBD vretd sd 1e9
 CBD sd injd 1
 VINJD injd 0 dc 0 ac 1
-RPUSH vdd vretd 540k
+RPUSH vdd vretd 330k
 XRD_0 vretd awake vdd 0 drowsy_row
 XRD_1 vretd awake vdd 0 drowsy_row
 XRD_2 vretd awake vdd 0 drowsy_row
@@ -92,41 +94,47 @@ XRD_13 vretd awake vdd 0 drowsy_row
 XRD_14 vretd awake vdd 0 drowsy_row
 XRD_15 vretd awake vdd 0 drowsy_row
 
+* start points for the engaged copy, whose operating point is slow to find
+.nodeset v(vretd)=0.49 v(xgd.xdis.dg)=0.69 v(xgd.fg)=0.91 v(xgd.xclp.p)=1.0
+
 .control
 set num_threads=1
-op
-print v(vret0) v(vret16) v(vretd) v(xgd.xcore.xdis.dg) v(xg16.xcore.fg) v(xgd.xcore.fg)
 ac dec 20 0.1 1g
 let loop = -v(vret0)/v(fb0)
 let mag = db(loop)
 let phase = cph(loop)*180/pi
 meas ac fc0 when mag=0 fall=1
 meas ac ph0 find phase at=fc0
-let pm0 = 180 + ph0
+let phn = ph0 - 360*floor((ph0 + 180)/360)
+let pm0 = 180 - abs(phn)
 let loop = -v(vret1)/v(fb1)
 let mag = db(loop)
 let phase = cph(loop)*180/pi
 meas ac fc1 when mag=0 fall=1
 meas ac ph1 find phase at=fc1
-let pm1 = 180 + ph1
+let phn = ph1 - 360*floor((ph1 + 180)/360)
+let pm1 = 180 - abs(phn)
 let loop = -v(vret8)/v(fb8)
 let mag = db(loop)
 let phase = cph(loop)*180/pi
 meas ac fc8 when mag=0 fall=1
 meas ac ph8 find phase at=fc8
-let pm8 = 180 + ph8
+let phn = ph8 - 360*floor((ph8 + 180)/360)
+let pm8 = 180 - abs(phn)
 let loop = -v(vret16)/v(fb16)
 let mag = db(loop)
 let phase = cph(loop)*180/pi
 meas ac fc16 when mag=0 fall=1
 meas ac ph16 find phase at=fc16
-let pm16 = 180 + ph16
+let phn = ph16 - 360*floor((ph16 + 180)/360)
+let pm16 = 180 - abs(phn)
 let loop = -v(vretd)/v(sd)
 let mag = db(loop)
 let phase = cph(loop)*180/pi
-meas ac fcd when mag=0 fall=1
+meas ac fcd when mag=0 fall=last
 meas ac phd find phase at=fcd
-let pmd = 180 + phd
+let phn = phd - 360*floor((phd + 180)/360)
+let pmd = 180 - abs(phn)
 let phase_margin_deg = pm0
 if pm1 < phase_margin_deg
   let phase_margin_deg = pm1

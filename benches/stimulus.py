@@ -100,9 +100,9 @@ def pwl(points, vdd="{vdd}"):
     return f"pwl({text})"
 
 
-def reset(schedule, release=True):
+def reset(schedule, release=True, **values):
     """One edge in reset; the next edge, idle or not, is the first after it."""
-    schedule.idle(RST_N=0)
+    schedule.idle(RST_N=0, **values)
     if release:
         schedule.idle(RST_N=1)
 
@@ -173,8 +173,7 @@ def serpentine():
 def retention_sequence(settle_us=30.0, sleep_us=40.0):
     """Checkerboard at the low level, its inverse at the high level."""
     s = Schedule(settle_us)
-    reset(s)
-    s.idle(DROWSY_EN=1)
+    reset(s, DROWSY_EN=1)
     for inverse, share, level in ((False, LOW_SHARE, 0), (True, HIGH_SHARE, 1)):
         s.idle(LEVEL=level)
         for row in range(16):
@@ -249,6 +248,11 @@ def deck_header(title, schedule):
         lines.append(f"cdo{b} do{b} 0 10f")
     lines.append("XLDS stall 0 0 vload vload load_stall sky130_fd_sc_hd__buf_2")
     lines.append("cstall stall 0 10f")
+    lines += ["", "* power-up state: a checkerboard, so no cell starts metastable"]
+    for row in range(16):
+        nodes = [f"v(xm.xarr.xr{row}.xc{column}.{'q' if (row + column) % 2 == 0 else 'qb'})=0"
+                 for column in range(16)]
+        lines += [".ic " + " ".join(nodes[:8]), ".ic " + " ".join(nodes[8:])]
     lines += ["", "* KLU is four times faster than SPARSE on the whole macro",
               ".option klu"]
     return lines

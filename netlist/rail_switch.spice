@@ -1,7 +1,8 @@
 * Row rail switch
 .subckt rail_switch AWAKE VRET VDDR VDD VSS
-* header to VDD: 1 um wakes a 16-cell row in a few ns and leaks little into VRET when off
-XHDR VDDR HDR_N VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* header to VDD: L 0.25 leaks 1 pA off at ff_hot where L 0.15 leaks 11 nA; W 1.5 keeps
+* about 75 uA at ss_cold to wake a row in a few ns
+XHDR VDDR HDR_N VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.25 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * retention switch: gate at VDD passes VRET with a drop far below 1 mV at cell leakage
 XRET VDDR RET_EN VRET VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58

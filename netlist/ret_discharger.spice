@@ -12,8 +12,8 @@ XP2 DG REF30 TAIL TAIL sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 p
 XN3 MIR MIR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XN4 DG MIR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* discharger: six minimum devices, about 10 uA at the gate clamp below; a short gate needs
-* the least charge moved per decade of current, so it turns off fastest
+* discharger: six minimum devices; a short gate needs the least charge moved per decade of
+* current, so it turns off fastest
 XD0 VRET DG VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XD1 VRET DG VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XD2 VRET DG VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -21,13 +21,23 @@ XD3 VRET DG VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 XD4 VRET DG VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XD5 VRET DG VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* gate clamp: a pfet from the gate to VSS holds the gate near one pfet threshold, about 0.8 V
-XC VSS VSS DG DG sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Miller cap across the discharger, 3 fF: the rail sees the discharger as a conductance above a
+* few MHz, which damps the engaged loop; more than this slows the turn-off
+XCM VRET DG sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2
 
-* tail boost while engaged: a degenerated copy of the gate drive, up to about 60 nA, is
+* current limit at about 6 uA: a seventh unit senses the discharger current, its copy across
+* 320 kohm turns on a pull-down of the gate; the limit keeps the rail from falling faster
+* than the gate can follow when the discharger lets go
+XS SD DG VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSD SD SD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSM VL SD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSR VL VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=43
+XSL DG VL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* tail boost while engaged: a degenerated copy of the gate drive, up to about 120 nA, is
 * added to the tail so the gate swings back within tens of ns when the rail returns
 XBN BD DG BS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XBR BS VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=540
+XBR BS VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=270
 XBD BD BD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XBT TAIL BD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends ret_discharger

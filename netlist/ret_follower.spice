@@ -20,7 +20,7 @@ XS8 VRET VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=
 XS9 VRET VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XS10 VRET VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* rail decap: 6 pF keeps one dropped row's 80 fC near 12 mV on the rail and slows the fall
-* of the rail while the discharger turns off
-XCD VRET VSS sky130_fd_pr__cap_mim_m3_1 w=54.62 l=54.62
+* rail decap: 10 pF keeps one dropped row's 80 fC near 7 mV on the rail and slows the fall of
+* the rail to about 0.5 V/us while the discharger turns off
+XCD VRET VSS sky130_fd_pr__cap_mim_m3_1 w=70.56 l=70.56
 .ends ret_follower

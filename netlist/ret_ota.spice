@@ -18,5 +18,5 @@ XCC FG VSS sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85
 
 * level kick: a LEVEL edge moves the follower gate by about the 130 mV its new level needs,
 * because the amplifier alone would take about 10 us to slew it
-XCK FG LVLB sky130_fd_pr__cap_mim_m3_1 w=8.34 l=8.34
+XCK FG LVLB sky130_fd_pr__cap_mim_m3_1 w=7.85 l=7.85
 .ends ret_ota

@@ -1,0 +1,97 @@
+* Rail dumps: LEVEL 1 to 0 while asleep
+.include $ROOT/netlist/row.spice
+.include $ROOT/netlist/ret_gen.spice
+
+* drowsy row: bitlines on VDD, wordline off
+.subckt drowsy_row VRET AWAKE VDD VSS
+XR VSS VSS AWAKE VRET VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
++ VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VSS row
+.ends drowsy_row
+
+* supply, the reference behind 10 kohm
+VVDD vdd 0 {vdd}
+VVREF vref_src 0 {vref}
+RVREF vref_src vref 10k
+
+* level high, falling at 2 us, and the designed value of the level in force
+VLEVEL level_src 0 pwl(0 {vdd} 2u {vdd} 2.0002u 0)
+RLEVEL level_src level 1k
+VLVL lvl 0 pwl(0 {vref*55/120} 2u {vref*55/120} 2.0002u {vref*45/120})
+
+* every row asleep
+VAW0 aw0_src 0 0
+VAW1 aw1_src 0 0
+VAW2 aw2_src 0 0
+VAW3 aw3_src 0 0
+VAW4 aw4_src 0 0
+VAW5 aw5_src 0 0
+VAW6 aw6_src 0 0
+VAW7 aw7_src 0 0
+VAW8 aw8_src 0 0
+VAW9 aw9_src 0 0
+VAW10 aw10_src 0 0
+VAW11 aw11_src 0 0
+VAW12 aw12_src 0 0
+VAW13 aw13_src 0 0
+VAW14 aw14_src 0 0
+VAW15 aw15_src 0 0
+XGEN vref level vret vdd 0 ret_gen
+RAW0 aw0_src aw0 1k
+XR0 vret aw0 vdd 0 drowsy_row
+RAW1 aw1_src aw1 1k
+XR1 vret aw1 vdd 0 drowsy_row
+RAW2 aw2_src aw2 1k
+XR2 vret aw2 vdd 0 drowsy_row
+RAW3 aw3_src aw3 1k
+XR3 vret aw3 vdd 0 drowsy_row
+RAW4 aw4_src aw4 1k
+XR4 vret aw4 vdd 0 drowsy_row
+RAW5 aw5_src aw5 1k
+XR5 vret aw5 vdd 0 drowsy_row
+RAW6 aw6_src aw6 1k
+XR6 vret aw6 vdd 0 drowsy_row
+RAW7 aw7_src aw7 1k
+XR7 vret aw7 vdd 0 drowsy_row
+RAW8 aw8_src aw8 1k
+XR8 vret aw8 vdd 0 drowsy_row
+RAW9 aw9_src aw9 1k
+XR9 vret aw9 vdd 0 drowsy_row
+RAW10 aw10_src aw10 1k
+XR10 vret aw10 vdd 0 drowsy_row
+RAW11 aw11_src aw11 1k
+XR11 vret aw11 vdd 0 drowsy_row
+RAW12 aw12_src aw12 1k
+XR12 vret aw12 vdd 0 drowsy_row
+RAW13 aw13_src aw13 1k
+XR13 vret aw13 vdd 0 drowsy_row
+RAW14 aw14_src aw14 1k
+XR14 vret aw14 vdd 0 drowsy_row
+RAW15 aw15_src aw15 1k
+XR15 vret aw15 vdd 0 drowsy_row
+
+.option klu
+.control
+set num_threads=1
+* a 1 ns step limit: the rail switches' non-overlap loops need it to drop a row cleanly
+save v(vret) v(lvl)
+tran 1n 10u 0 1n
+
+* level10
+meas tran level10_vret_min min v(vret) from=2u to=10u
+meas tran level10_vret_max max v(vret) from=2u to=10u
+let outside = (abs(v(vret) - v(lvl)) gt 0.02) * (time gt 2u) * (time lt 10u)
+let t_back = vecmax(time * outside)
+if t_back < 2u
+  let t_back = 2u
+end
+let level10_back_us = (t_back - 2u)*1e6
+meas tran v_end find v(vret) at=10u
+meas tran l_end find v(lvl) at=10u
+if abs(v_end - l_end) > 0.02
+  let level10_back_us = (10u - 2u)*1e6
+end
+print level10_vret_min level10_vret_max level10_back_us
+meas tran level_v find v(lvl) at=1u
+print level_v
+.endc
+.end

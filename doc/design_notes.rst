@@ -1,0 +1,88 @@
+Design notes
+============
+
+Each failure met while the first cut was brought up at the typical corner, with
+its cause and the fix that is now in the design or its benches. Figures come
+from schematic runs at tt unless a corner is named.
+
+Array and row periphery
+-----------------------
+
+Row header leakage
+   With the header at W 1.0 and L 0.15, each off header leaked 11 nA at
+   ff_hot, which alone was about 30 % of the active array power. The kit's
+   pfet at L 0.15 is deep in short-channel roll-off. At L 0.25 the same device
+   leaks 0.65 pA at ff_hot and still gives 50 uA at ss_cold per um of width.
+   The header is now W 1.5, L 0.25.
+
+Metastable cells at the operating point
+   The leakage and standby benches start from an operating point, in which a
+   symmetric cell sits at mid-rail and draws crowbar current. Every
+   whole-array deck now sets a checkerboard with ``.ic`` so no cell starts
+   metastable.
+
+Timing
+------
+
+Wordline window closed on the clock
+   The first cut delayed CKD2 through two inverters to end WLEN, which gave
+   the wrong polarity, so WLEN only ended when CKD1 fell after the clock.
+   Three inversions now end it about 0.4 ns after SAE.
+
+Sense enable ahead of the wordline
+   The replica bitline was first discharged by CKD1, so SAE fired 0.2 ns after
+   CKD1 and before WLEN. The replica stacks are now gated by WLEN and
+   precharged by CKD1. RBL stays low after WLEN falls, which also keeps the
+   wordline window from opening again before the clock falls.
+
+Column slice
+------------
+
+Sense amplifier systematic offset
+   A NAND set-reset latch hung directly on the StrongARM outputs loaded them
+   according to its held state, so the amplifier favoured its last decision
+   (-40.6 mV). Equal inverters now sit between the StrongARM and a NOR latch
+   (0.015 mV).
+
+Sense amplifier offset sigma
+   With 1/0.3 latch nfets the offset sigma was 10 to 11.6 mV, because the
+   input pair ends in deep triode and the latch nfets' mismatch reaches the
+   input at 0.6 to 0.8 of its value. The latch nfets are now 4/0.3 and the
+   input pair 6/0.5 (4.46 mV over 30 samples).
+
+Controller in ngspice
+---------------------
+
+44-bit output port
+   The Icarus link of d_cosim passes each port as one 32-bit word, and a
+   44-bit port hung the simulation. The wrapper has two output ports (32 and
+   12 bits); the SPICE instance still has one output vector.
+
+Unknown band on CLK
+   An input bridge with separate low and high thresholds passes an unknown
+   value while CLK crosses, which Icarus takes as two edges. Both thresholds
+   are now at half the supply.
+
+Benches and measurement
+-----------------------
+
+Whole-macro run time
+   The function bench took 25 minutes of CPU at tt. XSPICE lowers ngspice's
+   truncation-error tolerance to 1 when bridges are present, and SPARSE is
+   slow on 2,600 transistors. The macro decks now use KLU and set
+   ``xtrtol=7`` (the SPICE default), which gave identical figures in 4 minutes.
+
+DC sweeps through the generator
+   The hold SNM sweeps needed gmin or source stepping at every point once the
+   generator was in the circuit, about 6 minutes a sample. The forced node now
+   ramps over 10 ms in a transient. A 1 ms ramp read 5 mV low, because a cell
+   node at 0.45 V moves with a time constant near 0.4 us.
+
+Open lobe read as margin
+   The first SNM code took the largest gap of each sign as a lobe, so a cell
+   with one stable state got a non-zero SNM. A lobe now counts only where the
+   curves close it at both ends.
+
+ngspice redirection
+   ``<`` and ``>`` in a ``.control`` expression are read as file redirection.
+   The decks use ``lt`` and ``gt``.

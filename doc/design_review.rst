@@ -1,0 +1,133 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the
+specification and the plan. They worked concrete cases through it and
+reported the faults below, each with its failing case. A second review of the
+plan added the cases C1 to C5. Every case is covered by a test or run named in
+the last column, and the column says plainly where that test or run does not
+exist yet or has only run at the typical corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R1
+     - A dropped row dumps 60 to 95 fC into VRET. The follower cannot sink,
+       the slow OTA winds its gate down, and VRET later undershoots far below
+       V_L, so drowsy cells lose data.
+     - breaks retention
+     - Overshoot discharger (a second 5T OTA on the V_L + 30 mV tap driving
+       an nfet to VSS) and a clamp on the follower gate in ``ret_gen``.
+     - ``make dumps`` at tt, recorded in ``doc/runs/dumps_tt.txt``. The
+       function and retention benches print VRET's least and greatest values.
+       Other corners not run yet.
+   * - R2
+     - In row-to-row traffic VRET sits well above V_L, so the drowsy saving
+       and the model's energy records are wrong.
+     - breaks the drowsy saving in traffic
+     - Discharger sized for about 3 uA on average.
+     - ``make traffic`` and the model are not built yet (listed in
+       ``signoff/pending``).
+   * - R3
+     - After reset with DROWSY_EN = 0 the first access hits a row on an
+       unsettled rail.
+     - breaks the function
+     - A request is performed only on a row awake through the whole previous
+       cycle; otherwise the cycle stalls.
+     - ``make test-rtl`` (reset with a request at the first edge, SLEEP in
+       active mode then a request at once, per-edge assertion on ROWSEL against
+       AWAKE). The function bench requests at the first edge after reset and
+       checks STALL.
+   * - R4
+     - ROWSEL loads a waking row at the stall edge, so its wordline rises on a
+       rail at 0.5 to 0.7 V, and SAE in a stall cycle overwrites DOUT.
+     - breaks the function
+     - ROWSEL, RDEN and WREN are 0 in a stall cycle and at a SLEEP edge;
+       ``timing`` fires WLEN and WEN only with RDEN or WREN, SAE only with
+       RDEN.
+     - ``make test-rtl`` assertions; the function and retention benches wake
+       rows through stalls (tt run; corners run in CI).
+   * - R5
+     - SLEEP raised during a stall loses the held request or upsets the row,
+       and a request during SLEEP is lost silently.
+     - breaks the function
+     - SLEEP takes effect at the first edge with no held request; a request
+       during SLEEP is answered with STALL.
+     - ``make test-rtl``; the function bench raises SLEEP during a stall.
+   * - R6
+     - A checkerboard read in address order never toggles DOUT, so the wake
+       read time has no edge to measure.
+     - breaks retention_wake
+     - Serpentine read order, all 8 bits timed, a bit with no edge is an
+       error.
+     - ``measure/tests/test_edges.py`` (no edge fails, both read orders,
+       unequal times in both orders); the retention bench.
+   * - R7
+     - The 5T OTA's mirror doublet costs about 7 degrees that a 2x pole rule
+       leaves no room for.
+     - breaks generator_stability
+     - Rail pole at least 4x the loop bandwidth, C_c at least 10x the mirror
+       node's capacitance.
+     - Stability bench over 0 to 16 drowsy rows (tt run; corners run in CI).
+   * - R8
+     - The whole-macro benches as first planned need about 365 CPU minutes.
+     - breaks CI's time limit
+     - Short function bench, clock stopped in sleeps, KLU, and the XSPICE
+       step tolerance restored.
+     - CPU time of every bench at tt in ``doc/cpu_time.rst``; one whole CI
+       run timed there.
+   * - R9
+     - Minimum latch devices give 16 to 26 mV of sense-amplifier offset.
+     - breaks sa_offset_sigma
+     - Input pair 6/0.5, latch nfets 4/0.3, latch pfets 1/0.3.
+     - 30-sample run of ``sa_offset`` (4.46 mV at tt). The split run with
+       mismatch on the input pair alone is not run yet.
+   * - R10
+     - Bias currents from VREF through res_xhigh_po move by -18 % and +32 %
+       over corners, which erodes the sink margin and the standby budget.
+     - erodes margin
+     - Bias budgeted at ss_cold and ff_hot.
+     - Standby bench at tt. The comparison of the bias sink with the static
+       push into VRET at ff_hot is not printed yet.
+   * - C1
+     - Sustained row-to-row traffic keeps VRET above V_L + 30 mV, so the main
+       OTA keeps lowering the follower gate, and VRET undershoots when the
+       traffic stops.
+     - breaks retention
+     - The follower-gate clamp must hold VRET above its level - 20 mV after a
+       burst of any length.
+     - ``make dumps`` includes a 50 us burst then idle at both levels, at tt.
+       Other corners not run yet.
+   * - C2
+     - The routed controller's ROWSEL may arrive after WLEN, which no bench
+       sees because ngspice runs the RTL with a fixed bridge delay.
+     - can misread
+     - The flow must constrain the controller outputs to the 0.8 ns budget,
+       clock tree included, and its delays must be applied at the bridges.
+     - Not built yet (flow, listed in ``signoff/pending``).
+   * - C3
+     - A request at the edge where DROWSY_EN rises opens a wordline on a row
+       that is being dropped.
+     - breaks the function
+     - A request at that edge to an awake row is performed, and its row is
+       the one kept awake.
+     - ``make test-rtl``; the function bench reads at that edge.
+   * - C4
+     - One edge with SLEEP = 1 is spent on a held request, so no row drops
+       and every row sits at VDD through the sleep.
+     - wastes the sleep state
+     - At least two CLK rising edges with SLEEP = 1 before the clock stops.
+     - The function bench stops the clock after exactly two such edges and
+       counts every AWAKE bit still high as an error; ``make test-rtl``.
+   * - C5
+     - The read access row can pass on the schematic periphery while the
+       extracted periphery is slower.
+     - can pass a slow macro
+     - The access bench must use the extracted column slice once it is drawn.
+     - read_access stays in ``signoff/pending`` until that run passes.
