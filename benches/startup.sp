@@ -46,17 +46,10 @@ set num_threads=1
 save v(vret) v(vdd) v(lvl)
 tran 50n 250u 0 200n uic
 
-* last exit from the 20 mV band around V_L, from below or above
-let vlow = v(lvl)[0] - 0.02
-let vhigh = v(lvl)[0] + 0.02
-let t_low = 0
-let t_high = 0
-meas tran t_low when v(vret)=vlow cross=last
-meas tran t_high when v(vret)=vhigh cross=last
-let settle_us = t_low*1e6
-if t_high > t_low
-  let settle_us = t_high*1e6
-end
+* settle time: the last time point at which VRET is more than 20 mV from its level, so a
+* rail that rises without overshoot and one that rings are judged alike
+let outside = abs(v(vret) - v(lvl)) gt 0.02
+let settle_us = vecmax(time * outside) * 1e6
 meas tran vret_final avg v(vret) from=230u to=250u
 print settle_us vret_final
 .endc

@@ -63,6 +63,28 @@ Unknown band on CLK
    value while CLK crosses, which Icarus takes as two edges. Both thresholds
    are now at half the supply.
 
+Retention rail generator
+------------------------
+
+Discharger late in a burst of row changes
+   The discharger's gate rested near VSS and had to swing about 0.5 V
+   before the discharger conducted, which at a 20 nA tail and with a Miller
+   capacitor across the discharger takes a few hundred nanoseconds, against
+   20 ns between row changes in a burst. The tail is now 50 nA and the mirror stands on two lvt diodes,
+   which hold the gate's resting level near 0.45 V, just under the
+   discharger's threshold; the swing to engage is about 0.25 V. The Miller
+   capacitor across the discharger was dropped with it. The main amplifier's
+   compensation went from 1.8 pF to 1.2 pF at a 20 nA tail, for a crossover
+   near 18 kHz. At tt the stability bench reads 73.4 degrees and the
+   discharger loop 74.8 degrees, and every dump of ``make dumps`` stays
+   within the plan's budgets (``doc/runs/dumps_tt.txt``).
+
+Start-up time not found
+   The start-up bench took the last crossing of the level + 20 mV line as the
+   end of settling. A rail that rises without overshoot never crosses it, and
+   the measure failed. The bench now takes the last time point at which VRET
+   is more than 20 mV from its level (71.9 us at tt).
+
 Benches and measurement
 -----------------------
 

@@ -1,16 +1,25 @@
 * Overshoot discharger
 .subckt ret_discharger REF30 SENSE VRET VBP VDD VSS
-* tail: two pfet units, about 20 nA
+* tail: five pfet units, about 50 nA; the gate must swing 0.3 V within about 100 ns when a
+* burst of row changes starts
 XT0 TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XT1 TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XT2 TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XT3 TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XT4 TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* pfet pair on its own well
-XP1 MIR SENSE TAIL TAIL sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XP2 DG REF30 TAIL TAIL sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* pfet pair on its own well, small for a light gate node
+XP1 MIR SENSE TAIL TAIL sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP2 DG REF30 TAIL TAIL sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * mirror: minimum width to keep the discharger gate fast, L 2 against drain-induced offset
-XN3 MIR MIR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN4 DG MIR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XN3 MIR MIR VSM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XN4 DG MIR VSM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* mirror foot: lvt diodes carrying the tail hold the gate's low level near 0.45 V, just under
+* the discharger's threshold, so engaging swings the gate by only about 0.25 V
+XNS0 VSM VSM VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNS1 VSM VSM VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * discharger: six minimum devices; a short gate needs the least charge moved per decade of
 * current, so it turns off fastest
@@ -20,10 +29,6 @@ XD2 VRET DG VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 XD3 VRET DG VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XD4 VRET DG VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XD5 VRET DG VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* Miller cap across the discharger, 3 fF: the rail sees the discharger as a conductance above a
-* few MHz, which damps the engaged loop; more than this slows the turn-off
-XCM VRET DG sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2
 
 * current limit at about 6 uA: a seventh unit senses the discharger current, its copy across
 * 320 kohm turns on a pull-down of the gate; the limit keeps the rail from falling faster

@@ -1,11 +1,11 @@
 * Main rail amplifier
 .subckt ret_ota REF FB FG LVLB VBP VDD VSS
-* tail: three pfet units, about 30 nA
+* tail: two pfet units, about 20 nA
 XT0 TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XT1 TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XT2 TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* pfet pair on its own well: 8 um2 a side for a few mV of offset in weak inversion
+* pfet pair on its own well: 16 um2 a side for about 2 mV of offset sigma; L 4 against the
+* drain-induced offset between the diode side and the output
 XP1 MIR REF TAIL TAIL sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XP2 FG FB TAIL TAIL sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -13,10 +13,11 @@ XP2 FG FB TAIL TAIL sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8
 XN3 MIR MIR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XN4 FG MIR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* dominant pole at the follower gate, about 1.8 pF
-XCC FG VSS sky130_fd_pr__cap_mim_m3_1 w=29.85 l=29.85
+* dominant pole at the follower gate, about 1.2 pF: loop crossover near 18 kHz, a quarter of
+* the rail pole with 10 pF of decap and 100 nA in the follower
+XCC FG VSS sky130_fd_pr__cap_mim_m3_1 w=24.35 l=24.35
 
 * level kick: a LEVEL edge moves the follower gate by about the 130 mV its new level needs,
-* because the amplifier alone would take about 10 us to slew it
-XCK FG LVLB sky130_fd_pr__cap_mim_m3_1 w=7.85 l=7.85
+* because the amplifier alone would take about 8 us to slew it
+XCK FG LVLB sky130_fd_pr__cap_mim_m3_1 w=6.63 l=6.63
 .ends ret_ota
