@@ -99,6 +99,11 @@ XRD_15 vretd awake vdd 0 drowsy_row
 
 .control
 set num_threads=1
+* the rail that the engaged copy holds, and its discharger gate
+op
+let dis_vret_mv = v(vretd)*1000
+let dis_gate_mv = v(xgd.xdis.dg)*1000
+print dis_vret_mv dis_gate_mv
 ac dec 20 0.1 1g
 let loop = -v(vret0)/v(fb0)
 let mag = db(loop)
@@ -131,10 +136,16 @@ let pm16 = 180 - abs(phn)
 let loop = -v(vretd)/v(sd)
 let mag = db(loop)
 let phase = cph(loop)*180/pi
-meas ac fcd when mag=0 fall=last
-meas ac phd find phase at=fcd
-let phn = phd - 360*floor((phd + 180)/360)
-let pmd = 180 - abs(phn)
+* a discharger loop whose gain stays under unity at every frequency can't ring: its margin is
+* taken as 180 degrees, and its peak gain and the rail it holds are printed beside it
+let dis_peak_db = vecmax(mag)
+let pmd = 180
+if dis_peak_db gt 0
+  meas ac fcd when mag=0 fall=last
+  meas ac phd find phase at=fcd
+  let phn = phd - 360*floor((phd + 180)/360)
+  let pmd = 180 - abs(phn)
+end
 let phase_margin_deg = pm0
 if pm1 < phase_margin_deg
   let phase_margin_deg = pm1
@@ -146,7 +157,7 @@ if pm16 < phase_margin_deg
   let phase_margin_deg = pm16
 end
 let discharger_margin_deg = pmd
-print pm0 pm1 pm8 pm16 fc0 fc16 fcd
+print pm0 pm1 pm8 pm16 fc0 fc16 dis_peak_db
 print phase_margin_deg discharger_margin_deg
 .endc
 .end

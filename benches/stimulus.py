@@ -360,7 +360,7 @@ def retention_deck(schedule):
 def access_deck(schedule):
     lines = deck_header("Read access, clock to output", schedule)
     lines += ["", ".control", *preamble(), saves(),
-              f"tran 10p {schedule.stop():.3f}n 0 1n"]
+              f"tran 10p {schedule.stop():.3f}n 0 10n"]
     lines += check_lines(schedule)
     lines.append("let read_access = 0")
     for number, read in enumerate(schedule.reads):

@@ -24,9 +24,12 @@ exist yet or has only run at the typical corner.
      - breaks retention
      - Overshoot discharger (a second 5T OTA on the V_L + 30 mV tap driving
        an nfet to VSS) and a clamp on the follower gate in ``ret_gen``.
-     - ``make dumps`` at tt, recorded in ``doc/runs/dumps_tt.txt``. The
-       function and retention benches print VRET's least and greatest values.
-       Other corners not run yet.
+     - ``make dumps`` at tt (one drop, a 16-row burst then idle, SLEEP from
+       active mode, DROWSY_EN 0 to 1, LEVEL 1 to 0 asleep), recorded in
+       ``doc/runs/dumps_tt.txt`` and judged there against the plan's dump
+       budgets by ``measure/dumps.py``. The function and retention benches
+       print VRET's least and greatest values at every corner. The dumps at
+       other corners are not run yet (listed).
    * - R2
      - In row-to-row traffic VRET sits well above V_L, so the drowsy saving
        and the model's energy records are wrong.
@@ -102,8 +105,9 @@ exist yet or has only run at the typical corner.
      - breaks retention
      - The follower-gate clamp must hold VRET above its level - 20 mV after a
        burst of any length.
-     - ``make dumps`` includes a 50 us burst then idle at both levels, at tt.
-       Other corners not run yet.
+     - ``make dumps`` includes 50 us of row changes every 20 ns, then 10 us
+       idle, at both levels, at tt (``doc/runs/dumps_tt.txt``). Other corners
+       not run yet (listed).
    * - C2
      - The routed controller's ROWSEL may arrive after WLEN, which no bench
        sees because ngspice runs the RTL with a fixed bridge delay.

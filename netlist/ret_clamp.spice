@@ -1,4 +1,8 @@
 * Follower gate clamp
+* Rule (design review R1 and C1): after a burst of row changes of any length, however far the
+* main amplifier has wound the follower gate down, VRET must stay above its level - 20 mV when
+* the burst stops. The clamp keeps the follower from starving, so the gate can't fall far below
+* the point that carries the rail's own load; make dumps checks it with 50 us of traffic.
 .subckt ret_clamp FG VRET VBP VDD VSS
 * reference current into the replica: two pfet units in series, about 5 nA
 XPR0 PR VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
