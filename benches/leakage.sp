@@ -113,8 +113,11 @@ save v(vret) v(vdd) i(vmeter) @m.xa.xr0.xsw.xhdr.msky130_fd_pr__pfet_01v8[id]
 + @m.xcol7.xpre0.xpblb.msky130_fd_pr__pfet_01v8[id] @m.xcol7.xpre1.xpbl.msky130_fd_pr__pfet_01v8[id]
 + @m.xcol7.xpre1.xpblb.msky130_fd_pr__pfet_01v8[id]
 tran 1n 40u 0 20n
-* array power: header current from VDD (a pfet's id leaves its drain) and the current
-* that the array takes from VRET, each times its source voltage
+* array power: header current from VDD (a pfet's id leaves its drain), the current that
+* the array takes from VRET, and the current that the precharged bitlines carry into the
+* cells, each times its source voltage. A drowsy cell holding 1 takes bitline current at
+* VDD and returns it into VRET, so VRET's current alone can come out negative; counting
+* the bitline current in both states keeps the array's power whole.
 let iheaders = (@m.xa.xr0.xsw.xhdr.msky130_fd_pr__pfet_01v8[id] + @m.xa.xr1.xsw.xhdr.msky130_fd_pr__pfet_01v8[id] +
 + @m.xa.xr2.xsw.xhdr.msky130_fd_pr__pfet_01v8[id] + @m.xa.xr3.xsw.xhdr.msky130_fd_pr__pfet_01v8[id]
 + + @m.xa.xr4.xsw.xhdr.msky130_fd_pr__pfet_01v8[id] +
@@ -166,18 +169,25 @@ meas tran p_drowsy avg parray from=30u to=40u
 meas tran i_headers avg iheaders from=30u to=40u
 meas tran i_vret avg iret from=30u to=40u
 meas tran p_bitline avg pbitline from=30u to=40u
+meas tran p_bitline_active avg pbitline from=6u to=10u
 meas tran vret_avg avg v(vret) from=30u to=40u
-let ratio_pct = 100*p_drowsy/p_active
+let p_array_active = p_active + p_bitline_active
+let p_array_drowsy = p_drowsy + p_bitline
+let ratio_pct = 100*p_array_drowsy/p_array_active
 let bitline_leak_nw = p_bitline*1e9
-let active_nw = p_active*1e9
-let drowsy_nw = p_drowsy*1e9
-let header_share_pct = 100*i_headers*vdd/p_active
+let active_nw = p_array_active*1e9
+let drowsy_nw = p_array_drowsy*1e9
+let rails_active_nw = p_active*1e9
+let rails_drowsy_nw = p_drowsy*1e9
+let header_share_pct = 100*i_headers*vdd/p_array_active
 let vret_load_na = i_vret*1e9
 let vret_mv = vret_avg*1000
 echo "ratio_pct = $&ratio_pct"
 echo "bitline_leak_nw = $&bitline_leak_nw"
 echo "active_nw = $&active_nw"
 echo "drowsy_nw = $&drowsy_nw"
+echo "rails_active_nw = $&rails_active_nw"
+echo "rails_drowsy_nw = $&rails_drowsy_nw"
 echo "header_share_pct = $&header_share_pct"
 echo "vret_load_na = $&vret_load_na"
 echo "vret_mv = $&vret_mv"

@@ -85,6 +85,18 @@ Start-up time not found
    the measure failed. The bench now takes the last time point at which VRET
    is more than 20 mV from its level (71.9 us at tt).
 
+Discharger loop near its edge at the slow corners
+   With the discharger engaged by 4 uA pushed into VRET, the stability
+   bench reads its own loop at 74.8 degrees at tt but 6.2 degrees at ss_cold
+   and 9.0 at fs_hot (signoff run, schematic). Its gain peaks at 40 to 50 dB
+   with a crossover near 4.4 MHz, where the second pole of the 5T OTA and the
+   discharger's gate sits. Putting back a 3 fF Miller capacitor across the
+   discharger did not move the margin. Splitting the poles would need about
+   0.3 pF, which slows the discharger's engagement in a burst, the failure of
+   the note above. Still open: ``discharger_loop`` in ``signoff/pending``.
+   No locked row judges this loop; the bench prints it as
+   ``discharger_margin_deg``.
+
 Benches and measurement
 -----------------------
 
@@ -108,3 +120,25 @@ Open lobe read as margin
 ngspice redirection
    ``<`` and ``>`` in a ``.control`` expression are read as file redirection.
    The decks use ``lt`` and ``gt``.
+
+Access bench timed out
+   The access bench ran with a 1 ns step limit, which over the generator's
+   30 us settle costs 30,000 steps, and ran past its 20-minute limit at every
+   corner of the first whole run. The limit is now 10 ns, as in the other
+   macro benches; in the clocked part the clock's breakpoints set the steps.
+   The bench took 8.4 CPU minutes at ss_cold
+   (``signoff sim ... access --corner ss_cold``, schematic, 3.18 ns).
+
+Runs killed for memory
+   A whole run on 8 cores lost the function bench at two corners, the
+   retention bench at one and the stability bench at four to the kernel's
+   out-of-memory killer (ngspice exit code -9) on a machine with 23 GB and no
+   swap. With the kit's continuous models each transistor costs ngspice about
+   0.8 MB, so a whole-macro run holds 2.1 GB, and the stability bench, with
+   five generator copies and 41 drowsy rows, held 4 GB; a make dumps run was
+   going on beside it. The stability bench now takes one generator with 16
+   rows through its load cases one after another (rows joined by switch
+   resistors and the loop breaks moved by ``alter``) and holds 1.5 GB, with
+   the same figures at tt (73.4 and 74.8 degrees) and ss_cold (70.7 and 6.2
+   degrees) as the five-copy deck. Eight whole-macro runs side by side now
+   need about 17 GB; the dumps are not run beside a whole run.

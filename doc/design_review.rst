@@ -134,4 +134,5 @@ exist yet or has only run at the typical corner.
        extracted periphery is slower.
      - can pass a slow macro
      - The access bench must use the extracted column slice once it is drawn.
-     - read_access stays in ``signoff/pending`` until that run passes.
+     - The row ``read_access_extracted`` stays in ``signoff/pending`` until
+       the access bench has passed on the extracted column slice.
