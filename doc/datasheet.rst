@@ -13,6 +13,11 @@ This is a first cut. Every figure below comes from a schematic simulation
 Rows that have not been met or not yet run at every corner are listed in
 ``signoff/pending``.
 
+Not met in this cut: the hold SNM at the low level at ss_cold and fs_hot
+(the low level is a first guess), the overshoot discharger's loop margin at
+ss_cold and fs_hot, and the plan's 60 mV rail budget under sustained row
+traffic. The model, the controller's flow and the layout are not built yet.
+
 Pins
 ----
 
@@ -97,4 +102,101 @@ Retention levels
 Characteristics
 ---------------
 
-FIGURES_TABLE
+Every figure below comes from the clean-clone CI run of 2026-12-24
+(``.ci/run``: ``signoff run signoff/islandretentionram.toml``) on the
+schematic, with estimated wire loads and no extracted layout, unless its row
+names another run. Where the row holds several corners, the worst is given
+with its corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - characteristic
+     - condition
+     - value
+     - specification
+   * - bit errors, write and read with a drowsy wake
+     - tt, ss_cold, ff_hot, sf_hot, fs_hot
+     - 0
+     - 0
+   * - bit errors after 40 us asleep at each level
+     - all five corners
+     - 0
+     - 0
+   * - rail distance from its level at the end of a sleep
+     - worst, sf_hot
+     - 4.33 mV
+     - at most 20 mV
+   * - wake: request to valid data for a row on VRET
+     - all five corners, 11.54 to 13.19 ns; worst ss_cold
+     - 13.19 ns
+     - at most 20 ns
+   * - read access, clock to valid output
+     - ss_cold (1.62 V, 0 °C), schematic column slice
+     - 3.18 ns
+     - at most 5 ns on the extracted periphery (not drawn yet)
+   * - read access at typical
+     - tt, ``signoff sim ... access --corner tt``
+     - 2.05 ns
+     -
+   * - sense-amplifier offset, sigma
+     - tt, 30 fixed-seed mismatch samples
+     - 4.46 mV
+     - at most 10 mV
+   * - sense-amplifier systematic offset
+     - worst, ss_cold, schematic column slice
+     - 0.088 mV
+     - at most 2 mV on the extracted slice (not drawn yet)
+   * - hold SNM of a sleeping cell at V_L
+     - 40 mismatched cells a corner
+     - 139.8 mV at tt; 130.6 mV at ff_hot; 69.2 mV at sf_hot; 58.8 mV at
+       fs_hot; 44.9 mV at ss_cold
+     - at least 60 mV: **not met** at ss_cold and fs_hot (4 of 200 cells);
+       V_L is a first guess until the level sweep
+   * - hold SNM at V_H with every cell pull-up |Vth| raised 30 mV, less the
+       unshifted figure at V_L
+     - worst, sf_hot
+     - 35.4 mV
+     - at least 0 mV (stretch)
+   * - array leakage at V_L as a share of that at 1.8 V
+     - ff_hot, 1.8 V; bitline current counted in both states
+     - 0.59 % (4.55 nW against 772 nW)
+     - at most 30 %
+   * - bitline leakage at V_L
+     - ff_hot, 1.8 V
+     - 4.26 nW
+     - reported
+   * - standby current, all rows on V_L, clock stopped
+     - tt, 27 °C
+     - 314.3 nA (VREF 69.9 nA of it)
+     - at most 600 nA
+   * - VRET at standby
+     - tt
+     - 446.5 mV
+     -
+   * - generator main loop phase margin, 0 to 16 drowsy rows
+     - worst, fs_hot (73.4 degrees at tt)
+     - 70.5 degrees
+     - at least 60 degrees
+   * - overshoot discharger loop margin, engaged by 4 uA
+     - ss_cold; fs_hot; tt
+     - 6.2; 9.0; 74.8 degrees
+     - none in the specification; **open**, too little margin at the slow
+       and skewed corners
+   * - generator start-up to within 20 mV of its level
+     - worst, ss_cold (71.9 us at tt)
+     - 99.3 us
+     - at most 200 us
+   * - VRET range while running and sleeping
+     - function and retention benches, all corners
+     - 443.0 to 615.2 mV
+     -
+   * - VRET under row dumps
+     - ``make dumps`` at tt (``doc/runs/dumps_tt.txt``)
+     - within 10.4 mV below and 120.1 mV above the level for single drops,
+       bursts and mode changes, back within 20 mV in 0.57 us at most; 62.4 mV
+       above the level under 50 us of row changes every 20 ns
+     - the plan's budgets (level - 20 mV, back within 5 us, at most 60 mV
+       above in a burst): the last is **missed** by 2.4 mV
+
+Open items, with their reasons and figures, stand in ``signoff/pending``.

@@ -100,6 +100,16 @@ Discharger loop near its edge at the slow corners
 Benches and measurement
 -----------------------
 
+Drowsy array power below zero
+   At tt the leakage bench read the drowsy array's power as -0.34 nW and its
+   ratio as -4.3 %. A drowsy cell holding 1 takes leakage from its
+   precharged bitline at VDD through the off access device and returns it
+   into VRET through its pull-up, so the array's net current from VRET is
+   negative (-0.75 nA at tt), and the bench, which counted the headers and
+   VRET but not the bitlines, took that as a saving. The bench now counts
+   the current that the bitlines carry into the cells in both states. At
+   ff_hot the ratio went from 0.04 % to 0.59 % (signoff sim, schematic).
+
 Whole-macro run time
    The function bench took 25 minutes of CPU at tt. XSPICE lowers ngspice's
    truncation-error tolerance to 1 when bridges are present, and SPARSE is

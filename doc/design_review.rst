@@ -36,7 +36,10 @@ exist yet or has only run at the typical corner.
      - breaks the drowsy saving in traffic
      - Discharger sized for about 3 uA on average.
      - ``make traffic`` and the model are not built yet (listed in
-       ``signoff/pending``).
+       ``signoff/pending``). The 50 us traffic dumps of ``make dumps`` at
+       tt rise 62.4 mV (low level) and 63.3 mV (high level) above the level,
+       over the plan's 60 mV burst budget: a listed miss
+       (``dumps_traffic_burst``).
    * - R3
      - After reset with DROWSY_EN = 0 the first access hits a row on an
        unsettled rail.
@@ -77,7 +80,8 @@ exist yet or has only run at the typical corner.
      - breaks generator_stability
      - Rail pole at least 4x the loop bandwidth, C_c at least 10x the mirror
        node's capacitance.
-     - Stability bench over 0 to 16 drowsy rows (tt run; corners run in CI).
+     - Stability bench over 0 to 16 drowsy rows at every corner in CI:
+       least 70.5 degrees, at fs_hot.
    * - R8
      - The whole-macro benches as first planned need about 365 CPU minutes.
      - breaks CI's time limit
@@ -106,8 +110,9 @@ exist yet or has only run at the typical corner.
      - The follower-gate clamp must hold VRET above its level - 20 mV after a
        burst of any length.
      - ``make dumps`` includes 50 us of row changes every 20 ns, then 10 us
-       idle, at both levels, at tt (``doc/runs/dumps_tt.txt``). Other corners
-       not run yet (listed).
+       idle, at both levels, at tt (``doc/runs/dumps_tt.txt``): after the
+       burst VRET stays within 3.8 mV (low level) and 8.5 mV (high level)
+       below its level. Other corners not run yet (listed).
    * - C2
      - The routed controller's ROWSEL may arrive after WLEN, which no bench
        sees because ngspice runs the RTL with a fixed bridge delay.

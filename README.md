@@ -29,7 +29,34 @@ ngspice through d_cosim and Icarus, with every output driven through a kit
 
 ## Results
 
-RESULTS_TABLE
+Figures from the schematic (estimated wire loads, no extracted layout), from the
+clean-clone CI run of 2026-12-24 (`.ci/run`, whose `signoff run` ended SIGNOFF OPEN);
+the worst corner of those the row holds. Unmet and unbuilt rows stand in `signoff/pending`.
+
+| row | limit | figure | where | status |
+|---|---|---|---|---|
+| function_typical, function_corners | 0 bit errors | 0 at every corner | tt, ss_cold, ff_hot, sf_hot, fs_hot | met |
+| retention_errors | 0 bit errors after 40 us asleep at each level | 0 at every corner | all five | met |
+| retention_rail | at most 20 mV from the level | 4.33 mV | sf_hot | met |
+| retention_wake | at most 20 ns | 13.19 ns | ss_cold | met |
+| sa_offset_sigma | at most 10 mV | 4.46 mV, 30 samples | tt | met |
+| sa_offset_systematic | at most 2 mV (extracted slice) | 0.088 mV on the schematic slice | ss_cold | met on the schematic; extracted not run |
+| hold_snm | at least 60 mV, 40 cells a corner | 44.9 mV (58.8 mV at fs_hot; 139.8 mV at tt) | ss_cold | unmet: V_L is a first guess |
+| read_access | at most 5 ns (extracted periphery) | 3.18 ns on the schematic | ss_cold | met on the schematic; extracted not run |
+| leakage_ratio | at most 30 % | 0.59 % (array 4.55 nW drowsy against 772 nW at 1.8 V, bitline current counted in both) | ff_hot, 1.8 V | met |
+| bitline_leakage | reported | 4.26 nW | ff_hot, 1.8 V | reported |
+| standby_current | at most 600 nA | 314.3 nA (VREF 69.9 nA of it) | tt | met |
+| generator_stability | at least 60 degrees | 70.5 degrees (main loop, 0 to 16 drowsy rows) | fs_hot | met |
+| generator_startup | at most 200 us | 99.3 us | ss_cold | met |
+| aging_snm (stretch) | at least 0 mV | 35.4 mV | sf_hot | met |
+| model_agreement, logic_bench, logic_reset, flow rows | see the specification | not built yet | | listed |
+
+Beside the rows: VRET stays between 443.0 and 615.2 mV in the function and retention benches at
+every corner; the overshoot discharger's own loop has 6.2 degrees of margin at ss_cold and 9.0 at
+fs_hot (open, no row judges it). `make dumps` at tt (`doc/runs/dumps_tt.txt`) meets the plan's
+budgets for one drop, a 16-row burst, SLEEP from active mode, DROWSY_EN 0 to 1 and LEVEL 1 to 0
+asleep; under 50 us of row changes every 20 ns VRET rises 62.4 mV above the level, over the plan's
+60 mV. CPU times and the whole run's time are in `doc/cpu_time.rst`.
 
 ## Getting started
 
