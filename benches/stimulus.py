@@ -8,6 +8,11 @@ the row rails against a schedule written here once.
 """
 import argparse
 import pathlib
+import sys
+
+# the SPICE line wrapper is shared with the netlist generator
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "scripts"))
+from gen_array import wrap  # noqa: E402
 
 PERIOD_NS = 10.0
 HIGH_NS = 5.0
@@ -256,19 +261,6 @@ def deck_header(title, schedule):
     lines += ["", "* KLU is four times faster than SPARSE on the whole macro",
               ".option klu"]
     return lines
-
-
-def wrap(text, width=100):
-    words = text.split()
-    lines, current = [], words[0]
-    for word in words[1:]:
-        if len(current) + 1 + len(word) > width:
-            lines.append(current)
-            current = "+ " + word
-        else:
-            current += " " + word
-    lines.append(current)
-    return "\n".join(lines)
 
 
 def check_lines(schedule):
