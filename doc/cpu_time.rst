@@ -19,7 +19,7 @@ On 2026-12-24, on the 8-core, 23 GB machine that runs CI here:
   with the two traffic dumps of ``make dumps``, seven single-thread runs on
   8 cores, so each had a core to itself; their figure is the wall time of
   ``signoff sim``, which on a core of its own is the CPU time within a few
-  seconds. stability ran alone.
+  seconds. stability ran beside the two traffic dumps.
 * The CI column is the CPU time of each ngspice process in the clean-clone
   run of ``.ci/run`` (``make test``) on the same day and machine, sampled
   from ``ps`` every 3 s; eight runs shared the 8 cores, with the two traffic
@@ -74,8 +74,8 @@ Per bench
      - 2 min
    * - standby
      - 1 (tt)
-     - 8.1 min
      - 7.7 min
+     - 8.1 min
      - 2 min
    * - stability
      - 5
@@ -98,7 +98,8 @@ Whole run
 The plan's sum is about 170 CPU minutes, about 25 minutes on 8 cores. The
 clean-clone run of ``.ci/run`` took 35 minutes 11 seconds of wall time and
 246 CPU minutes (user time of the whole job), of which ``signoff run``'s
-spec check was 2,102 seconds. The retention bench alone, 22.6 to 29.4 CPU
+spec check was 2,102 seconds. A second clean-clone run, of the final
+commit with nothing beside it, took 39 minutes 20 seconds. The retention bench alone, 22.6 to 29.4 CPU
 minutes a corner, sets a floor near 30 minutes however the runs are
 ordered. Memory: a whole-macro run holds 2.1 GB, so eight side by side take
 about 17 GB of the machine's 23 GB (design notes, runs killed for memory).

@@ -102,7 +102,7 @@ Retention levels
 Characteristics
 ---------------
 
-Every figure below comes from the clean-clone CI run of 2026-12-24
+Every figure below comes from the clean-clone CI run of commit 67b0d95 on 2026-12-24
 (``.ci/run``: ``signoff run signoff/islandretentionram.toml``) on the
 schematic, with estimated wire loads and no extracted layout, unless its row
 names another run. Where the row holds several corners, the worst is given

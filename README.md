@@ -30,7 +30,7 @@ ngspice through d_cosim and Icarus, with every output driven through a kit
 ## Results
 
 Figures from the schematic (estimated wire loads, no extracted layout), from the
-clean-clone CI run of 2026-12-24 (`.ci/run`, whose `signoff run` ended SIGNOFF OPEN);
+clean-clone CI run of commit 67b0d95 on 2026-12-24 (`.ci/run`, whose `signoff run` ended SIGNOFF OPEN);
 the worst corner of those the row holds. Unmet and unbuilt rows stand in `signoff/pending`.
 
 | row | limit | figure | where | status |
