@@ -79,7 +79,7 @@ rawake awake_src awake 200
 
 .control
 set num_threads=1
-save v(vret) v(vdd) i(vmeter) @m.xa.xr0.xsw.xhdr.msky130_fd_pr__pfet_01v8[id]
+save v(vret) v(vdd) i(vmeter) @m.xgen.xcore.xfol.xf0.msky130_fd_pr__nfet_01v8_lvt[id] @m.xgen.xcore.xfol.xf1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xgen.xcore.xfol.xf2.msky130_fd_pr__nfet_01v8_lvt[id] @m.xgen.xcore.xfol.xf3.msky130_fd_pr__nfet_01v8_lvt[id] @m.xgen.xcore.xfol.xf4.msky130_fd_pr__nfet_01v8_lvt[id] @m.xgen.xcore.xfol.xs0.msky130_fd_pr__nfet_01v8[id] @m.xgen.xcore.xfol.xs1.msky130_fd_pr__nfet_01v8[id] @m.xgen.xcore.xfol.xs2.msky130_fd_pr__nfet_01v8[id] @m.xgen.xcore.xfol.xs3.msky130_fd_pr__nfet_01v8[id] @m.xgen.xcore.xfol.xs4.msky130_fd_pr__nfet_01v8[id] @m.xgen.xcore.xfol.xs5.msky130_fd_pr__nfet_01v8[id] @m.xgen.xcore.xfol.xs6.msky130_fd_pr__nfet_01v8[id] @m.xgen.xcore.xfol.xs7.msky130_fd_pr__nfet_01v8[id] @m.xgen.xcore.xfol.xs8.msky130_fd_pr__nfet_01v8[id] @m.xgen.xcore.xfol.xs9.msky130_fd_pr__nfet_01v8[id] @m.xgen.xcore.xfol.xs10.msky130_fd_pr__nfet_01v8[id] @m.xa.xr0.xsw.xhdr.msky130_fd_pr__pfet_01v8[id]
 + @m.xa.xr0.xsw.xret.msky130_fd_pr__nfet_01v8[id] @m.xa.xr1.xsw.xhdr.msky130_fd_pr__pfet_01v8[id]
 + @m.xa.xr1.xsw.xret.msky130_fd_pr__nfet_01v8[id] @m.xa.xr2.xsw.xhdr.msky130_fd_pr__pfet_01v8[id]
 + @m.xa.xr2.xsw.xret.msky130_fd_pr__nfet_01v8[id] @m.xa.xr3.xsw.xhdr.msky130_fd_pr__pfet_01v8[id]
@@ -113,11 +113,10 @@ save v(vret) v(vdd) i(vmeter) @m.xa.xr0.xsw.xhdr.msky130_fd_pr__pfet_01v8[id]
 + @m.xcol7.xpre0.xpblb.msky130_fd_pr__pfet_01v8[id] @m.xcol7.xpre1.xpbl.msky130_fd_pr__pfet_01v8[id]
 + @m.xcol7.xpre1.xpblb.msky130_fd_pr__pfet_01v8[id]
 tran 1n 40u 0 20n
-* array power: header current from VDD (a pfet's id leaves its drain), the current that
-* the array takes from VRET, and the current that the precharged bitlines carry into the
-* cells, each times its source voltage. A drowsy cell holding 1 takes bitline current at
-* VDD and returns it into VRET, so VRET's current alone can come out negative; counting
-* the bitline current in both states keeps the array's power whole.
+* array power: header current from VDD (a pfet's id leaves its drain) and the current that
+* the array takes from VRET, each times its source voltage. A drowsy cell holding 1 takes
+* bitline current at VDD and returns it into VRET, so VRET's current can come out negative;
+* the bitline power is measured beside the rails in both states.
 let iheaders = (@m.xa.xr0.xsw.xhdr.msky130_fd_pr__pfet_01v8[id] + @m.xa.xr1.xsw.xhdr.msky130_fd_pr__pfet_01v8[id] +
 + @m.xa.xr2.xsw.xhdr.msky130_fd_pr__pfet_01v8[id] + @m.xa.xr3.xsw.xhdr.msky130_fd_pr__pfet_01v8[id]
 + + @m.xa.xr4.xsw.xhdr.msky130_fd_pr__pfet_01v8[id] +
@@ -171,25 +170,35 @@ meas tran i_vret avg iret from=30u to=40u
 meas tran p_bitline avg pbitline from=30u to=40u
 meas tran p_bitline_active avg pbitline from=6u to=10u
 meas tran vret_avg avg v(vret) from=30u to=40u
-let p_array_active = p_active + p_bitline_active
-let p_array_drowsy = p_drowsy + p_bitline
-let ratio_pct = 100*p_array_drowsy/p_array_active
+* the specification's array power is the rails alone; the bitline current is added only to
+* the second ratio
+let ratio_pct = 100*p_drowsy/p_active
+let ratio_with_bitline_pct = 100*(p_drowsy + p_bitline)/(p_active + p_bitline_active)
 let bitline_leak_nw = p_bitline*1e9
-let active_nw = p_array_active*1e9
-let drowsy_nw = p_array_drowsy*1e9
 let rails_active_nw = p_active*1e9
 let rails_drowsy_nw = p_drowsy*1e9
-let header_share_pct = 100*i_headers*vdd/p_array_active
+
+* follower power from VDD, and the bias sink beside the array's net current from VRET
+* (negative where the array pushes current into the rail)
+let ifollower = @m.xgen.xcore.xfol.xf0.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xgen.xcore.xfol.xf1.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xgen.xcore.xfol.xf2.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xgen.xcore.xfol.xf3.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xgen.xcore.xfol.xf4.msky130_fd_pr__nfet_01v8_lvt[id]
+let isink = @m.xgen.xcore.xfol.xs0.msky130_fd_pr__nfet_01v8[id] + @m.xgen.xcore.xfol.xs1.msky130_fd_pr__nfet_01v8[id] + @m.xgen.xcore.xfol.xs2.msky130_fd_pr__nfet_01v8[id] + @m.xgen.xcore.xfol.xs3.msky130_fd_pr__nfet_01v8[id] + @m.xgen.xcore.xfol.xs4.msky130_fd_pr__nfet_01v8[id] + @m.xgen.xcore.xfol.xs5.msky130_fd_pr__nfet_01v8[id] + @m.xgen.xcore.xfol.xs6.msky130_fd_pr__nfet_01v8[id] + @m.xgen.xcore.xfol.xs7.msky130_fd_pr__nfet_01v8[id] + @m.xgen.xcore.xfol.xs8.msky130_fd_pr__nfet_01v8[id] + @m.xgen.xcore.xfol.xs9.msky130_fd_pr__nfet_01v8[id] + @m.xgen.xcore.xfol.xs10.msky130_fd_pr__nfet_01v8[id]
+meas tran i_follower avg ifollower from=30u to=40u
+meas tran i_sink avg isink from=30u to=40u
+meas tran vdd_avg avg v(vdd) from=30u to=40u
+let follower_vdd_nw = i_follower*vdd_avg*1e9
+let bias_sink_na = i_sink*1e9
 let vret_load_na = i_vret*1e9
+let header_share_pct = 100*i_headers*vdd_avg/p_active
 let vret_mv = vret_avg*1000
 echo "ratio_pct = $&ratio_pct"
+echo "ratio_with_bitline_pct = $&ratio_with_bitline_pct"
 echo "bitline_leak_nw = $&bitline_leak_nw"
-echo "active_nw = $&active_nw"
-echo "drowsy_nw = $&drowsy_nw"
 echo "rails_active_nw = $&rails_active_nw"
 echo "rails_drowsy_nw = $&rails_drowsy_nw"
-echo "header_share_pct = $&header_share_pct"
+echo "follower_vdd_nw = $&follower_vdd_nw"
+echo "bias_sink_na = $&bias_sink_na"
 echo "vret_load_na = $&vret_load_na"
+echo "header_share_pct = $&header_share_pct"
 echo "vret_mv = $&vret_mv"
 .endc
 .end

@@ -146,3 +146,50 @@ def test_bench_fails_when_decision_never_flips(tmp_path):
     assert result.returncode != 0
     assert "never flips" in result.stderr
     assert "offset_mv" not in result.stdout
+
+
+# a simulator whose comparator decides on BL - BLB as set by the bench's bitline drivers
+OFFSET_SIMULATOR = """\
+#!{python}
+import re, sys
+print("ngspice fake", flush=True)
+level = {{}}
+for line in sys.stdin:
+    if line.startswith("quit"):
+        break
+    drive = re.match(r"alter @(vblb?)\\[pwl\\] = \\[(.*)\\]", line)
+    if drive:
+        level[drive.group(1)] = float(drive.group(2).split()[-1])
+        continue
+    if line.startswith("echo "):
+        text = line[5:].strip().strip('"')
+        if "vbl" in level and "vblb" in level:
+            split_mv = 1000 * (level["vbl"] - level["vblb"])
+            dout = 1.8 if split_mv > {offset_mv!r} else 0.0
+            text = text.replace("$&dout_end", repr(dout)).replace("$&split", repr(split_mv))
+        print(text, flush=True)
+"""
+
+
+@pytest.mark.parametrize("offset_mv", [3.7, -12.5])
+def test_bench_reports_the_simulated_offset(tmp_path, offset_mv):
+    print(f"running the bench on a comparator with {offset_mv} mV offset on BL - BLB")
+    simulator = tmp_path / "fake_ngspice"
+    simulator.write_text(OFFSET_SIMULATOR.format(python=sys.executable, offset_mv=offset_mv))
+    simulator.chmod(0o755)
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / name).write_text("* empty\n")
+    environment = dict(
+        os.environ,
+        NGSPICE=str(simulator),
+        SIGNOFF_HEADER=str(tmp_path / "header.spice"),
+        SIGNOFF_NETLIST=str(tmp_path / "cells.spice"),
+        SIGNOFF_DIR=str(tmp_path),
+        SIGNOFF_VDD="1.8",
+    )
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "sa_offset.py")],
+                            env=environment, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    found = read_figure(result.stdout, "offset_mv")
+    assert abs(found - offset_mv) <= 0.1
+    assert read_figure(result.stdout, "abs_offset_mv") == pytest.approx(abs(found), abs=1e-3)
