@@ -13,10 +13,11 @@ VVDD vdd 0 {vdd}
 VVREF vref_src 0 {vref}
 RVREF vref_src vref 10k
 
-* level high, falling at 2 us, and the designed value of the level in force
+* level high, falling at 2 us
 VLEVEL level_src 0 pwl(0 {vdd} 2u {vdd} 2.0002u 0)
 RLEVEL level_src level 1k
-VLVL lvl 0 pwl(0 {vref*55/120} 2u {vref*55/120} 2.0002u {vref*45/120})
+* the level in force, read from the tap that the generator follows
+ELVL lvl 0 xgen.xcore.ref 0 1
 
 * every row asleep
 VAW0 aw0_src 0 0

@@ -13,10 +13,11 @@ VVDD vdd 0 {vdd}
 VVREF vref_src 0 {vref}
 RVREF vref_src vref 10k
 
-* level low and its designed value
+* level low
 VLEVEL level_src 0 0
 RLEVEL level_src level 1k
-VLVL lvl 0 {vref*45/120}
+* the level in force, read from the tap that the generator follows
+ELVL lvl 0 xgen.xcore.ref 0 1
 
 * every row awake; at 2 us rows 1 to 15 drop as DROWSY_EN rises, at 8 us they wake again,
 * at 10 us all 16 drop as SLEEP takes effect

@@ -13,10 +13,11 @@ VVDD vdd 0 {vdd}
 VVREF vref_src 0 {vref}
 RVREF vref_src vref 10k
 
-* level low and its designed value
+* level low
 VLEVEL level_src 0 0
 RLEVEL level_src level 1k
-VLVL lvl 0 {vref*45/120}
+* the level in force, read from the tap that the generator follows
+ELVL lvl 0 xgen.xcore.ref 0 1
 
 * row 0 awake, dropped at 2 us, woken again at 8 us; the burst from 9 us changes row every
 * 20 ns through all 16 rows and leaves row 0 awake

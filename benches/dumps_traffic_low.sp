@@ -13,10 +13,11 @@ VVDD vdd 0 {vdd}
 VVREF vref_src 0 {vref}
 RVREF vref_src vref 10k
 
-* level and its designed value
+* level
 VLEVEL level_src 0 0
 RLEVEL level_src level 1k
-VLVL lvl 0 {vref*45/120}
+* the level in force, read from the tap that the generator follows
+ELVL lvl 0 xgen.xcore.ref 0 1
 
 * row 0 awake until 2 us; change k at 2 us + (k-1)*20 ns wakes row k mod 16 and drops the
 * row before it, 2500 changes; a row's turns repeat every 320 ns, so each is a pulse train

@@ -8,8 +8,8 @@ XR VSS VSS AWAKE VRET VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VD
 + VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VSS row
 .ends drowsy_row
 
-* designed low level, read back in the control section
-VLVL lvl 0 {vref*45/120}
+* the level in force, read from the tap that the generator follows
+ELVL lvl 0 xgen.xcore.ref 0 1
 
 * supply and reference ramp from 0 in 10 us, the reference behind 10 kohm
 VVDD vdd 0 pwl(0 0 10u {vdd})

@@ -100,8 +100,11 @@ exist yet or has only run at the typical corner.
        over corners, which erodes the sink margin and the standby budget.
      - erodes margin
      - Bias budgeted at ss_cold and ff_hot.
-     - Standby bench at tt. The comparison of the bias sink with the static
-       push into VRET at ff_hot is not printed yet.
+     - Standby bench at tt. The leakage bench prints the bias sink
+       (``bias_sink_na``) beside the array's net current from VRET
+       (``vret_load_na``, negative for a push) at ff_hot: 138.2 nA of sink
+       against 1.19 nA drawn by the array, so no current is pushed into VRET
+       there (``signoff sim`` leakage at ff_hot, schematic).
    * - C1
      - Sustained row-to-row traffic keeps VRET above V_L + 30 mV, so the main
        OTA keeps lowering the follower gate, and VRET undershoots when the
