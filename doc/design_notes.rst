@@ -66,6 +66,18 @@ Unknown band on CLK
 Retention rail generator
 ------------------------
 
+Low level below the hold margin at the slow corners
+   The first low level, 0.45 V, was a guess from one cell's hold SNM. Over 40
+   mismatched cells it gave 44.9 mV at ss_cold and 58.8 mV at fs_hot, under
+   the specification's 60 mV. ``make level-sweep`` steps the divider's low
+   tap in 10 mV steps from 0.45 to 0.51 V at every corner (schematic,
+   ``doc/runs/level_sweep.txt``). ss_cold binds: its least cell reads 55.9 mV
+   at 0.47 V and 51.5 mV at 0.48 V, then 83.0 mV at 0.49 V, because a
+   different sample is the least at each tap. 0.49 V is the lowest tap that
+   holds at every corner and every tap above it, so V_L is now 0.50 V (10 mV
+   of room for the rail error) and V_H 0.60 V. The level is set once, in
+   ``scripts/gen_divider.py``, which types out the divider.
+
 Discharger late in a burst of row changes
    The discharger's gate rested near VSS and had to swing about 0.5 V
    before the discharger conducted, which at a 20 nA tail and with a Miller
