@@ -6,7 +6,7 @@ CONFIG = signoff/islandretentionram.toml
 DEV_CONFIG = benches/dev/dev.toml
 GEN_CHECK = build/generated
 
-.PHONY: all rtl test-rtl test demo generated check-generated pytest signoff pending dumps cpu-table clean
+.PHONY: all rtl test-rtl test demo generated check-generated pytest signoff pending dumps cpu-table layout layout-png clean
 
 all: rtl
 
@@ -77,6 +77,15 @@ $(DUMPS_OUT)/%.txt: benches/%.sp $(DEV_CONFIG) $(wildcard netlist/*.spice)
 	mkdir -p $(DUMPS_OUT)
 	$(SIGNOFF) sim $(DEV_CONFIG) $* --corner tt > $@.tmp
 	mv $@.tmp $@
+
+# drawn column slice, and its picture for the documents
+PYTHON_EXE ?= python3
+
+layout:
+	$(PYTHON_EXE) layout/column_slice.py
+
+layout-png: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/column_slice.gds doc/column_slice.png
 
 clean:
 	rm -rf build

@@ -24,8 +24,7 @@ DECK = """\
 * sense amplifier offset
 .include {header}
 .include {netlist}
-.include {root}/netlist/column_slice.spice
-
+{includes}
 vdd vdd 0 {{vdd}}
 XSLICE pre_n rsel_n0 rsel_n1 wsel0 wsel1 sae wen d dout bl0 blb0 bl1 blb1 vdd 0 column_slice
 
@@ -84,6 +83,16 @@ def cell_lines():
     return "\n".join(lines), " ".join(initial)
 
 
+def missing_cells(netlist):
+    """Includes for the bit cell where the signed netlist has only the slice, as in the slice's own configuration."""
+    text = Path(netlist).read_text().lower()
+    if ".subckt column_slice" not in text:
+        raise OffsetError(f"{netlist} holds no column_slice")
+    if ".subckt bitcell" in text:
+        return ""
+    return f".include {ROOT}/netlist/bitcell.spice\n"
+
+
 def environment(name):
     value = os.environ.get(name)
     if not value:
@@ -125,7 +134,7 @@ def main():
         DECK.format(
             header=header,
             netlist=netlist,
-            root=ROOT,
+            includes=missing_cells(netlist),
             cells=cells,
             initial=initial,
             sae_start=f"{SAE_RISE_NS - 0.05:.3f}",

@@ -5,10 +5,4 @@ XPRE1 PRE_N BL1 BLB1 VDD VSS precharge
 XMUX RSEL_N0 RSEL_N1 WSEL0 WSEL1 BL0 BLB0 BL1 BLB1 SBL SBLB WBL WBLB VDD VSS colmux
 XSA SAE SBL SBLB DOUT VDD VSS sense_amp
 XWD WEN D WBL WBLB VDD VSS write_driver
-
-* estimated wire loads, about 15 um of metal from the mux to the sense amplifier and write driver
-CSBL SBL VSS 3f
-CSBLB SBLB VSS 3f
-CWBL WBL VSS 3f
-CWBLB WBLB VSS 3f
 .ends column_slice
