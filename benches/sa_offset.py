@@ -12,11 +12,12 @@ from offset import OffsetError, Session, Unresolved, bisect_offset, logic_level,
 
 SEARCH_MV = 120.0
 TOLERANCE_MV = 0.05
-# A decision still unsettled 3 ns after SAE lies in the metastable window, tens of microvolts wide at ss_cold.
+# A decision still unsettled 6 ns after SAE lies in the metastable window, tens of microvolts wide at ss_cold.
+# The extracted slice's wiring on XP and XN slows regeneration at ss_cold: 3 ns left decisions 7.5 mV out unsettled.
 UNRESOLVED_SPAN_MV = 0.25
 CELLS_PER_COLUMN = 16
 SAE_RISE_NS = 2.8
-SETTLE_NS = 3.0
+SETTLE_NS = 6.0
 # common droop of both bitlines, half the budgeted split at SAE
 DROOP_MV = 50.0
 
@@ -110,7 +111,8 @@ def decision_block(vdiff_mv, supply):
         f"alter @vbl[pwl] = [ 0 {supply:.6f} 0.3n {supply:.6f} 0.8n {bitline:.7f} ]",
         f"alter @vblb[pwl] = [ 0 {supply:.6f} 0.3n {supply:.6f} 0.8n {complement:.7f} ]",
         f"tran 20p {stop:.3f}n",
-        f"meas tran dout_end find v(dout) at={stop:.3f}n",
+        # read DOUT one step before the end, which a rounded last time point can miss
+        f"meas tran dout_end find v(dout) at={stop - 0.02:.3f}n",
         f"meas tran sbl_sae find v(xslice.sbl) at={sample:.3f}n",
         f"meas tran sblb_sae find v(xslice.sblb) at={sample:.3f}n",
         "let split = 1000*(sbl_sae - sblb_sae)",

@@ -37,8 +37,8 @@ PAIRS = [("SBL", "SBLB"), ("DP", "DN"), ("XP", "XN"), ("XPB", "XNB"), ("HOLD", "
          ("BL0", "BLB0"), ("BL1", "BLB1"), ("WBL", "WBLB")]
 # A grounded shield track (SHIELD) sits on either side of every pair that the decision hangs on.
 SHIELD = "|"
-TRACK_ORDER = ["SAE", SHIELD, "SBL", "SBLB", SHIELD, "DP", "DN", SHIELD, "XP", "XN", SHIELD, "XPB", "XNB", SHIELD,
-               "TAIL", "HOLD", "HOLD_B", "DOUT", SHIELD, "BL0", "BLB0", SHIELD, "BL1", "BLB1", SHIELD,
+TRACK_ORDER = [SHIELD, "XP", "XN", SHIELD, "DP", "DN", SHIELD, "XPB", "XNB", SHIELD, "SBL", "SBLB", SHIELD,
+               "SAE", "TAIL", "HOLD", "HOLD_B", "DOUT", SHIELD, "BL0", "BLB0", SHIELD, "BL1", "BLB1", SHIELD,
                "PRE_N", "RSEL_N0", "RSEL_N1", "WSEL0", "WSEL1", "WBL", "WBLB", "WEN", "D", "DB"]
 
 
@@ -60,6 +60,7 @@ class Slice:
         self.stubs = []
         self.gate_xs = []
         self.straps = []
+        self.auto_taps = True
         # Nets with a single diffusion terminal and no gate need no contact.
         self.lone_nets = {"BLMID", "BLBMID", "HPMID", "HBPMID"}
 
@@ -104,7 +105,7 @@ class Slice:
     def strip(self, kind, width, length, columns, gates, name=""):
         assert len(gates) == len(columns) - 1
         reach = self.x + COLUMN_PITCH * len(gates) + TYPE_CHANGE_GAP - (self.last_tap or 0)
-        if kind != self.last_type or self.last_tap is None or reach > TAP_REACH:
+        if self.auto_taps and (kind != self.last_type or self.last_tap is None or reach > TAP_REACH):
             self.tap(kind)
         x0 = self.advance(kind)
         xs = [x0 + COLUMN_PITCH * index for index in range(len(columns))]
@@ -229,6 +230,7 @@ class Slice:
         for (net, upward), (left, right) in spans.items():
             y = tracks[(net, upward)]
             self.rect("met2", left - 0.16, y - 0.13, right + 0.16, y + 0.13)
+
         self.tracks, self.spans = tracks, spans
 
     # label each port on its track
@@ -269,23 +271,30 @@ def build(slice_):
     slice_.strip(n, 0.42, 0.15, ["DB", "VSS"], ["D"], "write driver")
     slice_.strip(n, 2.0, 0.15, ["WBL", "BLMID", "VSS", "BLBMID", "WBLB"], ["WEN", "DB", "D", "WEN"], "write driver")
 
-    # sense amplifier pfets, mirrored about the latch pair
+    # Sense amplifier, mirrored about the input pair: pfets at both ends, nfets inside, taps placed in pairs.
+    slice_.auto_taps = False
+    slice_.tap(p)
     slice_.strip(p, 0.42, 0.15, ["XPB", "VDD", "DP"], ["XP", "SAE"], "sense amp")
     slice_.strip(p, 0.84, 0.15, ["XP", "VDD"], ["SAE"], "sense amp")
-    slice_.strip(p, 1.0, 0.3, ["XP", "VDD", "XN"], ["XN", "XP"], "latch pfets")
-    slice_.strip(p, 0.84, 0.15, ["VDD", "XN"], ["SAE"], "sense amp")
-    slice_.strip(p, 0.42, 0.15, ["DN", "VDD", "XNB"], ["SAE", "XN"], "sense amp")
-
-    # sense amplifier nfets, mirrored about the input pair
+    slice_.strip(p, 1.0, 0.3, ["XP", "VDD"], ["XN"], "latch pfet")
+    slice_.tap(n)
     slice_.strip(n, 0.84, 0.15, ["XPB", "VSS"], ["XP"], "sense amp")
     slice_.strip(n, 2.0, 0.3, ["DP", "XP", "DP"], ["XN", "XN"], "latch nfets")
     slice_.strip(n, 1.0, 0.15, ["VSS", "TAIL"], ["SAE"], "tail")
+    slice_.tap(n)
     # Input pair as AABBBBAA fingers. The end dummies have every terminal on TAIL, so LVS drops them.
     slice_.strip(n, 1.5, 0.5, ["TAIL", "TAIL", "DP", "TAIL", "DN", "TAIL", "DN", "TAIL", "DP", "TAIL", "TAIL"],
                  ["TAIL", "SBL", "SBL", "SBLB", "SBLB", "SBLB", "SBLB", "SBL", "SBL", "TAIL"], "input pair")
+    slice_.tap(n)
     slice_.strip(n, 1.0, 0.15, ["TAIL", "VSS"], ["SAE"], "tail")
     slice_.strip(n, 2.0, 0.3, ["DN", "XN", "DN"], ["XP", "XP"], "latch nfets")
     slice_.strip(n, 0.84, 0.15, ["VSS", "XNB"], ["XN"], "sense amp")
+    slice_.tap(n)
+    slice_.strip(p, 1.0, 0.3, ["VDD", "XN"], ["XP"], "latch pfet")
+    slice_.strip(p, 0.84, 0.15, ["VDD", "XN"], ["SAE"], "sense amp")
+    slice_.strip(p, 0.42, 0.15, ["DN", "VDD", "XNB"], ["SAE", "XN"], "sense amp")
+    slice_.tap(p)
+    slice_.auto_taps = True
 
     # output latch and pin driver
     slice_.strip(n, 0.42, 0.15, ["VSS", "HOLD", "VSS", "HOLD_B", "VSS"], ["XNB", "HOLD_B", "XPB", "HOLD"],
