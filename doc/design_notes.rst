@@ -50,6 +50,36 @@ Sense amplifier offset sigma
    input at 0.6 to 0.8 of its value. The latch nfets are now 4/0.3 and the
    input pair 6/0.5 (4.46 mV over 30 samples).
 
+Drawn slice decided backwards
+   In the first drawn slice the SBLB track lay beside the DP track for about
+   45 um. When SAE rose, DP fell and pulled SBLB down through that coupling
+   by more than the 120 mV input, so the extracted slice answered 1 for
+   either sign of input. Every pair that the decision depends on now has a
+   grounded met2 track on each side, and the vertical met1 runs of both nets
+   of a pair reach the same height.
+
+Drawn slice offset from wire capacitance
+   The extracted offset moves by about 14 mV for each femtofarad of
+   difference between XP and XN. With XP on the lowest track and no shield
+   below it, XP carried 2.8 fF less than XN and the offset was 38.5 mV at tt.
+   The sense amplifier is now drawn as a mirror image about the centre of its
+   input pair (pfets at both ends, nfets inside), with a shield below XP, so
+   XP and XN differ by 0.005 fF in the extraction. The offset bench gives
+   1.333 mV (tt), 0.908 mV (ss_cold) and 1.480 mV (ff_hot) on the extracted
+   slice (``signoff run signoff/column_slice.toml``).
+
+Slow decisions on the extracted slice
+   About 16 fF of wiring on each of XP and XN slows regeneration at ss_cold.
+   With 3 ns between SAE and the read of DOUT, an input 7.5 mV from the trip
+   point was still unresolved, and the offset search stopped. The offset
+   bench now allows 6 ns, which is enough because it measures the trip point
+   and not speed. The access bench judges speed.
+
+Input pair dummies in LVS
+   LVS only drops a dummy when its gate, source and drain are on one net. The
+   end dummies of the input pair have their gates on TAIL, like their
+   diffusion.
+
 Controller in ngspice
 ---------------------
 

@@ -72,9 +72,7 @@ class Slice:
 
     # place the next column position
     def advance(self, kind):
-        if self.last_type is None:
-            start = self.x + SAME_TYPE_GAP
-        elif kind == self.last_type:
+        if self.last_type in (None, kind):
             start = self.x + SAME_TYPE_GAP
         else:
             start = self.x + TYPE_CHANGE_GAP
@@ -146,13 +144,13 @@ class Slice:
         self.x = x
         self.last_tap = x
 
-    # join both rails at one x
+    # reserve a VSS strap to the shields
     def strap(self):
         start = self.x + SAME_TYPE_GAP if self.items else self.x
         self.straps.append(start)
         self.x = start
 
-    # implants and wells around the placed items
+    # draw implants and wells around the placed items
     def wells(self):
         implant = {"n": "nsdm", "ptap": "psdm", "p": "psdm", "ntap": "nsdm"}
         for index, (kind, left, right, _) in enumerate(self.items):
