@@ -86,10 +86,7 @@ def cell_lines():
 
 def missing_cells(netlist):
     """Includes for the bit cell where the signed netlist has only the slice, as in the slice's own configuration."""
-    text = Path(netlist).read_text().lower()
-    if ".subckt column_slice" not in text:
-        raise OffsetError(f"{netlist} holds no column_slice")
-    if ".subckt bitcell" in text:
+    if ".subckt bitcell" in Path(netlist).read_text().lower():
         return ""
     return f".include {ROOT}/netlist/bitcell.spice\n"
 
