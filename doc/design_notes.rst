@@ -76,16 +76,16 @@ Slow decisions on the extracted slice
    and not speed. The access bench judges speed.
 
 Macro reads inverted on the extracted slice (open)
-   With the extracted slice in the macro, the access bench at ss_cold
-   (``signoff sim signoff/islandretentionram.toml access --corner ss_cold``)
-   read every one of its 32 bits inverted, and DOUT moved about 5.3 ns after
-   its clock, so read_access_ns has no value. The same slice decides
-   correctly in the offset bench, where 5 kohm drivers hold the bitlines. A
-   likely cause is kickback through the slice's wiring (SBL and SBLB each
-   carry about 2.8 fF to TAIL), which only the cells hold back in the macro,
-   together with the slow regeneration above. This is not confirmed. The
-   next step is a compact sense amplifier with XP, XN, DP and DN wired
-   locally instead of on the shared tracks.
+   With the extracted slice in the macro, the access bench read every one of
+   its 32 bits inverted at tt and at ss_cold (``signoff sim
+   signoff/islandretentionram.toml access --corner tt``, and the same at
+   ss_cold), so read_access_ns has no value. The same extracted slice decides
+   correctly in the offset bench, where 5 kohm drivers hold the bitlines, and
+   a write of 1 through it into one bit cell stores 1 at tt. The cause is not
+   found yet. Kickback through the slice's wiring (SBL and SBLB each carry
+   about 2.8 fF to TAIL), which only the cells hold back in the macro, is one
+   candidate. A compact sense amplifier with XP, XN, DP and DN wired locally
+   would cut that wiring.
 
 Input pair dummies in LVS
    LVS only drops a dummy when its gate, source and drain are on one net. The
