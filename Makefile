@@ -6,7 +6,7 @@ CONFIG = signoff/islandretentionram.toml
 DEV_CONFIG = benches/dev/dev.toml
 GEN_CHECK = build/generated
 
-.PHONY: all rtl test-rtl test demo generated check-generated pytest signoff pending dumps level-sweep crossings clean
+.PHONY: all rtl test-rtl test demo generated check-generated pytest signoff pending dumps level-sweep crossings layout layout-png clean
 
 all: rtl
 
@@ -51,7 +51,8 @@ check-generated:
 pytest:
 	$(PYTHON) -m pytest -q measure
 
-signoff: rtl
+signoff: rtl layout
+	$(SIGNOFF) run signoff/column_slice.toml
 	$(SIGNOFF) run $(CONFIG)
 
 pending:
@@ -104,6 +105,15 @@ crossings:
 	  echo "# (schematic); snm with one mismatch sample, the other benches nominal"; \
 	  cat $(CROSS_OUT)/snm.txt $(CROSS_OUT)/blocks.txt; } > doc/runs/crossings.txt
 	cat doc/runs/crossings.txt
+
+# drawn column slice, and its picture for the documents
+PYTHON_EXE ?= python3
+
+layout:
+	$(PYTHON_EXE) layout/column_slice.py
+
+layout-png: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/column_slice.gds doc/column_slice.png
 
 clean:
 	rm -rf build

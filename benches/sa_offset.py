@@ -12,11 +12,12 @@ from offset import OffsetError, Session, Unresolved, bisect_offset, logic_level,
 
 SEARCH_MV = 120.0
 TOLERANCE_MV = 0.05
-# A decision still unsettled 3 ns after SAE lies in the metastable window, tens of microvolts wide at ss_cold.
+# A decision still unsettled 6 ns after SAE lies in the metastable window, tens of microvolts wide at ss_cold.
+# The extracted slice's wiring on XP and XN slows regeneration at ss_cold: 3 ns left decisions 7.5 mV out unsettled.
 UNRESOLVED_SPAN_MV = 0.25
 CELLS_PER_COLUMN = 16
 SAE_RISE_NS = 2.8
-SETTLE_NS = 3.0
+SETTLE_NS = 6.0
 # common droop of both bitlines, half the budgeted split at SAE
 DROOP_MV = 50.0
 
@@ -24,8 +25,7 @@ DECK = """\
 * sense amplifier offset
 .include {header}
 .include {netlist}
-.include {root}/netlist/column_slice.spice
-
+{includes}
 vdd vdd 0 {{vdd}}
 XSLICE pre_n rsel_n0 rsel_n1 wsel0 wsel1 sae wen d dout bl0 blb0 bl1 blb1 vdd 0 column_slice
 
@@ -84,6 +84,14 @@ def cell_lines():
     return "\n".join(lines), " ".join(initial)
 
 
+def missing_cells(netlist):
+    """Includes for the bit cell and the slice's level where the signed netlist lacks them."""
+    text = Path(netlist).read_text().lower()
+    lines = [f".include {ROOT}/netlist/{cell}.spice\n" for cell in ("bitcell", "column_slice")
+             if f".subckt {cell} " not in text]
+    return "".join(lines)
+
+
 def environment(name):
     value = os.environ.get(name)
     if not value:
@@ -101,7 +109,8 @@ def decision_block(vdiff_mv, supply):
         f"alter @vbl[pwl] = [ 0 {supply:.6f} 0.3n {supply:.6f} 0.8n {bitline:.7f} ]",
         f"alter @vblb[pwl] = [ 0 {supply:.6f} 0.3n {supply:.6f} 0.8n {complement:.7f} ]",
         f"tran 20p {stop:.3f}n",
-        f"meas tran dout_end find v(dout) at={stop:.3f}n",
+        # read DOUT one step before the end, which a rounded last time point can miss
+        f"meas tran dout_end find v(dout) at={stop - 0.02:.3f}n",
         f"meas tran sbl_sae find v(xslice.sbl) at={sample:.3f}n",
         f"meas tran sblb_sae find v(xslice.sblb) at={sample:.3f}n",
         "let split = 1000*(sbl_sae - sblb_sae)",
@@ -125,7 +134,7 @@ def main():
         DECK.format(
             header=header,
             netlist=netlist,
-            root=ROOT,
+            includes=missing_cells(netlist),
             cells=cells,
             initial=initial,
             sae_start=f"{SAE_RISE_NS - 0.05:.3f}",
