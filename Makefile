@@ -45,7 +45,7 @@ check-generated:
 	@echo "generated files match their generators"
 
 pytest:
-	$(PYTHON) -m pytest -q measure
+	$(PYTHON) -m pytest -q measure benches/tests
 
 signoff: rtl
 	$(SIGNOFF) run $(CONFIG)

@@ -21,6 +21,13 @@ SETUP_NS = 2.5
 SAMPLE_NS = 8.0
 STALL_SAMPLE_NS = 5.0
 
+# generator settle before the first edge; the operating point already settles it
+SETTLE_US = 5.0
+
+# Step limit of the long decks. Clock edges and pin changes set their own breakpoints,
+# so the limit only matters in the clock-stopped sleeps, where 10 ns cost most of the run.
+MAX_STEP_NS = 100.0
+
 # designed retention levels as shares of VREF (set by the divider in ret_gen)
 LOW_SHARE = 0.375
 HIGH_SHARE = 0.375 + 0.1 / 1.2
@@ -47,6 +54,8 @@ class Schedule:
         self.stalls = []
         self.pauses = []
         self.memory = {}
+        self.first_writes = {}
+        self.writes = {}
 
     def set(self, **values):
         at = self.time - SETUP_NS
@@ -86,8 +95,13 @@ class Schedule:
             self.reads.append(dict(request=edge, performed=performed, row=row, column=column,
                                    expected=self.memory[(row, column)], woken=stall))
         else:
-            self.memory[(row, column)] = data
+            self.write(edge, row, column, data)
         return edge
+
+    def write(self, edge, row, column, data):
+        self.writes[edge] = (row, column, data)
+        self.memory[(row, column)] = data
+        self.first_writes.setdefault((row, column), data)
 
     def pause(self, us, level_share):
         """Clock stopped low; every row must sit on the retention rail."""
@@ -112,7 +126,7 @@ def reset(schedule, release=True, **values):
         schedule.idle(RST_N=1)
 
 
-def function_sequence(settle_us=30.0, sleep_us=5.0):
+def function_sequence(settle_us=SETTLE_US, sleep_us=5.0):
     """Active mode from reset, drowsy wakes, SLEEP in a stall, both levels."""
     s = Schedule(settle_us)
     reset(s, release=False)
@@ -122,6 +136,12 @@ def function_sequence(settle_us=30.0, sleep_us=5.0):
     s.request(0, 0, words[(0, 0)], stall=True, RST_N=1)
     for row, column in [(5, 1), (10, 0), (15, 1), (0, 1)]:
         s.request(row, column, words[(row, column)])
+
+    # a read right after a write to another row of its column
+    s.request(7, 0, 0x5A)
+    s.request(0, 0)
+    s.request(12, 1, 0x69)
+    s.request(5, 1)
 
     # enable drowsy with a read of an awake row at the same edge
     s.request(0, 1, DROWSY_EN=1)
@@ -150,7 +170,7 @@ def function_sequence(settle_us=30.0, sleep_us=5.0):
     s.edge(CE=1, WE=1, **s.address(15, 1),
            **{f"DI{b}": ((words[(15, 1)] ^ 0xFF) >> b) & 1 for b in range(8)})
     s.stalls.append((s.edges[-1], 1))
-    s.memory[(15, 1)] = words[(15, 1)] ^ 0xFF
+    s.write(s.edges[-1], 15, 1, words[(15, 1)] ^ 0xFF)
     s.idle(SLEEP=1)
     s.idle(SLEEP=1)
     s.pause(sleep_us, HIGH_SHARE)
@@ -175,7 +195,7 @@ def serpentine():
             yield row, column
 
 
-def retention_sequence(settle_us=30.0, sleep_us=40.0):
+def retention_sequence(settle_us=SETTLE_US, sleep_us=40.0):
     """Checkerboard at the low level, its inverse at the high level."""
     s = Schedule(settle_us)
     reset(s, DROWSY_EN=1)
@@ -199,7 +219,7 @@ def retention_sequence(settle_us=30.0, sleep_us=40.0):
     return s
 
 
-def access_sequence(settle_us=30.0):
+def access_sequence(settle_us=SETTLE_US):
     """Reads of 0x00 and 0xFF from one awake row, each after the other."""
     s = Schedule(settle_us)
     reset(s)
@@ -219,6 +239,17 @@ def standby_sequence(settle_us=20.0, sleep_us=30.0):
     s.idle(SLEEP=1)
     s.pause(sleep_us, LOW_SHARE)
     return s
+
+
+def power_up(schedule):
+    """Word of every address at power-up: the complement of its first write."""
+    words = {}
+    for row in range(16):
+        for column in (0, 1):
+            first = schedule.first_writes.get((row, column))
+            words[(row, column)] = (checkerboard(row, column, False) if first is None
+                                    else first ^ 0xFF)
+    return words
 
 
 def deck_header(title, schedule):
@@ -253,10 +284,15 @@ def deck_header(title, schedule):
         lines.append(f"cdo{b} do{b} 0 10f")
     lines.append("XLDS stall 0 0 vload vload load_stall sky130_fd_sc_hd__buf_2")
     lines.append("cstall stall 0 10f")
-    lines += ["", "* power-up state: a checkerboard, so no cell starts metastable"]
+    lines += ["", "* power-up state: the complement of each word's first write, so a write that",
+              "* fails reads back as an error; a checkerboard elsewhere, so no cell starts metastable"]
+    words = power_up(schedule)
     for row in range(16):
-        nodes = [f"v(xm.xarr.xr{row}.xc{column}.{'q' if (row + column) % 2 == 0 else 'qb'})=0"
-                 for column in range(16)]
+        nodes = []
+        for cell in range(16):
+            bit, column = divmod(cell, 2)
+            side = "q" if (words[(row, column)] >> bit) & 1 == 0 else "qb"
+            nodes.append(f"v(xm.xarr.xr{row}.xc{cell}.{side})=0")
         lines += [".ic " + " ".join(nodes[:8]), ".ic " + " ".join(nodes[8:])]
     lines += ["", "* KLU is four times faster than SPARSE on the whole macro",
               ".option klu"]
@@ -324,9 +360,9 @@ def function_deck(schedule):
     lines = deck_header("Whole macro function, two patterns and two sleeps", schedule)
     awake = [f"xm.awake{r}" for r in range(16)]
     lines += ["", ".control", *preamble(), saves(awake),
-              f"tran 20p {schedule.stop():.3f}n 0 10n"]
+              f"tran 20p {schedule.stop():.3f}n 0 {MAX_STEP_NS:g}n"]
     lines += check_lines(schedule) + vret_lines(schedule)
-    lines += ["let bit_errors = bit_errors + awake_in_sleep",
+    lines += ["let bit_errors = bit_errors + stall_errors + awake_in_sleep",
               "let vret_min_mv = vret_min_v*1000", "let vret_max_mv = vret_max_v*1000",
               *figures("bit_errors", "stall_errors", "awake_in_sleep", "vret_min_mv",
                        "vret_max_mv"),
@@ -338,9 +374,9 @@ def retention_deck(schedule):
     lines = deck_header("Retention at both levels, 40 us asleep each", schedule)
     rails = [f"xm.xarr.xr{r}.vddr" for r in range(16)] + [f"xm.awake{r}" for r in range(16)]
     lines += ["", ".control", *preamble(), saves(rails),
-              f"tran 20p {schedule.stop():.3f}n 0 10n"]
+              f"tran 20p {schedule.stop():.3f}n 0 {MAX_STEP_NS:g}n"]
     lines += check_lines(schedule) + rail_lines(schedule) + vret_lines(schedule)
-    lines += ["let bit_errors = bit_errors + awake_in_sleep",
+    lines += ["let bit_errors = bit_errors + stall_errors + awake_in_sleep",
               "let vret_min_mv = vret_min_v*1000", "let vret_max_mv = vret_max_v*1000",
               *figures("bit_errors", "stall_errors", "awake_in_sleep", "rail_error_mv",
                        "vret_min_mv", "vret_max_mv"),
@@ -351,10 +387,10 @@ def retention_deck(schedule):
 
 def access_deck(schedule):
     lines = deck_header("Read access, clock to output", schedule)
-    lines += ["", ".control", *preamble(), saves(),
+    lines += ["", ".control", *preamble(), saves(["xm.sae", "xm.xcol0.sbl", "xm.xcol0.sblb"]),
               f"tran 10p {schedule.stop():.3f}n 0 10n"]
     lines += check_lines(schedule)
-    lines.append("let read_access = 0")
+    lines += ["let read_access = 0", "let split_at_sae = 1"]
     for number, read in enumerate(schedule.reads):
         if number == 0:
             continue
@@ -362,19 +398,30 @@ def access_deck(schedule):
         previous = schedule.reads[number - 1]["expected"]
         lines.append(f"meas tran ck{number} when v(clk)=vdd/2 rise=1"
                      f" from={edge - 1:.3f}n to={edge + 1:.3f}n")
+
+        # bitline split of slice 0 as the sense amplifier fires
+        lines.append(f"meas tran sae{number} when v(xm.sae)=vdd/2 rise=1"
+                     f" from={edge:.3f}n to={edge + PERIOD_NS / 2:.3f}n")
+        lines.append(f"meas tran sbl{number} find v(xm.xcol0.sbl) at=$&sae{number}")
+        lines.append(f"meas tran sblb{number} find v(xm.xcol0.sblb) at=$&sae{number}")
+        lines.append(f"let split{number} = abs(sbl{number} - sblb{number})")
+        lines.append(f"if split{number} lt split_at_sae")
+        lines.append(f"let split_at_sae = split{number}")
+        lines.append("end")
+
+        # last crossing of each bit that changes, so a glitch does not shorten the figure
         for b in range(8):
             if ((read["expected"] ^ previous) >> b) & 1 == 0:
                 continue
-            direction = "rise" if (read["expected"] >> b) & 1 else "fall"
             name = f"t{number}b{b}"
-            lines.append(f"meas tran {name} when v(do{b})=vdd/2 {direction}=1"
+            lines.append(f"meas tran {name} when v(do{b})=vdd/2 cross=LAST"
                          f" from={edge - PERIOD_NS / 2:.3f}n to={edge + PERIOD_NS:.3f}n")
             lines.append(f"let {name} = {name} - ck{number}")
             lines.append(f"if {name} gt read_access")
             lines.append(f"let read_access = {name}")
             lines.append("end")
-    lines += ["let read_access_ns = read_access*1e9",
-              *figures("read_access_ns", "bit_errors"), ".endc", ".end"]
+    lines += ["let read_access_ns = read_access*1e9", "let split_at_sae_mv = split_at_sae*1000",
+              *figures("read_access_ns", "bit_errors", "split_at_sae_mv"), ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 

@@ -46,12 +46,14 @@ def crossings(time, signal, level, direction=0):
     return time[index] + share * (time[index + 1] - time[index])
 
 
-def wake_reads(time, clock, dout, requests, vdd, window=20e-9, clock_tolerance=2e-9):
+def wake_reads(time, clock, dout, requests, vdd, window=20e-9, late=40e-9, clock_tolerance=2e-9):
     """Time each woken-row read from its CLK rising edge to the last DOUT bit at VDD/2.
 
-    requests holds the nominal CLK rising times of the reads' requests. Each
-    bit must cross within window of its clock edge, and its last crossing
-    there counts, so a glitch does not shorten the figure.
+    requests holds the nominal CLK rising times of the reads' requests. A bit's
+    last crossing within window of its clock edge counts, so a glitch does not
+    shorten the figure. A bit with no crossing there but one before late is a
+    late read, and its first crossing after the window counts, so the figure
+    shows how late it was.
     """
     time = np.asarray(time, dtype=float)
     clock = np.asarray(clock, dtype=float)
@@ -67,6 +69,8 @@ def wake_reads(time, clock, dout, requests, vdd, window=20e-9, clock_tolerance=2
             raise EdgeError(f"DOUT{number} and time differ in length")
     if len(requests) == 0:
         raise EdgeError("no request edge given")
+    if not late >= window:
+        raise EdgeError(f"late limit {late:.3g} s is shorter than the window {window:.3g} s")
     if not vdd > 0:
         raise EdgeError(f"VDD must be positive, got {vdd}")
 
@@ -82,18 +86,23 @@ def wake_reads(time, clock, dout, requests, vdd, window=20e-9, clock_tolerance=2
         if abs(nearest - request) > clock_tolerance:
             raise EdgeError(f"no CLK rising edge within {clock_tolerance:.3g} s of request {request:.6g} s")
 
-        # Take each bit's last crossing in the window
+        # Take each bit's last crossing in the window, or its first late one
         valid = None
         slowest = None
         for number, bit in enumerate(dout):
             edges = crossings(time, bit, half)
-            edges = edges[(edges > nearest) & (edges <= nearest + window)]
-            if len(edges) == 0:
+            inside = edges[(edges > nearest) & (edges <= nearest + window)]
+            after = edges[(edges > nearest + window) & (edges <= nearest + late)]
+            if len(inside) > 0:
+                edge = float(inside[-1])
+            elif len(after) > 0:
+                edge = float(after[0])
+            else:
                 raise EdgeError(
-                    f"DOUT{number} has no edge within {window:.3g} s of the CLK edge at {nearest:.6g} s"
+                    f"DOUT{number} has no edge within {late:.3g} s of the CLK edge at {nearest:.6g} s"
                 )
-            if valid is None or edges[-1] > valid:
-                valid = float(edges[-1])
+            if valid is None or edge > valid:
+                valid = edge
                 slowest = number
         reads.append(WakeRead(float(request), float(nearest), valid, slowest))
     return reads
@@ -113,6 +122,8 @@ def main(argv=None):
                         help="comma-separated CLK rising times of the woken-row reads, in seconds")
     parser.add_argument("--vdd", type=float, required=True, help="supply, in volts")
     parser.add_argument("--window", type=float, default=20e-9, help="search window after the edge, in seconds")
+    parser.add_argument("--late", type=float, default=40e-9,
+                        help="limit of a late bit's first edge after the clock edge, in seconds")
     parser.add_argument("--name", default="wake_read_ns", help="figure name to print")
     arguments = parser.parse_args(argv)
     try:
@@ -123,7 +134,7 @@ def main(argv=None):
     try:
         data = read_wrdata(arguments.file, signals=1 + BITS)
         reads = wake_reads(data.scale, data.signal(0), [data.signal(1 + bit) for bit in range(BITS)],
-                           requests, arguments.vdd, window=arguments.window)
+                           requests, arguments.vdd, window=arguments.window, late=arguments.late)
         worst = worst_wake_read(reads)
     except (WaveformError, EdgeError) as error:
         print(f"error: {error}", file=sys.stderr)

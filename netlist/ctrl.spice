@@ -39,10 +39,11 @@ Ainputs [
 .model ctrl_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p
 
 * controller
-* The Icarus image is built by make rtl. d_cosim's own 1 ns output delay is
-* cut to 100 ps to match the bridges.
+* The Icarus image is built by make rtl. Its outputs are held back by the corner's
+* routed clock-to-output (ctrl_delay, ns), so the array sees them as late as the
+* placed controller will drive them.
 .model ctrl_vlog d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/drowsy_ctrl_cosim.vvp"]
-+ delay=100p
++ delay={ctrl_delay*1e-9}
 Acontroller [
 + clk_dig rst_n_dig ce_dig we_dig a0_dig a1_dig a2_dig a3_dig a4_dig di0_dig di1_dig di2_dig
 + di3_dig di4_dig di5_dig di6_dig di7_dig sleep_dig drowsy_en_dig

@@ -124,10 +124,10 @@ module drowsy_ctrl (
             rowsel <= perform ? request_onehot : 16'b0;
             rden   <= perform && !request_we;
             wren   <= perform && request_we;
-            if (perform) begin
+            if (perform)
                 colsel <= request_addr[0];
-                d      <= request_din;
-            end
+            if (perform && request_we)
+                d <= request_din;
         end
     end
 

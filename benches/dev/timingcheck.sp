@@ -33,7 +33,7 @@ meas tran ws1_up trig v(clk) val=0.9 rise=3 targ v(wsel1) val=0.9 rise=1
 meas tran wlen2_up trig v(clk) val=0.9 rise=3 targ v(wlen) val=0.9 rise=2
 meas tran sae_any max v(sae) from=30n to=50n
 meas tran wlen_first max v(wlen) from=0n to=20n
-meas tran ckd1_up trig v(clk) val=0.9 rise=2 targ v(xt.ckd1) val=0.9 rise=1
+meas tran ckd1_up trig v(clk) val=0.9 rise=2 targ v(xt.ckd1) val=0.9 rise=2
 meas tran ivdd avg i(vdd) from=70n to=80n
 .endc
 .end

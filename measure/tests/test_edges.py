@@ -112,10 +112,22 @@ def test_bit_without_edge_fails():
         wake_reads(time, clk, dout, [10e-9], VDD)
 
 
-def test_edge_outside_window_fails():
+def test_late_edge_prints_its_time():
+    # A bit 25 ns after its clock edge is past the 20 ns window, and the
+    # figure shows it rather than an error
     print("edge past the window")
     time, clk = trace(80e-9)
-    dout = [ramp(time, 35e-9, True) for _ in range(8)]
+    dout = [ramp(time, 22e-9, True) for _ in range(8)]
+    dout[2] = ramp(time, 35e-9, True) - ramp(time, 50e-9, True)
+    worst = worst_wake_read(wake_reads(time, clk, dout, [10e-9], VDD))
+    assert worst.slowest_bit == 2
+    assert worst.time == pytest.approx(35.05e-9 - 10.05e-9, abs=1e-12)
+
+
+def test_edge_past_late_limit_fails():
+    print("edge past the late limit")
+    time, clk = trace(80e-9)
+    dout = [ramp(time, 55e-9, True) for _ in range(8)]
     with pytest.raises(EdgeError, match="no edge within"):
         wake_reads(time, clk, dout, [10e-9], VDD)
 
