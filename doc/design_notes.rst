@@ -35,6 +35,17 @@ Sense enable ahead of the wordline
    precharged by CKD1. RBL stays low after WLEN falls, which also keeps the
    wordline window from opening again before the clock falls.
 
+Wordline chain ahead of the controller
+   The chain raised WEN 1.33 ns and WLEN 1.45 ns after CLK at ss_cold, while
+   the placed controller drives its outputs 1.3 ns after CLK at that corner,
+   so a read right after a write could repeat the write with the old WREN,
+   ROWSEL and D (design review R13). Two more delay stages at L 0.75 now hold
+   CKD1 until 1.87 ns at ss_cold, 1.69 ns at sf_hot, 1.64 ns at fs_hot,
+   1.29 ns at tt and 1.02 ns at ff_hot (0.9 V crossings, ``signoff sim
+   benches/dev/dev.toml timingcheck``, schematic). That is at least 1.44 times
+   ``ctrl_delay`` at every corner. The read access at ss_cold went from
+   3.18 ns to 3.96 ns (``signoff sim ... access --corner ss_cold``, schematic).
+
 Column slice
 ------------
 
@@ -130,6 +141,11 @@ Open lobe read as margin
 ngspice redirection
    ``<`` and ``>`` in a ``.control`` expression are read as file redirection.
    The decks use ``lt`` and ``gt``.
+
+Bitline split not measured
+   ``meas ... find v(a,b)`` stops with "no such vector" in a control block, so
+   the first access run with the split at SAE printed no split. The deck now
+   finds each side of the muxed bitline pair and takes the difference.
 
 Access bench timed out
    The access bench ran with a 1 ns step limit, which over the generator's

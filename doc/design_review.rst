@@ -141,3 +141,48 @@ exist yet or has only run at the typical corner.
      - The access bench must use the extracted column slice once it is drawn.
      - The row ``read_access_extracted`` stays in ``signoff/pending`` until
        the access bench has passed on the extracted column slice.
+
+Review of the first build
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 26 36
+
+   * - id
+     - failing case
+     - fix
+     - run
+   * - R13
+     - The timing chain started from CLK and used the controller's outputs
+       before a routed controller (1.3 ns at ss_cold) had changed them, so a
+       read right after a write could repeat the write or open the old row.
+     - CKD1 is held by a fixed delay of at least 1.25 times the routed
+       clock-to-output at every corner (1.44 times or more, see the design
+       notes). Every macro bench holds the controller's outputs back by the
+       corner's ``ctrl_delay`` at d_cosim. D is loaded by writes only.
+     - Function bench, which writes one row and reads another row of the
+       same column at the next edge: 0 bit errors at tt, ss_cold, ff_hot,
+       sf_hot and fs_hot (``signoff sim ... function --corner NAME``,
+       schematic). Read access at ss_cold 3.96 ns.
+   * - R15
+     - The decks started from the checkerboard they wrote first, so writes
+       that all failed still read back without error.
+     - Each word starts at the complement of its first write. STALL errors
+       count in ``bit_errors``.
+     - A planted weak write driver, ``doc/runs/write_fault.txt``.
+   * - R23
+     - A strobe's toggle flop can make an edge at reset, and d_cosim gives a
+       strobe and the data one delay.
+     - No strobe is used. The chain starts from a fixed delay after CLK, so
+       there is no toggle flop to reset and no strobe-to-data skew.
+     - Function bench from reset, as for R13.
+   * - lesser
+     - The access bench took a bit's first crossing. A wake read past the
+       20 ns window stopped with an error. The bench writer's expected words,
+       sample times and worst picks had no tests. D was reloaded on reads.
+     - The access bench takes each bit's last crossing. A bit with no edge in
+       the window but one within 40 ns reports that edge's time.
+       ``benches/tests`` checks the bench writer, with both orders of each
+       worst pick. D is loaded by writes only.
+     - ``make pytest`` (86 tests), ``make test-rtl``.
