@@ -170,7 +170,10 @@ Review of the first build
        that all failed still read back without error.
      - Each word starts at the complement of its first write. STALL errors
        count in ``bit_errors``.
-     - A planted weak write driver, ``doc/runs/write_fault.txt``.
+     - Function bench on a copy with the write driver's pull-downs starved
+       (W 0.42, L 4): 80 bit errors at ff_hot. At a tenth of their strength
+       every write still completed at tt (0 errors). The retention bench was
+       not run on the copy (``doc/runs/write_fault.txt``).
    * - R23
      - A strobe's toggle flop can make an edge at reset, and d_cosim gives a
        strobe and the data one delay.
