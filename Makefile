@@ -49,7 +49,7 @@ check-generated:
 	@echo "generated files match their generators"
 
 pytest:
-	$(PYTHON) -m pytest -q measure
+	$(PYTHON) -m pytest -q measure benches/tests
 
 signoff: rtl layout
 	$(SIGNOFF) run signoff/column_slice.toml
