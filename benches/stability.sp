@@ -10,33 +10,40 @@
 XR VSS VSS AWAKE VRET VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VSS row
 .ends drowsy_row
 
-* supplies, the reference behind 10 kohm, level and row controls
+* supplies, the reference behind 10 kohm, row controls
 VVDD vdd 0 {vdd}
 VVREF vref_src 0 {vref}
 RVREF vref_src vref 10k
-VLEVEL level_src 0 0
-RLEVEL level_src level 1k
 VAWAKE awake_src 0 0
 RAWAKE awake_src awake 1k
+
+* level: 1 kohm from VDD, pulled to ground by RLOW (1 ohm) for level 0; RLOW at 1 Tohm
+* gives level 1
+VLEVEL level_src 0 {vdd}
+RLEVEL level_src level 1k
+RLOW level 0 1
 
 * the generator; FB is the main amplifier's input, SENSE the discharger amplifier's input
 XG vref level vret fb sd vdd 0 ret_gen_core
 
-* loop breaks: a break is open with 1 GH and 1 F (DC closed, AC driven from its source) and
-* closed with 1 pH and 1 aF, set by alter before each analysis
-LB vret fb 1e9
-CB fb inj 1
-VINJ inj 0 dc 0 ac 1
-LBD vret sd 1e-12
-CBD sd injd 1e-18
-VINJD injd 0 dc 0 ac 0
+* loop breaks by series voltage injection: each source sits between VRET and an amplifier's
+* gate, so the driven side is a gate and the loop stays closed at DC for every operating point
+VINJ fb vret dc 0 ac 1
+VINJD sd vret dc 0 ac 0
 
 * 16 drowsy rows in groups of 1, 7 and 8, each group joined to VRET by a switch resistor:
 * 1 ohm joined (under 1 mV at the rows' nA and far above 1 GHz with their capacitance),
-* 1 Tohm apart
-RSWA vret vreta 1e12
-RSWB vret vretb 1e12
-RSWC vret vretc 1e12
+* 1 Tohm apart; the first case has every row joined
+RSWA vret vreta 1
+RSWB vret vretb 1
+RSWC vret vretc 1
+
+* a group apart is held near the low level through RHx (1 ohm apart, 1 Tohm joined), so its
+* cells keep their states for the next case
+VHOLD hold 0 0.45
+RHA hold vreta 1e12
+RHB hold vretb 1e12
+RHC hold vretc 1e12
 XRA_0 vreta awake vdd 0 drowsy_row
 XRB_0 vretb awake vdd 0 drowsy_row
 XRB_1 vretb awake vdd 0 drowsy_row
@@ -54,113 +61,254 @@ XRC_5 vretc awake vdd 0 drowsy_row
 XRC_6 vretc awake vdd 0 drowsy_row
 XRC_7 vretc awake vdd 0 drowsy_row
 
-* the discharger is engaged by 4 uA pushed into the rail, the average of a row change every
-* 20 ns; the push is 1 Pohm (off) for the main loop cases
-RPUSH vdd vret 1e15
+* pushed current into the rail from a bench current source: a static 50 nA (an off header's
+* leakage) for the main loop, 0.5 to 6 uA to engage the discharger; ISTEP adds 0.4 uA at
+* 2 us for the closed-loop step and is zero at every operating point
+IPUSH vdd vret dc 0
+ISTEP vdd vret pwl(0 0 2u 0 2.02u 0.4u)
 
-* start points for the engaged case, whose operating point is slow to find
+* start points: the engaged discharger's operating point is slow to find; every cell starts
+* from a checkerboard, because a plain operating point of a sleeping row leaves q = qb at
+* mid-rail (checked after the 16-row operating point)
 .nodeset v(vret)=0.49 v(xg.xdis.dg)=0.69 v(xg.fg)=0.91 v(xg.xclp.p)=1.0
+.nodeset v(xra_0.xr.xc0.q)=0 v(xra_0.xr.xc1.qb)=0 v(xra_0.xr.xc2.q)=0 v(xra_0.xr.xc3.qb)=0 v(xra_0.xr.xc4.q)=0 v(xra_0.xr.xc5.qb)=0 v(xra_0.xr.xc6.q)=0 v(xra_0.xr.xc7.qb)=0
+.nodeset v(xra_0.xr.xc8.q)=0 v(xra_0.xr.xc9.qb)=0 v(xra_0.xr.xc10.q)=0 v(xra_0.xr.xc11.qb)=0 v(xra_0.xr.xc12.q)=0 v(xra_0.xr.xc13.qb)=0 v(xra_0.xr.xc14.q)=0 v(xra_0.xr.xc15.qb)=0
+.nodeset v(xrb_0.xr.xc0.q)=0 v(xrb_0.xr.xc1.qb)=0 v(xrb_0.xr.xc2.q)=0 v(xrb_0.xr.xc3.qb)=0 v(xrb_0.xr.xc4.q)=0 v(xrb_0.xr.xc5.qb)=0 v(xrb_0.xr.xc6.q)=0 v(xrb_0.xr.xc7.qb)=0
+.nodeset v(xrb_0.xr.xc8.q)=0 v(xrb_0.xr.xc9.qb)=0 v(xrb_0.xr.xc10.q)=0 v(xrb_0.xr.xc11.qb)=0 v(xrb_0.xr.xc12.q)=0 v(xrb_0.xr.xc13.qb)=0 v(xrb_0.xr.xc14.q)=0 v(xrb_0.xr.xc15.qb)=0
+.nodeset v(xrb_1.xr.xc0.q)=0 v(xrb_1.xr.xc1.qb)=0 v(xrb_1.xr.xc2.q)=0 v(xrb_1.xr.xc3.qb)=0 v(xrb_1.xr.xc4.q)=0 v(xrb_1.xr.xc5.qb)=0 v(xrb_1.xr.xc6.q)=0 v(xrb_1.xr.xc7.qb)=0
+.nodeset v(xrb_1.xr.xc8.q)=0 v(xrb_1.xr.xc9.qb)=0 v(xrb_1.xr.xc10.q)=0 v(xrb_1.xr.xc11.qb)=0 v(xrb_1.xr.xc12.q)=0 v(xrb_1.xr.xc13.qb)=0 v(xrb_1.xr.xc14.q)=0 v(xrb_1.xr.xc15.qb)=0
+.nodeset v(xrb_2.xr.xc0.q)=0 v(xrb_2.xr.xc1.qb)=0 v(xrb_2.xr.xc2.q)=0 v(xrb_2.xr.xc3.qb)=0 v(xrb_2.xr.xc4.q)=0 v(xrb_2.xr.xc5.qb)=0 v(xrb_2.xr.xc6.q)=0 v(xrb_2.xr.xc7.qb)=0
+.nodeset v(xrb_2.xr.xc8.q)=0 v(xrb_2.xr.xc9.qb)=0 v(xrb_2.xr.xc10.q)=0 v(xrb_2.xr.xc11.qb)=0 v(xrb_2.xr.xc12.q)=0 v(xrb_2.xr.xc13.qb)=0 v(xrb_2.xr.xc14.q)=0 v(xrb_2.xr.xc15.qb)=0
+.nodeset v(xrb_3.xr.xc0.q)=0 v(xrb_3.xr.xc1.qb)=0 v(xrb_3.xr.xc2.q)=0 v(xrb_3.xr.xc3.qb)=0 v(xrb_3.xr.xc4.q)=0 v(xrb_3.xr.xc5.qb)=0 v(xrb_3.xr.xc6.q)=0 v(xrb_3.xr.xc7.qb)=0
+.nodeset v(xrb_3.xr.xc8.q)=0 v(xrb_3.xr.xc9.qb)=0 v(xrb_3.xr.xc10.q)=0 v(xrb_3.xr.xc11.qb)=0 v(xrb_3.xr.xc12.q)=0 v(xrb_3.xr.xc13.qb)=0 v(xrb_3.xr.xc14.q)=0 v(xrb_3.xr.xc15.qb)=0
+.nodeset v(xrb_4.xr.xc0.q)=0 v(xrb_4.xr.xc1.qb)=0 v(xrb_4.xr.xc2.q)=0 v(xrb_4.xr.xc3.qb)=0 v(xrb_4.xr.xc4.q)=0 v(xrb_4.xr.xc5.qb)=0 v(xrb_4.xr.xc6.q)=0 v(xrb_4.xr.xc7.qb)=0
+.nodeset v(xrb_4.xr.xc8.q)=0 v(xrb_4.xr.xc9.qb)=0 v(xrb_4.xr.xc10.q)=0 v(xrb_4.xr.xc11.qb)=0 v(xrb_4.xr.xc12.q)=0 v(xrb_4.xr.xc13.qb)=0 v(xrb_4.xr.xc14.q)=0 v(xrb_4.xr.xc15.qb)=0
+.nodeset v(xrb_5.xr.xc0.q)=0 v(xrb_5.xr.xc1.qb)=0 v(xrb_5.xr.xc2.q)=0 v(xrb_5.xr.xc3.qb)=0 v(xrb_5.xr.xc4.q)=0 v(xrb_5.xr.xc5.qb)=0 v(xrb_5.xr.xc6.q)=0 v(xrb_5.xr.xc7.qb)=0
+.nodeset v(xrb_5.xr.xc8.q)=0 v(xrb_5.xr.xc9.qb)=0 v(xrb_5.xr.xc10.q)=0 v(xrb_5.xr.xc11.qb)=0 v(xrb_5.xr.xc12.q)=0 v(xrb_5.xr.xc13.qb)=0 v(xrb_5.xr.xc14.q)=0 v(xrb_5.xr.xc15.qb)=0
+.nodeset v(xrb_6.xr.xc0.q)=0 v(xrb_6.xr.xc1.qb)=0 v(xrb_6.xr.xc2.q)=0 v(xrb_6.xr.xc3.qb)=0 v(xrb_6.xr.xc4.q)=0 v(xrb_6.xr.xc5.qb)=0 v(xrb_6.xr.xc6.q)=0 v(xrb_6.xr.xc7.qb)=0
+.nodeset v(xrb_6.xr.xc8.q)=0 v(xrb_6.xr.xc9.qb)=0 v(xrb_6.xr.xc10.q)=0 v(xrb_6.xr.xc11.qb)=0 v(xrb_6.xr.xc12.q)=0 v(xrb_6.xr.xc13.qb)=0 v(xrb_6.xr.xc14.q)=0 v(xrb_6.xr.xc15.qb)=0
+.nodeset v(xrc_0.xr.xc0.q)=0 v(xrc_0.xr.xc1.qb)=0 v(xrc_0.xr.xc2.q)=0 v(xrc_0.xr.xc3.qb)=0 v(xrc_0.xr.xc4.q)=0 v(xrc_0.xr.xc5.qb)=0 v(xrc_0.xr.xc6.q)=0 v(xrc_0.xr.xc7.qb)=0
+.nodeset v(xrc_0.xr.xc8.q)=0 v(xrc_0.xr.xc9.qb)=0 v(xrc_0.xr.xc10.q)=0 v(xrc_0.xr.xc11.qb)=0 v(xrc_0.xr.xc12.q)=0 v(xrc_0.xr.xc13.qb)=0 v(xrc_0.xr.xc14.q)=0 v(xrc_0.xr.xc15.qb)=0
+.nodeset v(xrc_1.xr.xc0.q)=0 v(xrc_1.xr.xc1.qb)=0 v(xrc_1.xr.xc2.q)=0 v(xrc_1.xr.xc3.qb)=0 v(xrc_1.xr.xc4.q)=0 v(xrc_1.xr.xc5.qb)=0 v(xrc_1.xr.xc6.q)=0 v(xrc_1.xr.xc7.qb)=0
+.nodeset v(xrc_1.xr.xc8.q)=0 v(xrc_1.xr.xc9.qb)=0 v(xrc_1.xr.xc10.q)=0 v(xrc_1.xr.xc11.qb)=0 v(xrc_1.xr.xc12.q)=0 v(xrc_1.xr.xc13.qb)=0 v(xrc_1.xr.xc14.q)=0 v(xrc_1.xr.xc15.qb)=0
+.nodeset v(xrc_2.xr.xc0.q)=0 v(xrc_2.xr.xc1.qb)=0 v(xrc_2.xr.xc2.q)=0 v(xrc_2.xr.xc3.qb)=0 v(xrc_2.xr.xc4.q)=0 v(xrc_2.xr.xc5.qb)=0 v(xrc_2.xr.xc6.q)=0 v(xrc_2.xr.xc7.qb)=0
+.nodeset v(xrc_2.xr.xc8.q)=0 v(xrc_2.xr.xc9.qb)=0 v(xrc_2.xr.xc10.q)=0 v(xrc_2.xr.xc11.qb)=0 v(xrc_2.xr.xc12.q)=0 v(xrc_2.xr.xc13.qb)=0 v(xrc_2.xr.xc14.q)=0 v(xrc_2.xr.xc15.qb)=0
+.nodeset v(xrc_3.xr.xc0.q)=0 v(xrc_3.xr.xc1.qb)=0 v(xrc_3.xr.xc2.q)=0 v(xrc_3.xr.xc3.qb)=0 v(xrc_3.xr.xc4.q)=0 v(xrc_3.xr.xc5.qb)=0 v(xrc_3.xr.xc6.q)=0 v(xrc_3.xr.xc7.qb)=0
+.nodeset v(xrc_3.xr.xc8.q)=0 v(xrc_3.xr.xc9.qb)=0 v(xrc_3.xr.xc10.q)=0 v(xrc_3.xr.xc11.qb)=0 v(xrc_3.xr.xc12.q)=0 v(xrc_3.xr.xc13.qb)=0 v(xrc_3.xr.xc14.q)=0 v(xrc_3.xr.xc15.qb)=0
+.nodeset v(xrc_4.xr.xc0.q)=0 v(xrc_4.xr.xc1.qb)=0 v(xrc_4.xr.xc2.q)=0 v(xrc_4.xr.xc3.qb)=0 v(xrc_4.xr.xc4.q)=0 v(xrc_4.xr.xc5.qb)=0 v(xrc_4.xr.xc6.q)=0 v(xrc_4.xr.xc7.qb)=0
+.nodeset v(xrc_4.xr.xc8.q)=0 v(xrc_4.xr.xc9.qb)=0 v(xrc_4.xr.xc10.q)=0 v(xrc_4.xr.xc11.qb)=0 v(xrc_4.xr.xc12.q)=0 v(xrc_4.xr.xc13.qb)=0 v(xrc_4.xr.xc14.q)=0 v(xrc_4.xr.xc15.qb)=0
+.nodeset v(xrc_5.xr.xc0.q)=0 v(xrc_5.xr.xc1.qb)=0 v(xrc_5.xr.xc2.q)=0 v(xrc_5.xr.xc3.qb)=0 v(xrc_5.xr.xc4.q)=0 v(xrc_5.xr.xc5.qb)=0 v(xrc_5.xr.xc6.q)=0 v(xrc_5.xr.xc7.qb)=0
+.nodeset v(xrc_5.xr.xc8.q)=0 v(xrc_5.xr.xc9.qb)=0 v(xrc_5.xr.xc10.q)=0 v(xrc_5.xr.xc11.qb)=0 v(xrc_5.xr.xc12.q)=0 v(xrc_5.xr.xc13.qb)=0 v(xrc_5.xr.xc14.q)=0 v(xrc_5.xr.xc15.qb)=0
+.nodeset v(xrc_6.xr.xc0.q)=0 v(xrc_6.xr.xc1.qb)=0 v(xrc_6.xr.xc2.q)=0 v(xrc_6.xr.xc3.qb)=0 v(xrc_6.xr.xc4.q)=0 v(xrc_6.xr.xc5.qb)=0 v(xrc_6.xr.xc6.q)=0 v(xrc_6.xr.xc7.qb)=0
+.nodeset v(xrc_6.xr.xc8.q)=0 v(xrc_6.xr.xc9.qb)=0 v(xrc_6.xr.xc10.q)=0 v(xrc_6.xr.xc11.qb)=0 v(xrc_6.xr.xc12.q)=0 v(xrc_6.xr.xc13.qb)=0 v(xrc_6.xr.xc14.q)=0 v(xrc_6.xr.xc15.qb)=0
+.nodeset v(xrc_7.xr.xc0.q)=0 v(xrc_7.xr.xc1.qb)=0 v(xrc_7.xr.xc2.q)=0 v(xrc_7.xr.xc3.qb)=0 v(xrc_7.xr.xc4.q)=0 v(xrc_7.xr.xc5.qb)=0 v(xrc_7.xr.xc6.q)=0 v(xrc_7.xr.xc7.qb)=0
+.nodeset v(xrc_7.xr.xc8.q)=0 v(xrc_7.xr.xc9.qb)=0 v(xrc_7.xr.xc10.q)=0 v(xrc_7.xr.xc11.qb)=0 v(xrc_7.xr.xc12.q)=0 v(xrc_7.xr.xc13.qb)=0 v(xrc_7.xr.xc14.q)=0 v(xrc_7.xr.xc15.qb)=0
 
 .control
 set num_threads=1
-save v(vret) v(fb) v(sd) v(xg.xdis.dg)
-* every analysis opens a new plot, so each figure is kept in a variable as it is found
-* main loop opened at the amplifier input with 0, 1, 8 and 16 drowsy rows; the margin is
-* the angle of the loop gain from -1 at its first unity crossing
-op
-let vret0_mv = v(vret)*1000
-set vret0_v = "$&vret0_mv"
-ac dec 20 0.1 1g
-let loop = -v(vret)/v(fb)
-let mag = db(loop)
-let phase = cph(loop)*180/pi
-meas ac fc0 when mag=0 fall=1
-set fc0_v = "$&fc0"
-meas ac ph0 find phase at=fc0
-let phn = ph0 - 360*floor((ph0 + 180)/360)
-let pm0 = 180 - abs(phn)
-set pm0_v = "$&pm0"
-alter rswa = 1
-ac dec 20 0.1 1g
-let loop = -v(vret)/v(fb)
-let mag = db(loop)
-let phase = cph(loop)*180/pi
-meas ac fc1 when mag=0 fall=1
-meas ac ph1 find phase at=fc1
-let phn = ph1 - 360*floor((ph1 + 180)/360)
-let pm1 = 180 - abs(phn)
-set pm1_v = "$&pm1"
-alter rswb = 1
-ac dec 20 0.1 1g
-let loop = -v(vret)/v(fb)
-let mag = db(loop)
-let phase = cph(loop)*180/pi
-meas ac fc8 when mag=0 fall=1
-meas ac ph8 find phase at=fc8
-let phn = ph8 - 360*floor((ph8 + 180)/360)
-let pm8 = 180 - abs(phn)
-set pm8_v = "$&pm8"
-alter rswc = 1
-op
-let vret16_mv = v(vret)*1000
-set vret16_v = "$&vret16_mv"
-ac dec 20 0.1 1g
-let loop = -v(vret)/v(fb)
-let mag = db(loop)
-let phase = cph(loop)*180/pi
-meas ac fc16 when mag=0 fall=1
-set fc16_v = "$&fc16"
-meas ac ph16 find phase at=fc16
-let phn = ph16 - 360*floor((ph16 + 180)/360)
-let pm16 = 180 - abs(phn)
-set pm16_v = "$&pm16"
-echo "vret0_mv = $vret0_v"
-echo "vret16_mv = $vret16_v"
-* discharger loop opened at its sense input with the main loop closed and 16 rows; the
-* margin is taken at its last unity crossing
-alter lb = 1e-12
-alter cb = 1e-18
-alter vinj ac = 0
-alter lbd = 1e9
-alter cbd = 1
-alter vinjd ac = 1
-alter rpush = 330k
-op
-let dis_vret_mv = v(vret)*1000
-let dis_gate_mv = v(xg.xdis.dg)*1000
-print dis_vret_mv dis_gate_mv
-ac dec 20 0.1 1g
-let loop = -v(vret)/v(sd)
-let mag = db(loop)
-let phase = cph(loop)*180/pi
-* a discharger loop whose gain stays under unity at every frequency can't ring: its margin is
-* taken as 180 degrees, and its peak gain and the rail it holds are printed beside it
-let dis_peak_db = vecmax(mag)
-let pmd = 180
-if dis_peak_db gt 0
-  meas ac fcd when mag=0 fall=last
-  meas ac phd find phase at=fcd
-  let phn = phd - 360*floor((phd + 180)/360)
-  let pmd = 180 - abs(phn)
+save v(vret) v(fb) v(sd) v(xg.xdis.dg) v(xg.fg)
+save v(xra_0.xr.xc0.q) v(xra_0.xr.xc0.qb) v(xra_0.xr.xc1.q) v(xra_0.xr.xc1.qb) v(xra_0.xr.xc2.q) v(xra_0.xr.xc2.qb) v(xra_0.xr.xc3.q) v(xra_0.xr.xc3.qb) v(xra_0.xr.xc4.q) v(xra_0.xr.xc4.qb) v(xra_0.xr.xc5.q) v(xra_0.xr.xc5.qb) v(xra_0.xr.xc6.q) v(xra_0.xr.xc6.qb) v(xra_0.xr.xc7.q) v(xra_0.xr.xc7.qb) v(xra_0.xr.xc8.q) v(xra_0.xr.xc8.qb) v(xra_0.xr.xc9.q) v(xra_0.xr.xc9.qb) v(xra_0.xr.xc10.q) v(xra_0.xr.xc10.qb) v(xra_0.xr.xc11.q) v(xra_0.xr.xc11.qb) v(xra_0.xr.xc12.q) v(xra_0.xr.xc12.qb) v(xra_0.xr.xc13.q) v(xra_0.xr.xc13.qb) v(xra_0.xr.xc14.q) v(xra_0.xr.xc14.qb) v(xra_0.xr.xc15.q) v(xra_0.xr.xc15.qb)
+save v(xrb_0.xr.xc0.q) v(xrb_0.xr.xc0.qb) v(xrb_0.xr.xc1.q) v(xrb_0.xr.xc1.qb) v(xrb_0.xr.xc2.q) v(xrb_0.xr.xc2.qb) v(xrb_0.xr.xc3.q) v(xrb_0.xr.xc3.qb) v(xrb_0.xr.xc4.q) v(xrb_0.xr.xc4.qb) v(xrb_0.xr.xc5.q) v(xrb_0.xr.xc5.qb) v(xrb_0.xr.xc6.q) v(xrb_0.xr.xc6.qb) v(xrb_0.xr.xc7.q) v(xrb_0.xr.xc7.qb) v(xrb_0.xr.xc8.q) v(xrb_0.xr.xc8.qb) v(xrb_0.xr.xc9.q) v(xrb_0.xr.xc9.qb) v(xrb_0.xr.xc10.q) v(xrb_0.xr.xc10.qb) v(xrb_0.xr.xc11.q) v(xrb_0.xr.xc11.qb) v(xrb_0.xr.xc12.q) v(xrb_0.xr.xc12.qb) v(xrb_0.xr.xc13.q) v(xrb_0.xr.xc13.qb) v(xrb_0.xr.xc14.q) v(xrb_0.xr.xc14.qb) v(xrb_0.xr.xc15.q) v(xrb_0.xr.xc15.qb)
+save v(xrb_1.xr.xc0.q) v(xrb_1.xr.xc0.qb) v(xrb_1.xr.xc1.q) v(xrb_1.xr.xc1.qb) v(xrb_1.xr.xc2.q) v(xrb_1.xr.xc2.qb) v(xrb_1.xr.xc3.q) v(xrb_1.xr.xc3.qb) v(xrb_1.xr.xc4.q) v(xrb_1.xr.xc4.qb) v(xrb_1.xr.xc5.q) v(xrb_1.xr.xc5.qb) v(xrb_1.xr.xc6.q) v(xrb_1.xr.xc6.qb) v(xrb_1.xr.xc7.q) v(xrb_1.xr.xc7.qb) v(xrb_1.xr.xc8.q) v(xrb_1.xr.xc8.qb) v(xrb_1.xr.xc9.q) v(xrb_1.xr.xc9.qb) v(xrb_1.xr.xc10.q) v(xrb_1.xr.xc10.qb) v(xrb_1.xr.xc11.q) v(xrb_1.xr.xc11.qb) v(xrb_1.xr.xc12.q) v(xrb_1.xr.xc12.qb) v(xrb_1.xr.xc13.q) v(xrb_1.xr.xc13.qb) v(xrb_1.xr.xc14.q) v(xrb_1.xr.xc14.qb) v(xrb_1.xr.xc15.q) v(xrb_1.xr.xc15.qb)
+save v(xrb_2.xr.xc0.q) v(xrb_2.xr.xc0.qb) v(xrb_2.xr.xc1.q) v(xrb_2.xr.xc1.qb) v(xrb_2.xr.xc2.q) v(xrb_2.xr.xc2.qb) v(xrb_2.xr.xc3.q) v(xrb_2.xr.xc3.qb) v(xrb_2.xr.xc4.q) v(xrb_2.xr.xc4.qb) v(xrb_2.xr.xc5.q) v(xrb_2.xr.xc5.qb) v(xrb_2.xr.xc6.q) v(xrb_2.xr.xc6.qb) v(xrb_2.xr.xc7.q) v(xrb_2.xr.xc7.qb) v(xrb_2.xr.xc8.q) v(xrb_2.xr.xc8.qb) v(xrb_2.xr.xc9.q) v(xrb_2.xr.xc9.qb) v(xrb_2.xr.xc10.q) v(xrb_2.xr.xc10.qb) v(xrb_2.xr.xc11.q) v(xrb_2.xr.xc11.qb) v(xrb_2.xr.xc12.q) v(xrb_2.xr.xc12.qb) v(xrb_2.xr.xc13.q) v(xrb_2.xr.xc13.qb) v(xrb_2.xr.xc14.q) v(xrb_2.xr.xc14.qb) v(xrb_2.xr.xc15.q) v(xrb_2.xr.xc15.qb)
+save v(xrb_3.xr.xc0.q) v(xrb_3.xr.xc0.qb) v(xrb_3.xr.xc1.q) v(xrb_3.xr.xc1.qb) v(xrb_3.xr.xc2.q) v(xrb_3.xr.xc2.qb) v(xrb_3.xr.xc3.q) v(xrb_3.xr.xc3.qb) v(xrb_3.xr.xc4.q) v(xrb_3.xr.xc4.qb) v(xrb_3.xr.xc5.q) v(xrb_3.xr.xc5.qb) v(xrb_3.xr.xc6.q) v(xrb_3.xr.xc6.qb) v(xrb_3.xr.xc7.q) v(xrb_3.xr.xc7.qb) v(xrb_3.xr.xc8.q) v(xrb_3.xr.xc8.qb) v(xrb_3.xr.xc9.q) v(xrb_3.xr.xc9.qb) v(xrb_3.xr.xc10.q) v(xrb_3.xr.xc10.qb) v(xrb_3.xr.xc11.q) v(xrb_3.xr.xc11.qb) v(xrb_3.xr.xc12.q) v(xrb_3.xr.xc12.qb) v(xrb_3.xr.xc13.q) v(xrb_3.xr.xc13.qb) v(xrb_3.xr.xc14.q) v(xrb_3.xr.xc14.qb) v(xrb_3.xr.xc15.q) v(xrb_3.xr.xc15.qb)
+save v(xrb_4.xr.xc0.q) v(xrb_4.xr.xc0.qb) v(xrb_4.xr.xc1.q) v(xrb_4.xr.xc1.qb) v(xrb_4.xr.xc2.q) v(xrb_4.xr.xc2.qb) v(xrb_4.xr.xc3.q) v(xrb_4.xr.xc3.qb) v(xrb_4.xr.xc4.q) v(xrb_4.xr.xc4.qb) v(xrb_4.xr.xc5.q) v(xrb_4.xr.xc5.qb) v(xrb_4.xr.xc6.q) v(xrb_4.xr.xc6.qb) v(xrb_4.xr.xc7.q) v(xrb_4.xr.xc7.qb) v(xrb_4.xr.xc8.q) v(xrb_4.xr.xc8.qb) v(xrb_4.xr.xc9.q) v(xrb_4.xr.xc9.qb) v(xrb_4.xr.xc10.q) v(xrb_4.xr.xc10.qb) v(xrb_4.xr.xc11.q) v(xrb_4.xr.xc11.qb) v(xrb_4.xr.xc12.q) v(xrb_4.xr.xc12.qb) v(xrb_4.xr.xc13.q) v(xrb_4.xr.xc13.qb) v(xrb_4.xr.xc14.q) v(xrb_4.xr.xc14.qb) v(xrb_4.xr.xc15.q) v(xrb_4.xr.xc15.qb)
+save v(xrb_5.xr.xc0.q) v(xrb_5.xr.xc0.qb) v(xrb_5.xr.xc1.q) v(xrb_5.xr.xc1.qb) v(xrb_5.xr.xc2.q) v(xrb_5.xr.xc2.qb) v(xrb_5.xr.xc3.q) v(xrb_5.xr.xc3.qb) v(xrb_5.xr.xc4.q) v(xrb_5.xr.xc4.qb) v(xrb_5.xr.xc5.q) v(xrb_5.xr.xc5.qb) v(xrb_5.xr.xc6.q) v(xrb_5.xr.xc6.qb) v(xrb_5.xr.xc7.q) v(xrb_5.xr.xc7.qb) v(xrb_5.xr.xc8.q) v(xrb_5.xr.xc8.qb) v(xrb_5.xr.xc9.q) v(xrb_5.xr.xc9.qb) v(xrb_5.xr.xc10.q) v(xrb_5.xr.xc10.qb) v(xrb_5.xr.xc11.q) v(xrb_5.xr.xc11.qb) v(xrb_5.xr.xc12.q) v(xrb_5.xr.xc12.qb) v(xrb_5.xr.xc13.q) v(xrb_5.xr.xc13.qb) v(xrb_5.xr.xc14.q) v(xrb_5.xr.xc14.qb) v(xrb_5.xr.xc15.q) v(xrb_5.xr.xc15.qb)
+save v(xrb_6.xr.xc0.q) v(xrb_6.xr.xc0.qb) v(xrb_6.xr.xc1.q) v(xrb_6.xr.xc1.qb) v(xrb_6.xr.xc2.q) v(xrb_6.xr.xc2.qb) v(xrb_6.xr.xc3.q) v(xrb_6.xr.xc3.qb) v(xrb_6.xr.xc4.q) v(xrb_6.xr.xc4.qb) v(xrb_6.xr.xc5.q) v(xrb_6.xr.xc5.qb) v(xrb_6.xr.xc6.q) v(xrb_6.xr.xc6.qb) v(xrb_6.xr.xc7.q) v(xrb_6.xr.xc7.qb) v(xrb_6.xr.xc8.q) v(xrb_6.xr.xc8.qb) v(xrb_6.xr.xc9.q) v(xrb_6.xr.xc9.qb) v(xrb_6.xr.xc10.q) v(xrb_6.xr.xc10.qb) v(xrb_6.xr.xc11.q) v(xrb_6.xr.xc11.qb) v(xrb_6.xr.xc12.q) v(xrb_6.xr.xc12.qb) v(xrb_6.xr.xc13.q) v(xrb_6.xr.xc13.qb) v(xrb_6.xr.xc14.q) v(xrb_6.xr.xc14.qb) v(xrb_6.xr.xc15.q) v(xrb_6.xr.xc15.qb)
+save v(xrc_0.xr.xc0.q) v(xrc_0.xr.xc0.qb) v(xrc_0.xr.xc1.q) v(xrc_0.xr.xc1.qb) v(xrc_0.xr.xc2.q) v(xrc_0.xr.xc2.qb) v(xrc_0.xr.xc3.q) v(xrc_0.xr.xc3.qb) v(xrc_0.xr.xc4.q) v(xrc_0.xr.xc4.qb) v(xrc_0.xr.xc5.q) v(xrc_0.xr.xc5.qb) v(xrc_0.xr.xc6.q) v(xrc_0.xr.xc6.qb) v(xrc_0.xr.xc7.q) v(xrc_0.xr.xc7.qb) v(xrc_0.xr.xc8.q) v(xrc_0.xr.xc8.qb) v(xrc_0.xr.xc9.q) v(xrc_0.xr.xc9.qb) v(xrc_0.xr.xc10.q) v(xrc_0.xr.xc10.qb) v(xrc_0.xr.xc11.q) v(xrc_0.xr.xc11.qb) v(xrc_0.xr.xc12.q) v(xrc_0.xr.xc12.qb) v(xrc_0.xr.xc13.q) v(xrc_0.xr.xc13.qb) v(xrc_0.xr.xc14.q) v(xrc_0.xr.xc14.qb) v(xrc_0.xr.xc15.q) v(xrc_0.xr.xc15.qb)
+save v(xrc_1.xr.xc0.q) v(xrc_1.xr.xc0.qb) v(xrc_1.xr.xc1.q) v(xrc_1.xr.xc1.qb) v(xrc_1.xr.xc2.q) v(xrc_1.xr.xc2.qb) v(xrc_1.xr.xc3.q) v(xrc_1.xr.xc3.qb) v(xrc_1.xr.xc4.q) v(xrc_1.xr.xc4.qb) v(xrc_1.xr.xc5.q) v(xrc_1.xr.xc5.qb) v(xrc_1.xr.xc6.q) v(xrc_1.xr.xc6.qb) v(xrc_1.xr.xc7.q) v(xrc_1.xr.xc7.qb) v(xrc_1.xr.xc8.q) v(xrc_1.xr.xc8.qb) v(xrc_1.xr.xc9.q) v(xrc_1.xr.xc9.qb) v(xrc_1.xr.xc10.q) v(xrc_1.xr.xc10.qb) v(xrc_1.xr.xc11.q) v(xrc_1.xr.xc11.qb) v(xrc_1.xr.xc12.q) v(xrc_1.xr.xc12.qb) v(xrc_1.xr.xc13.q) v(xrc_1.xr.xc13.qb) v(xrc_1.xr.xc14.q) v(xrc_1.xr.xc14.qb) v(xrc_1.xr.xc15.q) v(xrc_1.xr.xc15.qb)
+save v(xrc_2.xr.xc0.q) v(xrc_2.xr.xc0.qb) v(xrc_2.xr.xc1.q) v(xrc_2.xr.xc1.qb) v(xrc_2.xr.xc2.q) v(xrc_2.xr.xc2.qb) v(xrc_2.xr.xc3.q) v(xrc_2.xr.xc3.qb) v(xrc_2.xr.xc4.q) v(xrc_2.xr.xc4.qb) v(xrc_2.xr.xc5.q) v(xrc_2.xr.xc5.qb) v(xrc_2.xr.xc6.q) v(xrc_2.xr.xc6.qb) v(xrc_2.xr.xc7.q) v(xrc_2.xr.xc7.qb) v(xrc_2.xr.xc8.q) v(xrc_2.xr.xc8.qb) v(xrc_2.xr.xc9.q) v(xrc_2.xr.xc9.qb) v(xrc_2.xr.xc10.q) v(xrc_2.xr.xc10.qb) v(xrc_2.xr.xc11.q) v(xrc_2.xr.xc11.qb) v(xrc_2.xr.xc12.q) v(xrc_2.xr.xc12.qb) v(xrc_2.xr.xc13.q) v(xrc_2.xr.xc13.qb) v(xrc_2.xr.xc14.q) v(xrc_2.xr.xc14.qb) v(xrc_2.xr.xc15.q) v(xrc_2.xr.xc15.qb)
+save v(xrc_3.xr.xc0.q) v(xrc_3.xr.xc0.qb) v(xrc_3.xr.xc1.q) v(xrc_3.xr.xc1.qb) v(xrc_3.xr.xc2.q) v(xrc_3.xr.xc2.qb) v(xrc_3.xr.xc3.q) v(xrc_3.xr.xc3.qb) v(xrc_3.xr.xc4.q) v(xrc_3.xr.xc4.qb) v(xrc_3.xr.xc5.q) v(xrc_3.xr.xc5.qb) v(xrc_3.xr.xc6.q) v(xrc_3.xr.xc6.qb) v(xrc_3.xr.xc7.q) v(xrc_3.xr.xc7.qb) v(xrc_3.xr.xc8.q) v(xrc_3.xr.xc8.qb) v(xrc_3.xr.xc9.q) v(xrc_3.xr.xc9.qb) v(xrc_3.xr.xc10.q) v(xrc_3.xr.xc10.qb) v(xrc_3.xr.xc11.q) v(xrc_3.xr.xc11.qb) v(xrc_3.xr.xc12.q) v(xrc_3.xr.xc12.qb) v(xrc_3.xr.xc13.q) v(xrc_3.xr.xc13.qb) v(xrc_3.xr.xc14.q) v(xrc_3.xr.xc14.qb) v(xrc_3.xr.xc15.q) v(xrc_3.xr.xc15.qb)
+save v(xrc_4.xr.xc0.q) v(xrc_4.xr.xc0.qb) v(xrc_4.xr.xc1.q) v(xrc_4.xr.xc1.qb) v(xrc_4.xr.xc2.q) v(xrc_4.xr.xc2.qb) v(xrc_4.xr.xc3.q) v(xrc_4.xr.xc3.qb) v(xrc_4.xr.xc4.q) v(xrc_4.xr.xc4.qb) v(xrc_4.xr.xc5.q) v(xrc_4.xr.xc5.qb) v(xrc_4.xr.xc6.q) v(xrc_4.xr.xc6.qb) v(xrc_4.xr.xc7.q) v(xrc_4.xr.xc7.qb) v(xrc_4.xr.xc8.q) v(xrc_4.xr.xc8.qb) v(xrc_4.xr.xc9.q) v(xrc_4.xr.xc9.qb) v(xrc_4.xr.xc10.q) v(xrc_4.xr.xc10.qb) v(xrc_4.xr.xc11.q) v(xrc_4.xr.xc11.qb) v(xrc_4.xr.xc12.q) v(xrc_4.xr.xc12.qb) v(xrc_4.xr.xc13.q) v(xrc_4.xr.xc13.qb) v(xrc_4.xr.xc14.q) v(xrc_4.xr.xc14.qb) v(xrc_4.xr.xc15.q) v(xrc_4.xr.xc15.qb)
+save v(xrc_5.xr.xc0.q) v(xrc_5.xr.xc0.qb) v(xrc_5.xr.xc1.q) v(xrc_5.xr.xc1.qb) v(xrc_5.xr.xc2.q) v(xrc_5.xr.xc2.qb) v(xrc_5.xr.xc3.q) v(xrc_5.xr.xc3.qb) v(xrc_5.xr.xc4.q) v(xrc_5.xr.xc4.qb) v(xrc_5.xr.xc5.q) v(xrc_5.xr.xc5.qb) v(xrc_5.xr.xc6.q) v(xrc_5.xr.xc6.qb) v(xrc_5.xr.xc7.q) v(xrc_5.xr.xc7.qb) v(xrc_5.xr.xc8.q) v(xrc_5.xr.xc8.qb) v(xrc_5.xr.xc9.q) v(xrc_5.xr.xc9.qb) v(xrc_5.xr.xc10.q) v(xrc_5.xr.xc10.qb) v(xrc_5.xr.xc11.q) v(xrc_5.xr.xc11.qb) v(xrc_5.xr.xc12.q) v(xrc_5.xr.xc12.qb) v(xrc_5.xr.xc13.q) v(xrc_5.xr.xc13.qb) v(xrc_5.xr.xc14.q) v(xrc_5.xr.xc14.qb) v(xrc_5.xr.xc15.q) v(xrc_5.xr.xc15.qb)
+save v(xrc_6.xr.xc0.q) v(xrc_6.xr.xc0.qb) v(xrc_6.xr.xc1.q) v(xrc_6.xr.xc1.qb) v(xrc_6.xr.xc2.q) v(xrc_6.xr.xc2.qb) v(xrc_6.xr.xc3.q) v(xrc_6.xr.xc3.qb) v(xrc_6.xr.xc4.q) v(xrc_6.xr.xc4.qb) v(xrc_6.xr.xc5.q) v(xrc_6.xr.xc5.qb) v(xrc_6.xr.xc6.q) v(xrc_6.xr.xc6.qb) v(xrc_6.xr.xc7.q) v(xrc_6.xr.xc7.qb) v(xrc_6.xr.xc8.q) v(xrc_6.xr.xc8.qb) v(xrc_6.xr.xc9.q) v(xrc_6.xr.xc9.qb) v(xrc_6.xr.xc10.q) v(xrc_6.xr.xc10.qb) v(xrc_6.xr.xc11.q) v(xrc_6.xr.xc11.qb) v(xrc_6.xr.xc12.q) v(xrc_6.xr.xc12.qb) v(xrc_6.xr.xc13.q) v(xrc_6.xr.xc13.qb) v(xrc_6.xr.xc14.q) v(xrc_6.xr.xc14.qb) v(xrc_6.xr.xc15.q) v(xrc_6.xr.xc15.qb)
+save v(xrc_7.xr.xc0.q) v(xrc_7.xr.xc0.qb) v(xrc_7.xr.xc1.q) v(xrc_7.xr.xc1.qb) v(xrc_7.xr.xc2.q) v(xrc_7.xr.xc2.qb) v(xrc_7.xr.xc3.q) v(xrc_7.xr.xc3.qb) v(xrc_7.xr.xc4.q) v(xrc_7.xr.xc4.qb) v(xrc_7.xr.xc5.q) v(xrc_7.xr.xc5.qb) v(xrc_7.xr.xc6.q) v(xrc_7.xr.xc6.qb) v(xrc_7.xr.xc7.q) v(xrc_7.xr.xc7.qb) v(xrc_7.xr.xc8.q) v(xrc_7.xr.xc8.qb) v(xrc_7.xr.xc9.q) v(xrc_7.xr.xc9.qb) v(xrc_7.xr.xc10.q) v(xrc_7.xr.xc10.qb) v(xrc_7.xr.xc11.q) v(xrc_7.xr.xc11.qb) v(xrc_7.xr.xc12.q) v(xrc_7.xr.xc12.qb) v(xrc_7.xr.xc13.q) v(xrc_7.xr.xc13.qb) v(xrc_7.xr.xc14.q) v(xrc_7.xr.xc14.qb) v(xrc_7.xr.xc15.q) v(xrc_7.xr.xc15.qb)
+
+
+* a case's margin is 180 - |phase(fc) - phase0| on the unwrapped phase of -T, where phase0 = 0
+* for both loops (negative feedback) and is checked at 0.01 Hz; a phase that rises past +180
+* at the crossing (the discharger loop with the main loop beside it) counts as a lag past -180.
+* The least over the first and last unity crossings is kept
+set main_least = 1000
+set dis_least = 1000
+foreach k 1 2 3 4 5 6 7 8 9 10 11
+  * set up the case
+  if $k = 1
+    set case = pm_l0_r16
+  end
+  if $k = 2
+    alter ipush dc = 50n
+    set case = pm_l0_r16_push
+  end
+  if $k = 3
+    alter rlow = 1e12
+    set case = pm_l1_r16_push
+  end
+  if $k = 4
+    alter ipush dc = 0
+    set case = pm_l1_r16
+  end
+  if $k = 5
+    alter rswa = 1e12
+    alter rswb = 1e12
+    alter rswc = 1e12
+    alter rha = 1
+    alter rhb = 1
+    alter rhc = 1
+    set case = pm_l1_r0
+  end
+  if $k = 6
+    alter rlow = 1
+    set case = pm_l0_r0
+  end
+  if $k = 7
+    alter rha = 1e12
+    alter rhb = 1e12
+    alter rhc = 1e12
+    alter rswa = 1
+    alter rswb = 1
+    alter rswc = 1
+    alter vinj ac = 0
+    alter vinjd ac = 1
+    alter ipush dc = 0.5u
+    set case = dm_0u5
+  end
+  if $k = 8
+    alter ipush dc = 1u
+    set case = dm_1u
+  end
+  if $k = 9
+    alter ipush dc = 2u
+    set case = dm_2u
+  end
+  if $k = 10
+    alter ipush dc = 4u
+    set case = dm_4u
+  end
+  if $k = 11
+    alter ipush dc = 6u
+    set case = dm_6u
+  end
+
+  * rail and discharger gate of the engaged cases
+  if $k > 6
+    op
+    let rail_mv = v(vret)*1000
+    let gate_mv = v(xg.xdis.dg)*1000
+    echo rail_mv_$case = "$&rail_mv"
+    echo gate_mv_$case = "$&gate_mv"
+  end
+
+  * with every row joined, first and last, check that no cell sits at q = qb
+  if $k = 1
+    op
+  end
+  let check = 0
+  if $k = 1
+    let check = 1
+  end
+  if $k = 11
+    let check = 1
+  end
+  if check = 1
+    let split = 10
+    foreach row xra_0 xrb_0 xrb_1 xrb_2 xrb_3 xrb_4 xrb_5 xrb_6 xrc_0 xrc_1 xrc_2 xrc_3 xrc_4 xrc_5 xrc_6 xrc_7
+      foreach col 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+        let cell = abs(v({$row}.xr.xc{$col}.q) - v({$row}.xr.xc{$col}.qb))
+        if cell < split
+          let split = cell
+        end
+      end
+    end
+    let cell_split_mv = split*1000
+    echo cell_split_mv_$case = "$&cell_split_mv"
+    if $k = 1
+      set cell_split_v = "$&cell_split_mv"
+    else
+      let first = $cell_split_v
+      if cell_split_mv < first
+        set cell_split_v = "$&cell_split_mv"
+      end
+    end
+  end
+
+  * loop gain
+  ac dec 10 0.01 100meg
+  if $k < 7
+    let loop = -v(vret)/v(fb)
+  else
+    let loop = -v(vret)/v(sd)
+  end
+  let mag = db(loop)
+  let ph = cph(loop)*180/pi
+  let npts = length(mag)
+  let mag_dc = mag[0]
+  let mag_hi = mag[npts-1]
+  let ph_dc = ph[0]
+  let ph_dcw = ph_dc - 360*floor((ph_dc + 180)/360)
+
+  * margin, or a negative figure for a loop with no crossing or of the wrong sign
+  let margin = -180
+  let fc = 0
+  if mag_dc > 0
+    if mag_hi < 0
+      meas ac fc_first when mag=0 fall=1
+      meas ac fc_last when mag=0 fall=last
+      meas ac ph_first find ph at=fc_first
+      meas ac ph_last find ph at=fc_last
+      let margin = 180 - max(abs(ph_first - ph_dc), abs(ph_last - ph_dc))
+      let fc = fc_first
+      if abs(ph_last - ph_dc) > abs(ph_first - ph_dc)
+        let fc = fc_last
+      end
+    end
+  end
+  if abs(ph_dcw) > 90
+    let margin = 90 - abs(ph_dcw)
+  end
+  echo $case = "$&margin"
+  echo fc_$case = "$&fc"
+  echo gain_db_$case = "$&mag_dc"
+
+  * keep the least of each loop
+  if $k < 7
+    let least = $main_least
+    if margin < least
+      set main_least = "$&margin"
+    end
+  else
+    let least = $dis_least
+    if margin < least
+      set dis_least = "$&margin"
+    end
+  end
 end
-let pm0 = $pm0_v
-let pm1 = $pm1_v
-let pm8 = $pm8_v
-let pm16 = $pm16_v
-let fc0 = $fc0_v
-let fc16 = $fc16_v
-let phase_margin_deg = pm0
-if pm1 lt phase_margin_deg
-  let phase_margin_deg = pm1
+
+* closed-loop step of the discharger: 2 uA pushed, 0.4 uA more at 2 us
+alter ipush dc = 2u
+alter vinjd ac = 0
+tran 5n 14u
+meas tran step_base avg v(vret) from=1.5u to=2u
+meas tran step_peak max v(vret) from=2u to=14u
+meas tran step_end avg v(vret) from=12u to=14u
+meas tran step_ripple pp v(vret) from=10u to=14u
+meas tran step_gate_ripple pp v(xg.xdis.dg) from=10u to=14u
+let step_rise_mv = (step_end - step_base)*1000
+let step_overshoot_mv = (step_peak - step_end)*1000
+let step_ripple_mv = step_ripple*1000
+let step_gate_ripple_mv = step_gate_ripple*1000
+print step_rise_mv step_overshoot_mv step_ripple_mv step_gate_ripple_mv
+
+let phase_margin_deg = $main_least
+let discharger_margin_deg = $dis_least
+
+* a cell left near q = qb makes the linearisation meaningless: both figures fail
+let cell_split_mv = $cell_split_v
+if cell_split_mv < 100
+  let phase_margin_deg = -1
+  let discharger_margin_deg = -1
 end
-if pm8 lt phase_margin_deg
-  let phase_margin_deg = pm8
-end
-if pm16 lt phase_margin_deg
-  let phase_margin_deg = pm16
-end
-let discharger_margin_deg = pmd
-print pm0 pm1 pm8 pm16 fc0 fc16 dis_peak_db
+print cell_split_mv
 print phase_margin_deg discharger_margin_deg
 .endc
 .end

@@ -86,16 +86,31 @@ Start-up time not found
    is more than 20 mV from its level (71.9 us at tt).
 
 Discharger loop near its edge at the slow corners
-   With the discharger engaged by 4 uA pushed into VRET, the stability
-   bench reads its own loop at 74.8 degrees at tt but 6.2 degrees at ss_cold
-   and 9.0 at fs_hot (signoff run, schematic). Its gain peaks at 40 to 50 dB
-   with a crossover near 4.4 MHz, where the second pole of the 5T OTA and the
-   discharger's gate sits. Putting back a 3 fF Miller capacitor across the
-   discharger did not move the margin. Splitting the poles would need about
-   0.3 pF, which slows the discharger's engagement in a burst, the failure of
-   the note above. Still open: ``discharger_loop`` in ``signoff/pending``.
-   No locked row judges this loop; the bench prints it as
-   ``discharger_margin_deg``.
+   With the discharger engaged by 4 uA pushed into VRET, the first stability
+   bench read its own loop at 74.8 degrees at tt but 6.2 degrees at ss_cold
+   and 9.0 at fs_hot. The gate node and VRET are two high-impedance poles
+   when the clamp holds the follower near cut-off. A 0.5 pF capacitor with
+   2 Mohm in series from the discharger gate to VRET splits them. At ss_cold
+   the discharger loop then reads 93.1, 108.7, 109.9, 101.4 and 93.0 degrees
+   at 0.5, 1, 2, 4 and 6 uA, and a 0.4 uA step at 2 uA overshoots by 3.8 mV
+   and leaves 0.08 mV of ripple (stability bench run at ss_cold on the
+   schematic, cells not yet settled, see below). Its engagement speed in a
+   burst has not been measured since, so ``make dumps`` must be rerun.
+
+Main loop margin with a static push
+   The reworked stability bench pushes a static 50 nA into VRET. At ss_cold
+   this left 57.6 degrees at the high level with the 1.2 pF main compensation
+   capacitor. It is now 1.8 pF, with the level kick capacitor scaled by the
+   same factor so that the kick is unchanged. The least main-loop margin at
+   ss_cold is then 64.6 degrees, and start-up at ss_cold settles in 132.1 us
+   (startup bench, schematic).
+
+Cells at q = qb under the stability bench
+   The stability bench sets a checkerboard ``.nodeset`` on every cell and
+   checks after the 16-row operating point that no cell sits at q = qb. A
+   short test deck with the same nodesets settled every cell, but in the
+   bench every cell still reads q = qb = 208 mV at tt, so both figures print
+   -1 until the cause is found. The per-case margins are printed beside them.
 
 Benches and measurement
 -----------------------

@@ -141,3 +141,60 @@ exist yet or has only run at the typical corner.
      - The access bench must use the extracted column slice once it is drawn.
      - The row ``read_access_extracted`` stays in ``signoff/pending`` until
        the access bench has passed on the extracted column slice.
+
+Review of the first build
+-------------------------
+
+Findings on the rail generator and its stability bench. Figures are from
+schematic runs of the stability bench named in each row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - id
+     - failing case
+     - fix
+     - test or run
+   * - R11
+     - The discharger loop rang at ss_cold with 4 uA pushed.
+     - 0.5 pF with 2 Mohm in series from the discharger gate to VRET.
+     - Stability bench at ss_cold: 93.0 to 109.9 degrees over 0.5 to 6 uA;
+       at tt 85.0 to 107.7 degrees. Not closed: the bench's cell check
+       fails, the other corners and ``make dumps`` are not run, and the
+       error-driven engagement boost is not built.
+   * - R12
+     - The discharger can be on at the main loop's level under mismatch.
+     - Not fixed.
+     - Open: the generator's mismatch run is not built.
+   * - R17
+     - The stability bench passed a loop that crossed -180 degrees, left
+       cells metastable and pushed through 330 kohm.
+     - Margin from the unwrapped phase with its sign, 0.5 to 6 uA from a
+       bench current source, both levels, with and without a 50 nA push,
+       a closed-loop step, a check that no cell sits at q = qb.
+     - Stability bench at tt and ss_cold. Not closed: the operating point
+       still leaves the cells at q = qb in the first cases, so both figures
+       print -1.
+   * - R19
+     - Turn-off from the current limit too slow with an error-driven boost
+       alone.
+     - The gate-driven boost is kept.
+     - Open: ``make dumps`` is not rerun.
+   * - R20
+     - The current limit's sense device does not match the discharger.
+     - The sense unit is the discharger's own device and the limit
+       resistor is 200 kohm, for a limit near 12 uA.
+     - Open: the limit is not measured yet under mismatch.
+   * - R21
+     - Floor and ceiling can't both hold with two offsets.
+     - Not fixed.
+     - Open.
+   * - R24
+     - A loop of the wrong sign printed a positive margin.
+     - The phase at 0.01 Hz is checked against the expected 0 degrees and
+       the figure is negative beyond 90 degrees; a phase that rises past
+       +180 degrees at the crossing counts as a lag.
+     - Stability bench at tt and ss_cold. The swapped-pair circuit fault is
+       not written.
+

@@ -30,13 +30,13 @@ XD3 VRET DG VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 XD4 VRET DG VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XD5 VRET DG VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* current limit at about 6 uA: a seventh unit senses the discharger current, its copy across
-* 320 kohm turns on a pull-down of the gate; the limit keeps the rail from falling faster
-* than the gate can follow when the discharger lets go
+* current limit near 12 uA, twice the largest traffic current: a seventh unit, the same
+* device as the discharger's, senses its current; its copy across 200 kohm turns on a
+* pull-down of the gate, which keeps the rail from falling faster than the gate can follow
 XS SD DG VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSD SD SD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSM VL SD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSR VL VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=43
+XSR VL VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=27
 XSL DG VL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * tail boost while engaged: a degenerated copy of the gate drive, up to about 120 nA, is
@@ -45,4 +45,9 @@ XBN BD DG BS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.
 XBR BS VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=270
 XBD BD BD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XBT TAIL BD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* loop compensation: 0.5 pF from the gate to the rail splits the gate and rail poles, and
+* 2 Mohm in series puts a zero near the rail pole at 0.5 uA, where the loop is slowest
+XRZ DG CZ VSS sky130_fd_pr__res_xhigh_po_0p35 l=270
+XCZ CZ VRET sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 .ends ret_discharger

@@ -13,11 +13,11 @@ XP2 FG FB TAIL TAIL sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8
 XN3 MIR MIR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XN4 FG MIR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* dominant pole at the follower gate, about 1.2 pF: loop crossover near 18 kHz, a quarter of
+* dominant pole at the follower gate, about 1.8 pF: loop crossover near 12 kHz, a sixth of
 * the rail pole with 10 pF of decap and 100 nA in the follower
-XCC FG VSS sky130_fd_pr__cap_mim_m3_1 w=24.35 l=24.35
+XCC FG VSS sky130_fd_pr__cap_mim_m3_1 w=29.8 l=29.8
 
 * level kick: a LEVEL edge moves the follower gate by about the 130 mV its new level needs,
 * because the amplifier alone would take about 8 us to slew it
-XCK FG LVLB sky130_fd_pr__cap_mim_m3_1 w=6.63 l=6.63
+XCK FG LVLB sky130_fd_pr__cap_mim_m3_1 w=8.12 l=8.12
 .ends ret_ota
