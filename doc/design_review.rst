@@ -159,10 +159,11 @@ schematic runs of the stability bench named in each row.
    * - R11
      - The discharger loop rang at ss_cold with 4 uA pushed.
      - 0.5 pF with 2 Mohm in series from the discharger gate to VRET.
-     - Stability bench at ss_cold: 93.0 to 109.9 degrees over 0.5 to 6 uA;
-       at tt 85.0 to 107.7 degrees. Not closed: the bench's cell check
-       fails, the other corners and ``make dumps`` are not run, and the
-       error-driven engagement boost is not built.
+     - Stability bench over 0.5 to 6 uA: 93.0 to 109.9 degrees at ss_cold,
+       85.0 to 107.7 at tt, 81.0 to 108.8 at fs_hot, 83.5 to 112.8 at
+       sf_hot. Not closed: the bench's cell check fails, ff_hot and
+       ``make dumps`` are not run, and the error-driven engagement boost is
+       not built.
    * - R12
      - The discharger can be on at the main loop's level under mismatch.
      - Not fixed.
