@@ -13,6 +13,7 @@ import sys
 # the SPICE line wrapper is shared with the netlist generator
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "scripts"))
 from gen_array import wrap  # noqa: E402
+from gen_divider import HIGH_SHARE, LOW_SHARE  # noqa: E402
 
 PERIOD_NS = 10.0
 HIGH_NS = 5.0
@@ -28,9 +29,6 @@ SETTLE_US = 5.0
 # so the limit only matters in the clock-stopped sleeps, where 10 ns cost most of the run.
 MAX_STEP_NS = 100.0
 
-# designed retention levels as shares of VREF (set by the divider in ret_gen)
-LOW_SHARE = 0.375
-HIGH_SHARE = 0.375 + 0.1 / 1.2
 
 INPUTS = (["RST_N", "CE", "WE"] + [f"A{i}" for i in range(5)] + [f"DI{b}" for b in range(8)]
           + ["SLEEP", "LEVEL", "DROWSY_EN"])
@@ -326,7 +324,7 @@ def rail_lines(schedule):
         for row in range(16):
             name = f"e{number}r{row}"
             lines.append(f"meas tran {name} find v(xm.xarr.xr{row}.vddr) at={pause['end']:.3f}n")
-            lines.append(f"let {name} = abs({name} - vref*{pause['share']:.6f})")
+            lines.append(f"let {name} = abs({name} - vref*{pause['share']:.9f})")
             lines.append(f"if {name} gt rail_error")
             lines.append(f"let rail_error = {name}")
             lines.append("end")

@@ -148,6 +148,9 @@ exist yet or has only run at the typical corner.
 Review of the first build
 -------------------------
 
+The findings below come from the review of the first build. Figures are from
+schematic runs named in each row.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 34 26 36
@@ -155,7 +158,19 @@ Review of the first build
    * - id
      - failing case
      - fix
-     - run
+     - test or run
+   * - R11
+     - The discharger loop rang at ss_cold with 4 uA pushed.
+     - 0.5 pF with 2 Mohm in series from the discharger gate to VRET.
+     - Stability bench over 0.5 to 6 uA: 93.0 to 109.9 degrees at ss_cold,
+       85.0 to 107.7 at tt, 81.0 to 108.8 at fs_hot, 83.5 to 112.8 at
+       sf_hot. Not closed: the bench's cell check fails, ff_hot and
+       ``make dumps`` are not run, and the error-driven engagement boost is
+       not built.
+   * - R12
+     - The discharger can be on at the main loop's level under mismatch.
+     - Not fixed.
+     - Open: the generator's mismatch run is not built.
    * - R13
      - The timing chain started from CLK and used the controller's outputs
        before a routed controller (1.3 ns at ss_cold) had changed them, so a
@@ -168,6 +183,14 @@ Review of the first build
        same column at the next edge: 0 bit errors at tt, ss_cold, ff_hot,
        sf_hot and fs_hot (``signoff sim ... function --corner NAME``,
        schematic). Read access at ss_cold 3.96 ns.
+   * - R14
+     - SLEEP from active mode and DROWSY_EN 0 to 1 drop 15 or 16 rows at
+       once and lift VRET about 120 mV by charge sharing alone.
+     - Those two cases are held to the floor and the return only, with
+       their peak printed; +60 mV applies to row-to-row traffic.
+     - ``make dumps`` at tt (``doc/runs/dumps_tt.txt``, from before this
+       build's generator change). Not rerun at every corner and both levels
+       (listed as ``dumps_corners``).
    * - R15
      - The decks started from the checkerboard they wrote first, so writes
        that all failed still read back without error.
@@ -177,12 +200,63 @@ Review of the first build
        (W 0.42, L 4): 80 bit errors at ff_hot. At a tenth of their strength
        every write still completed at tt (0 errors). The retention bench was
        not run on the copy (``doc/runs/write_fault.txt``).
+   * - R16
+     - ``ratio_pct`` added the bitline power to both states, so the judged
+       figure was mostly bitline leakage.
+     - ``ratio_pct`` is the rails alone (headers from VDD, the nfet
+       switches from VRET). ``ratio_with_bitline_pct``, ``bitline_leak_nw``
+       and ``follower_vdd_nw`` are printed beside it.
+     - Leakage bench at ff_hot, 1.8 V (schematic): 0.0375 % on the rails
+       (0.288 nW against 767.9 nW), 0.589 % with the bitlines, 350.7 nW of
+       follower power from VDD.
+   * - R17
+     - The stability bench passed a loop that crossed -180 degrees, left
+       cells metastable and pushed through 330 kohm.
+     - Margin from the unwrapped phase with its sign, 0.5 to 6 uA from a
+       bench current source, both levels, with and without a 50 nA push,
+       a closed-loop step, a check that no cell sits at q = qb.
+     - Stability bench at tt and ss_cold. Not closed: the operating point
+       still leaves the cells at q = qb in the first cases, so both figures
+       print -1.
+   * - R18
+     - The controller testbench took the controller's own AWAKE as its
+       reference and let two policy bugs through.
+     - A logic bench around the model with an independent reference model.
+     - Not built yet (``logic_bench`` in ``signoff/pending``).
+   * - R19
+     - Turn-off from the current limit too slow with an error-driven boost
+       alone.
+     - The gate-driven boost is kept.
+     - Open: ``make dumps`` is not rerun.
+   * - R20
+     - The current limit's sense device does not match the discharger.
+     - The sense unit is the discharger's own device and the limit
+       resistor is 200 kohm, for a limit near 12 uA.
+     - Open: the limit is not measured yet under mismatch.
+   * - R21
+     - Floor and ceiling can't both hold with two offsets.
+     - Not fixed.
+     - Open.
+   * - R22
+     - A two-flop RST_N synchroniser drops requests at the first two edges
+       with STALL = 0.
+     - The datasheet asks for CE = 0 at those edges; the logic bench flags a
+       request there.
+     - Not built yet: no synchroniser is in the controller, and the logic
+       bench is listed in ``signoff/pending``.
    * - R23
      - A strobe's toggle flop can make an edge at reset, and d_cosim gives a
        strobe and the data one delay.
      - No strobe is used. The chain starts from a fixed delay after CLK, so
        there is no toggle flop to reset and no strobe-to-data skew.
      - Function bench from reset, as for R13.
+   * - R24
+     - A loop of the wrong sign printed a positive margin.
+     - The phase at 0.01 Hz is checked against the expected 0 degrees and
+       the figure is negative beyond 90 degrees; a phase that rises past
+       +180 degrees at the crossing counts as a lag.
+     - Stability bench at tt and ss_cold. The swapped-pair circuit fault is
+       not written.
    * - lesser
      - The access bench took a bit's first crossing. A wake read past the
        20 ns window stopped with an error. The bench writer's expected words,
@@ -192,3 +266,15 @@ Review of the first build
        ``benches/tests`` checks the bench writer, with both orders of each
        worst pick. D is loaded by writes only.
      - ``make pytest`` (86 tests), ``make test-rtl``.
+   * - lesser
+     - The offset bench's test simulator answered a constant; the leakage
+       deck echoed ``header_share_pct`` as a vector; the designed level was
+       typed in three places; the aging bench shifted only the cell
+       pull-ups.
+     - A test simulator decides on BL - BLB against +3.7 and -12.5 mV
+       offsets; ``header_share_pct`` is one number; the level is set once in
+       ``scripts/gen_divider.py`` and the other benches read the tap or
+       import it; ``benches/aging_deck.py`` shifts all 71 pfets of the row
+       and the generator.
+     - ``make pytest``; ``make check-generated``; aging bench at tt
+       (``pfets_shifted = 71``, each moved 30 mV).
