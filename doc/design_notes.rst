@@ -90,13 +90,16 @@ Macro reads inverted on the extracted slice (open)
    With the extracted slice in the macro, the access bench read every one of
    its 32 bits inverted at tt and at ss_cold (``signoff sim
    signoff/islandretentionram.toml access --corner tt``, and the same at
-   ss_cold), so read_access_ns has no value. The same extracted slice decides
-   correctly in the offset bench, where 5 kohm drivers hold the bitlines, and
-   a write of 1 through it into one bit cell stores 1 at tt. The cause is not
-   found yet. Kickback through the slice's wiring (SBL and SBLB each carry
-   about 2.8 fF to TAIL), which only the cells hold back in the macro, is one
-   candidate. A compact sense amplifier with XP, XN, DP and DN wired locally
-   would cut that wiring.
+   ss_cold), so read_access_ns has no value. The bench reads 0x00 and 0xFF
+   in turn, so an inverted read is the previous read's value: the sense
+   amplifier has not settled before SAE falls and resets it, and the output
+   latch keeps the old word. The extraction shows why it is slow. XP and XN
+   carry 16.6 fF of wiring each, 6.3 fF of it between the two on
+   neighbouring tracks, which the latch must swing in opposite directions.
+   The offset bench agrees: at ss_cold it needed 6 ns instead of 3 ns to
+   settle an input 7.5 mV from the trip point. The fix is to separate the
+   XP and XN tracks by a shield and keep them short, with the latch wired
+   locally. Until then the macro benches simulate the schematic slice.
 
 Input pair dummies in LVS
    LVS only drops a dummy when its gate, source and drain are on one net. The
@@ -176,6 +179,14 @@ Cells at q = qb under the stability bench
    short test deck with the same nodesets settled every cell, but in the
    bench every cell still reads q = qb = 208 mV at tt, so both figures print
    -1 until the cause is found. The per-case margins are printed beside them.
+   Three attempts are recorded, none of which settled the cells: the
+   checkerboard nodesets; ngspice's operating point by transient
+   (``optran``), where 2 us from zero does not bring the generator up; and
+   a 100 Gohm resistor from each cell's low node to ground, which carries
+   no current in a held cell and still left a least split of 4.4 mV at tt
+   in the first case (``signoff sim ... stability --corner tt``, stopped
+   after that case). A linearisation at the end of a short transient, which
+   ngspice's ``ac`` does not offer, is the next thing to try.
 
 Benches and measurement
 -----------------------
