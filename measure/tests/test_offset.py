@@ -111,8 +111,12 @@ for line in sys.stdin:
 
 
 def run_bench(tmp_path, answer):
+    return run_with_simulator(tmp_path, FAKE_SIMULATOR.format(python=sys.executable, answer=answer))
+
+
+def run_with_simulator(tmp_path, script):
     simulator = tmp_path / "fake_ngspice"
-    simulator.write_text(FAKE_SIMULATOR.format(python=sys.executable, answer=answer))
+    simulator.write_text(script)
     simulator.chmod(0o755)
     for name in ("header.spice", "cells.spice"):
         (tmp_path / name).write_text("* empty\n")
@@ -174,21 +178,7 @@ for line in sys.stdin:
 @pytest.mark.parametrize("offset_mv", [3.7, -12.5])
 def test_bench_reports_the_simulated_offset(tmp_path, offset_mv):
     print(f"running the bench on a comparator with {offset_mv} mV offset on BL - BLB")
-    simulator = tmp_path / "fake_ngspice"
-    simulator.write_text(OFFSET_SIMULATOR.format(python=sys.executable, offset_mv=offset_mv))
-    simulator.chmod(0o755)
-    for name in ("header.spice", "cells.spice"):
-        (tmp_path / name).write_text("* empty\n")
-    environment = dict(
-        os.environ,
-        NGSPICE=str(simulator),
-        SIGNOFF_HEADER=str(tmp_path / "header.spice"),
-        SIGNOFF_NETLIST=str(tmp_path / "cells.spice"),
-        SIGNOFF_DIR=str(tmp_path),
-        SIGNOFF_VDD="1.8",
-    )
-    result = subprocess.run([sys.executable, str(ROOT / "benches" / "sa_offset.py")],
-                            env=environment, capture_output=True, text=True, timeout=60)
+    result = run_with_simulator(tmp_path, OFFSET_SIMULATOR.format(python=sys.executable, offset_mv=offset_mv))
     assert result.returncode == 0, result.stderr
     found = read_figure(result.stdout, "offset_mv")
     assert abs(found - offset_mv) <= 0.1
