@@ -8,15 +8,15 @@ on-macro generator derives from a 1.2 V reference. A row that is not in use
 stays on VRET, where its leakage power is a small share of that at VDD. A
 request to such a row costs one stall cycle while the row's rail rises.
 
-This is a first cut. Every figure below comes from a schematic simulation
-(estimated wire loads, no extracted layout) and names the run that made it.
-Rows that have not been met or not yet run at every corner are listed in
-``signoff/pending``.
+This is a first cut. The figures below come from schematic simulations of an
+earlier build unless a row says otherwise; the README's results table gives
+this build's figures from its CI run, and the low level is now 0.50 V. Rows
+that have not been met or not yet run at every corner are listed in
+``signoff/pending``. The drawn column slice is shown below; it passes its DRC,
+LVS and systematic-offset checks, but the macro benches still use the
+schematic slice.
 
-Not met in this cut: the hold SNM at the low level at ss_cold and fs_hot
-(the low level is a first guess), the overshoot discharger's loop margin at
-ss_cold and fs_hot, and the plan's 60 mV rail budget under sustained row
-traffic. The model, the controller's flow and the layout are not built yet.
+.. image:: column_slice.png
 
 Pins
 ----
@@ -92,9 +92,11 @@ Retention levels
      - level
      - how it is set
    * - 0
-     - V_L = 0.45 V
-     - divider tap at 0.375 of VREF; a first choice, to be replaced by the
-       level sweep of the hold SNM over all corners
+     - V_L = 0.50 V
+     - divider tap at 50/120 of VREF. ``make level-sweep`` found 0.49 V the
+       lowest tap at which 40 mismatched cells hold 60 mV at every corner
+       (schematic, ``doc/runs/level_sweep.txt``), and 10 mV is added for
+       the rail error
    * - 1
      - V_H = V_L + 100 mV
      - divider tap, margin against aging

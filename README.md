@@ -12,7 +12,7 @@ VREF 1.2 V -> res_xhigh_po divider -> tap mux <- LEVEL
                                          |
                        5T OTA -> nfet_01v8_lvt follower --+--> VRET   bias sink
                          ^----------- feedback -----------+
-         V_L + 30 mV tap -> discharger 5T OTA -> nfet discharger (VRET -> VSS)
+         V_L + 30 mV tap -> discharger 5T OTA -> nfet discharger (VRET -> VSS), R-C from gate to VRET
 
 CLK RST_N CE WE ADDR DIN SLEEP DROWSY_EN
   -> drowsy controller (SystemVerilog, d_cosim) -> AWAKE[15:0] -> rail switch -> VDDR[i] = VDD or VRET
@@ -29,39 +29,43 @@ ngspice through d_cosim and Icarus, with every output driven through a kit
 
 ## Results
 
-Figures from the schematic (estimated wire loads, no extracted layout), from the
-clean-clone CI run of commit 67b0d95 on 2026-12-24 (`.ci/run`, whose `signoff run` ended SIGNOFF OPEN);
-the worst corner of those the row holds. Unmet and unbuilt rows stand in `signoff/pending`.
+Figures from the clean-clone CI run of commit 5455285 on 2026-12-24 (`.ci/run`, 38 min 26 s on
+8 cores, 292 CPU minutes), the worst corner of those the row holds. `signoff run` ended SIGNOFF
+PASS for `signoff/column_slice.toml` and SIGNOFF OPEN for `signoff/islandretentionram.toml`. The
+macro's rows come from the schematic (estimated wire loads): the macro benches still simulate the
+schematic column slice, because the extracted one reads too slowly in the macro (see
+`read_access_extracted` in `signoff/pending`). Unmet and unbuilt rows stand in `signoff/pending`.
 
-| row | limit | figure | where | status |
-|---|---|---|---|---|
-| function_typical, function_corners | 0 bit errors | 0 at every corner | tt, ss_cold, ff_hot, sf_hot, fs_hot | met |
-| retention_errors | 0 bit errors after 40 us asleep at each level | 0 at every corner | all five | met |
-| retention_rail | at most 20 mV from the level | 4.33 mV | sf_hot | met |
-| retention_wake | at most 20 ns | 13.19 ns | ss_cold | met |
-| sa_offset_sigma | at most 10 mV | 4.46 mV, 30 samples | tt | met |
-| sa_offset_systematic | at most 2 mV (extracted slice) | 0.088 mV on the schematic slice | ss_cold | met on the schematic; extracted not run |
-| hold_snm | at least 60 mV, 40 cells a corner | 44.9 mV (58.8 mV at fs_hot; 139.8 mV at tt) | ss_cold | unmet: V_L is a first guess |
-| read_access | at most 5 ns (extracted periphery) | 3.18 ns on the schematic | ss_cold | met on the schematic; extracted not run |
-| leakage_ratio | at most 30 % | 0.59 % (array 4.55 nW drowsy against 772 nW at 1.8 V, bitline current counted in both) | ff_hot, 1.8 V | met |
-| bitline_leakage | reported | 4.26 nW | ff_hot, 1.8 V | reported |
-| standby_current | at most 600 nA | 314.3 nA (VREF 69.9 nA of it) | tt | met |
-| generator_stability | at least 60 degrees | 70.5 degrees (main loop, 0 to 16 drowsy rows) | fs_hot | met |
-| generator_startup | at most 200 us | 99.3 us | ss_cold | met |
-| aging_snm (stretch) | at least 0 mV | 35.4 mV | sf_hot | met |
-| model_agreement, logic_bench, logic_reset, flow rows | see the specification | not built yet | | listed |
+| row | limit | figure | where | view | status |
+|---|---|---|---|---|---|
+| function_typical, function_corners | 0 bit errors | 0 at every corner | all five | schematic | met |
+| retention_errors | 0 bit errors after 40 us asleep at each level | 0 at every corner | all five | schematic | met |
+| retention_rail | at most 20 mV from the level | 4.41 mV | fs_hot | schematic | met |
+| retention_wake | at most 20 ns | 14.06 ns | ss_cold | schematic | met |
+| sa_offset_sigma | at most 10 mV | 5.71 mV, 30 samples | tt | schematic | met |
+| sa_offset_systematic | at most 2 mV | 1.48 mV (0.91 at ss_cold, 1.33 at tt) | ff_hot | extracted slice (`signoff/column_slice.toml`) | met |
+| hold_snm | at least 60 mV, 40 cells a corner | 82.4 mV at V_L = 0.50 V | fs_hot | schematic | met |
+| read_access | at most 5 ns | 4.02 ns | ss_cold | schematic slice; the extracted slice reads wrong in the macro | met on the schematic, listed |
+| leakage_ratio | at most 30 % | 0.073 % | ff_hot, 1.8 V | schematic | met |
+| bitline_leakage | reported | 4.26 nW | ff_hot, 1.8 V | schematic | reported |
+| standby_current | at most 600 nA | 315.4 nA | tt | schematic | met |
+| generator_stability | at least 60 degrees | -1 (bench refuses: cells at q = qb in its first case); its per-case margins in `signoff sim` runs before the merge: least 64.6 degrees (ss_cold), ff_hot not run | all five | schematic | unmet, listed |
+| generator_discharger_stability | at least 60 degrees | -1 (same); per case in the same runs 81.0 to 112.8 degrees over 0.5 to 6 uA, ff_hot not run | all five | schematic | unmet, listed |
+| generator_startup | at most 200 us | 140.5 us | ss_cold | schematic | met |
+| aging_snm (stretch) | at least 0 mV | 34.7 mV, every pfet shifted | sf_hot | schematic | met |
+| area (stretch) | reported | 2248.7 um2 (108.32 x 20.76 um) | | extracted slice (`signoff/column_slice.toml`) | reported |
+| model_agreement, logic_bench, logic_reset, flow rows | see the specification | not built yet | | | listed |
 
-Beside the rows: VRET stays between 443.0 and 615.2 mV in the function and retention benches at
-every corner; the overshoot discharger's own loop has 6.2 degrees of margin at ss_cold and 9.0 at
-fs_hot (open, no row judges it). `make dumps` at tt (`doc/runs/dumps_tt.txt`) meets the plan's
-budgets for one drop, a 16-row burst, SLEEP from active mode, DROWSY_EN 0 to 1 and LEVEL 1 to 0
-asleep; under 50 us of row changes every 20 ns VRET rises 62.4 mV above the level, over the plan's
-60 mV. CPU times and the whole run's time are in `doc/cpu_time.rst`.
+The drawn column slice has zero DRC errors (KLayout deck and Magic's full rules) and matches its
+schematic in Netgen. The low level was set by `make level-sweep` (`doc/runs/level_sweep.txt`,
+`doc/level_sweep.png`). CPU times of the earlier build are in `doc/cpu_time.rst`; this run's
+292 CPU minutes are over the plan's 200 (`ci_time` in `signoff/pending`).
 
 ## Getting started
 
 The project needs the SKY130 kit under `$PDK_ROOT`, ngspice 45 with d_cosim, Icarus Verilog,
-Python 3 with numpy and pytest, and `signoff`, the project's sign-off command (`signoff help`).
+Magic, Netgen, KLayout, Python 3 with numpy, pytest and the klayout module (matplotlib for the
+plots of `make level-sweep`), and `signoff`, the project's sign-off command (`signoff help`).
 Two commands do all of the work on a fresh machine:
 
 | command | what it does |
@@ -73,16 +77,22 @@ The last line of `signoff run` is its verdict. Only `SIGNOFF PASS` is signed off
 means that everything that failed stands in `signoff/pending`, which lists every unmet row and
 every part not built yet with its reason.
 
-Other targets: `make dumps` (VRET under row dumps at typical), `make generated` (types the
+Other targets: `make layout` (draws the column slice into `build/layout/`), `make layout-png`
+(its picture), `make level-sweep` (hold SNM against the low tap at every corner),
+`make crossings` (the shortest block benches at the crossings of the supply, temperature and
+passive ranges), `make dumps` (VRET under row dumps at typical), `make generated` (types the
 generated netlists and decks out again).
 
 ## Layout of the project
 
 | folder | contents |
 |---|---|
-| `netlist/` | one block a file, and the generated levels |
+| `netlist/` | one block a file, and the generated levels and divider |
+| `layout/` | the klayout.db script of the column slice and its picture |
 | `rtl/` | the drowsy controller, its d_cosim wrapper and its testbench |
 | `benches/` | the ngspice decks of the signed rows, their post scripts, `dev/` design benches |
 | `measure/` | hold SNM, offset bisection, wake read timing and waveform reading, with tests |
-| `signoff/` | the locked limits, the configuration and the pending list |
+| `scripts/` | the array and divider writers, the level sweep |
+| `signoff/` | the locked limits, the macro's and the column slice's configurations and the pending list |
+| `tests/faults/` | the planted faults, each a patch applied to a copy |
 | `doc/` | datasheet, design review, design notes, CPU times and recorded runs |
