@@ -85,7 +85,7 @@ $(DUMPS_OUT)/%.txt: benches/%.sp $(DEV_CONFIG) $(wildcard netlist/*.spice)
 
 # hold SNM of 40 mismatched cells against the low tap at every corner; the record goes to
 # doc/runs/level_sweep.txt and the plot to doc/level_sweep.png
-LEVEL_TAPS ?= 45 47 49 51
+LEVEL_TAPS ?= 45 47 48 49 50 51
 
 level-sweep:
 	$(PYTHON) scripts/level_sweep.py $(LEVEL_TAPS)
