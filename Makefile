@@ -6,7 +6,7 @@ CONFIG = signoff/islandretentionram.toml
 DEV_CONFIG = benches/dev/dev.toml
 GEN_CHECK = build/generated
 
-.PHONY: all rtl test-rtl test demo generated check-generated pytest signoff pending dumps level-sweep crossings layout layout-png clean
+.PHONY: all rtl test-rtl test demo generated check-generated pytest signoff pending dumps level-sweep crossings layout layout-png sa-split clean
 
 all: rtl
 
@@ -117,3 +117,7 @@ layout-png: layout
 
 clean:
 	rm -rf build
+
+# sense amplifier offset with mismatch on the input pair alone and on the rest (design review R9)
+sa-split:
+	$(PYTHON) scripts/sa_split.py

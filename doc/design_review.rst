@@ -93,8 +93,11 @@ exist yet or has only run at the typical corner.
      - Minimum latch devices give 16 to 26 mV of sense-amplifier offset.
      - breaks sa_offset_sigma
      - Input pair 6/0.5, latch nfets 4/0.3, latch pfets 1/0.3.
-     - 30-sample run of ``sa_offset`` (4.46 mV at tt). The split run with
-       mismatch on the input pair alone is not run yet.
+     - 30-sample run of ``sa_offset`` in CI. ``make sa-split``
+       (``doc/runs/sa_split.txt``, schematic, tt, 30 samples each) gave
+       5.71 mV with the kit's mismatch on every device, 2.04 mV on the
+       input pair alone and 6.67 mV on everything but the pair, so the pair
+       holds 12.7 % of the variance and the latch and its loads the rest.
    * - R10
      - Bias currents from VREF through res_xhigh_po move by -18 % and +32 %
        over corners, which erodes the sink margin and the standby budget.
