@@ -1,7 +1,9 @@
 * Rail generator loop stability
 * One generator with 16 drowsy rows, taken through its load cases one after another with
-* alter, so that the deck holds 16 rows and not 41 (each sky130 transistor costs ngspice
-* about 0.8 MB here, and five corners of this bench run side by side in CI)
+* alter. The groups of 1, 7 and 8 rows are each one row whose rail current is multiplied,
+* which is exact for rows of one state and no mismatch: each sky130 transistor costs ngspice
+* about 0.8 MB and 57 ms of set-up here, and every operating point of 16 separate rows took
+* a minute or more
 .include $ROOT/netlist/row.spice
 .include $ROOT/netlist/ret_gen.spice
 
@@ -44,22 +46,16 @@ VHOLD hold 0 0.5
 RHA hold vreta 1e12
 RHB hold vretb 1e12
 RHC hold vretc 1e12
-XRA_0 vreta awake vdd 0 drowsy_row
-XRB_0 vretb awake vdd 0 drowsy_row
-XRB_1 vretb awake vdd 0 drowsy_row
-XRB_2 vretb awake vdd 0 drowsy_row
-XRB_3 vretb awake vdd 0 drowsy_row
-XRB_4 vretb awake vdd 0 drowsy_row
-XRB_5 vretb awake vdd 0 drowsy_row
-XRB_6 vretb awake vdd 0 drowsy_row
-XRC_0 vretc awake vdd 0 drowsy_row
-XRC_1 vretc awake vdd 0 drowsy_row
-XRC_2 vretc awake vdd 0 drowsy_row
-XRC_3 vretc awake vdd 0 drowsy_row
-XRC_4 vretc awake vdd 0 drowsy_row
-XRC_5 vretc awake vdd 0 drowsy_row
-XRC_6 vretc awake vdd 0 drowsy_row
-XRC_7 vretc awake vdd 0 drowsy_row
+
+* a group of n rows is one row whose rail current is drawn n times: a 0 V sense in its rail,
+* and a copy of n - 1 times that current from the group's node
+XRA vreta awake vdd 0 drowsy_row
+VSB vretb rowb 0
+XRB rowb awake vdd 0 drowsy_row
+FRB vretb 0 VSB 6
+VSC vretc rowc 0
+XRC rowc awake vdd 0 drowsy_row
+FRC vretc 0 VSC 7
 
 * pushed current into the rail from a bench current source: a static 50 nA (an off header's
 * leakage) for the main loop, 0.5 to 6 uA to engage the discharger; ISTEP adds 0.4 uA at
@@ -67,62 +63,74 @@ XRC_7 vretc awake vdd 0 drowsy_row
 IPUSH vdd vret dc 0
 ISTEP vdd vret pwl(0 0 2u 0 2.02u 0.4u)
 
-* start points: the engaged discharger's operating point is slow to find; every cell starts
-* from a checkerboard, because a plain operating point of a sleeping row leaves q = qb at
-* mid-rail (checked after the 16-row operating point)
+* start point of the engaged discharger, which is slow to find
 .nodeset v(vret)=0.49 v(xg.xdis.dg)=0.69 v(xg.fg)=0.91 v(xg.xclp.p)=1.0
-.nodeset v(xra_0.xr.xc0.q)=0 v(xra_0.xr.xc1.qb)=0 v(xra_0.xr.xc2.q)=0 v(xra_0.xr.xc3.qb)=0 v(xra_0.xr.xc4.q)=0 v(xra_0.xr.xc5.qb)=0 v(xra_0.xr.xc6.q)=0 v(xra_0.xr.xc7.qb)=0
-.nodeset v(xra_0.xr.xc8.q)=0 v(xra_0.xr.xc9.qb)=0 v(xra_0.xr.xc10.q)=0 v(xra_0.xr.xc11.qb)=0 v(xra_0.xr.xc12.q)=0 v(xra_0.xr.xc13.qb)=0 v(xra_0.xr.xc14.q)=0 v(xra_0.xr.xc15.qb)=0
-.nodeset v(xrb_0.xr.xc0.q)=0 v(xrb_0.xr.xc1.qb)=0 v(xrb_0.xr.xc2.q)=0 v(xrb_0.xr.xc3.qb)=0 v(xrb_0.xr.xc4.q)=0 v(xrb_0.xr.xc5.qb)=0 v(xrb_0.xr.xc6.q)=0 v(xrb_0.xr.xc7.qb)=0
-.nodeset v(xrb_0.xr.xc8.q)=0 v(xrb_0.xr.xc9.qb)=0 v(xrb_0.xr.xc10.q)=0 v(xrb_0.xr.xc11.qb)=0 v(xrb_0.xr.xc12.q)=0 v(xrb_0.xr.xc13.qb)=0 v(xrb_0.xr.xc14.q)=0 v(xrb_0.xr.xc15.qb)=0
-.nodeset v(xrb_1.xr.xc0.q)=0 v(xrb_1.xr.xc1.qb)=0 v(xrb_1.xr.xc2.q)=0 v(xrb_1.xr.xc3.qb)=0 v(xrb_1.xr.xc4.q)=0 v(xrb_1.xr.xc5.qb)=0 v(xrb_1.xr.xc6.q)=0 v(xrb_1.xr.xc7.qb)=0
-.nodeset v(xrb_1.xr.xc8.q)=0 v(xrb_1.xr.xc9.qb)=0 v(xrb_1.xr.xc10.q)=0 v(xrb_1.xr.xc11.qb)=0 v(xrb_1.xr.xc12.q)=0 v(xrb_1.xr.xc13.qb)=0 v(xrb_1.xr.xc14.q)=0 v(xrb_1.xr.xc15.qb)=0
-.nodeset v(xrb_2.xr.xc0.q)=0 v(xrb_2.xr.xc1.qb)=0 v(xrb_2.xr.xc2.q)=0 v(xrb_2.xr.xc3.qb)=0 v(xrb_2.xr.xc4.q)=0 v(xrb_2.xr.xc5.qb)=0 v(xrb_2.xr.xc6.q)=0 v(xrb_2.xr.xc7.qb)=0
-.nodeset v(xrb_2.xr.xc8.q)=0 v(xrb_2.xr.xc9.qb)=0 v(xrb_2.xr.xc10.q)=0 v(xrb_2.xr.xc11.qb)=0 v(xrb_2.xr.xc12.q)=0 v(xrb_2.xr.xc13.qb)=0 v(xrb_2.xr.xc14.q)=0 v(xrb_2.xr.xc15.qb)=0
-.nodeset v(xrb_3.xr.xc0.q)=0 v(xrb_3.xr.xc1.qb)=0 v(xrb_3.xr.xc2.q)=0 v(xrb_3.xr.xc3.qb)=0 v(xrb_3.xr.xc4.q)=0 v(xrb_3.xr.xc5.qb)=0 v(xrb_3.xr.xc6.q)=0 v(xrb_3.xr.xc7.qb)=0
-.nodeset v(xrb_3.xr.xc8.q)=0 v(xrb_3.xr.xc9.qb)=0 v(xrb_3.xr.xc10.q)=0 v(xrb_3.xr.xc11.qb)=0 v(xrb_3.xr.xc12.q)=0 v(xrb_3.xr.xc13.qb)=0 v(xrb_3.xr.xc14.q)=0 v(xrb_3.xr.xc15.qb)=0
-.nodeset v(xrb_4.xr.xc0.q)=0 v(xrb_4.xr.xc1.qb)=0 v(xrb_4.xr.xc2.q)=0 v(xrb_4.xr.xc3.qb)=0 v(xrb_4.xr.xc4.q)=0 v(xrb_4.xr.xc5.qb)=0 v(xrb_4.xr.xc6.q)=0 v(xrb_4.xr.xc7.qb)=0
-.nodeset v(xrb_4.xr.xc8.q)=0 v(xrb_4.xr.xc9.qb)=0 v(xrb_4.xr.xc10.q)=0 v(xrb_4.xr.xc11.qb)=0 v(xrb_4.xr.xc12.q)=0 v(xrb_4.xr.xc13.qb)=0 v(xrb_4.xr.xc14.q)=0 v(xrb_4.xr.xc15.qb)=0
-.nodeset v(xrb_5.xr.xc0.q)=0 v(xrb_5.xr.xc1.qb)=0 v(xrb_5.xr.xc2.q)=0 v(xrb_5.xr.xc3.qb)=0 v(xrb_5.xr.xc4.q)=0 v(xrb_5.xr.xc5.qb)=0 v(xrb_5.xr.xc6.q)=0 v(xrb_5.xr.xc7.qb)=0
-.nodeset v(xrb_5.xr.xc8.q)=0 v(xrb_5.xr.xc9.qb)=0 v(xrb_5.xr.xc10.q)=0 v(xrb_5.xr.xc11.qb)=0 v(xrb_5.xr.xc12.q)=0 v(xrb_5.xr.xc13.qb)=0 v(xrb_5.xr.xc14.q)=0 v(xrb_5.xr.xc15.qb)=0
-.nodeset v(xrb_6.xr.xc0.q)=0 v(xrb_6.xr.xc1.qb)=0 v(xrb_6.xr.xc2.q)=0 v(xrb_6.xr.xc3.qb)=0 v(xrb_6.xr.xc4.q)=0 v(xrb_6.xr.xc5.qb)=0 v(xrb_6.xr.xc6.q)=0 v(xrb_6.xr.xc7.qb)=0
-.nodeset v(xrb_6.xr.xc8.q)=0 v(xrb_6.xr.xc9.qb)=0 v(xrb_6.xr.xc10.q)=0 v(xrb_6.xr.xc11.qb)=0 v(xrb_6.xr.xc12.q)=0 v(xrb_6.xr.xc13.qb)=0 v(xrb_6.xr.xc14.q)=0 v(xrb_6.xr.xc15.qb)=0
-.nodeset v(xrc_0.xr.xc0.q)=0 v(xrc_0.xr.xc1.qb)=0 v(xrc_0.xr.xc2.q)=0 v(xrc_0.xr.xc3.qb)=0 v(xrc_0.xr.xc4.q)=0 v(xrc_0.xr.xc5.qb)=0 v(xrc_0.xr.xc6.q)=0 v(xrc_0.xr.xc7.qb)=0
-.nodeset v(xrc_0.xr.xc8.q)=0 v(xrc_0.xr.xc9.qb)=0 v(xrc_0.xr.xc10.q)=0 v(xrc_0.xr.xc11.qb)=0 v(xrc_0.xr.xc12.q)=0 v(xrc_0.xr.xc13.qb)=0 v(xrc_0.xr.xc14.q)=0 v(xrc_0.xr.xc15.qb)=0
-.nodeset v(xrc_1.xr.xc0.q)=0 v(xrc_1.xr.xc1.qb)=0 v(xrc_1.xr.xc2.q)=0 v(xrc_1.xr.xc3.qb)=0 v(xrc_1.xr.xc4.q)=0 v(xrc_1.xr.xc5.qb)=0 v(xrc_1.xr.xc6.q)=0 v(xrc_1.xr.xc7.qb)=0
-.nodeset v(xrc_1.xr.xc8.q)=0 v(xrc_1.xr.xc9.qb)=0 v(xrc_1.xr.xc10.q)=0 v(xrc_1.xr.xc11.qb)=0 v(xrc_1.xr.xc12.q)=0 v(xrc_1.xr.xc13.qb)=0 v(xrc_1.xr.xc14.q)=0 v(xrc_1.xr.xc15.qb)=0
-.nodeset v(xrc_2.xr.xc0.q)=0 v(xrc_2.xr.xc1.qb)=0 v(xrc_2.xr.xc2.q)=0 v(xrc_2.xr.xc3.qb)=0 v(xrc_2.xr.xc4.q)=0 v(xrc_2.xr.xc5.qb)=0 v(xrc_2.xr.xc6.q)=0 v(xrc_2.xr.xc7.qb)=0
-.nodeset v(xrc_2.xr.xc8.q)=0 v(xrc_2.xr.xc9.qb)=0 v(xrc_2.xr.xc10.q)=0 v(xrc_2.xr.xc11.qb)=0 v(xrc_2.xr.xc12.q)=0 v(xrc_2.xr.xc13.qb)=0 v(xrc_2.xr.xc14.q)=0 v(xrc_2.xr.xc15.qb)=0
-.nodeset v(xrc_3.xr.xc0.q)=0 v(xrc_3.xr.xc1.qb)=0 v(xrc_3.xr.xc2.q)=0 v(xrc_3.xr.xc3.qb)=0 v(xrc_3.xr.xc4.q)=0 v(xrc_3.xr.xc5.qb)=0 v(xrc_3.xr.xc6.q)=0 v(xrc_3.xr.xc7.qb)=0
-.nodeset v(xrc_3.xr.xc8.q)=0 v(xrc_3.xr.xc9.qb)=0 v(xrc_3.xr.xc10.q)=0 v(xrc_3.xr.xc11.qb)=0 v(xrc_3.xr.xc12.q)=0 v(xrc_3.xr.xc13.qb)=0 v(xrc_3.xr.xc14.q)=0 v(xrc_3.xr.xc15.qb)=0
-.nodeset v(xrc_4.xr.xc0.q)=0 v(xrc_4.xr.xc1.qb)=0 v(xrc_4.xr.xc2.q)=0 v(xrc_4.xr.xc3.qb)=0 v(xrc_4.xr.xc4.q)=0 v(xrc_4.xr.xc5.qb)=0 v(xrc_4.xr.xc6.q)=0 v(xrc_4.xr.xc7.qb)=0
-.nodeset v(xrc_4.xr.xc8.q)=0 v(xrc_4.xr.xc9.qb)=0 v(xrc_4.xr.xc10.q)=0 v(xrc_4.xr.xc11.qb)=0 v(xrc_4.xr.xc12.q)=0 v(xrc_4.xr.xc13.qb)=0 v(xrc_4.xr.xc14.q)=0 v(xrc_4.xr.xc15.qb)=0
-.nodeset v(xrc_5.xr.xc0.q)=0 v(xrc_5.xr.xc1.qb)=0 v(xrc_5.xr.xc2.q)=0 v(xrc_5.xr.xc3.qb)=0 v(xrc_5.xr.xc4.q)=0 v(xrc_5.xr.xc5.qb)=0 v(xrc_5.xr.xc6.q)=0 v(xrc_5.xr.xc7.qb)=0
-.nodeset v(xrc_5.xr.xc8.q)=0 v(xrc_5.xr.xc9.qb)=0 v(xrc_5.xr.xc10.q)=0 v(xrc_5.xr.xc11.qb)=0 v(xrc_5.xr.xc12.q)=0 v(xrc_5.xr.xc13.qb)=0 v(xrc_5.xr.xc14.q)=0 v(xrc_5.xr.xc15.qb)=0
-.nodeset v(xrc_6.xr.xc0.q)=0 v(xrc_6.xr.xc1.qb)=0 v(xrc_6.xr.xc2.q)=0 v(xrc_6.xr.xc3.qb)=0 v(xrc_6.xr.xc4.q)=0 v(xrc_6.xr.xc5.qb)=0 v(xrc_6.xr.xc6.q)=0 v(xrc_6.xr.xc7.qb)=0
-.nodeset v(xrc_6.xr.xc8.q)=0 v(xrc_6.xr.xc9.qb)=0 v(xrc_6.xr.xc10.q)=0 v(xrc_6.xr.xc11.qb)=0 v(xrc_6.xr.xc12.q)=0 v(xrc_6.xr.xc13.qb)=0 v(xrc_6.xr.xc14.q)=0 v(xrc_6.xr.xc15.qb)=0
-.nodeset v(xrc_7.xr.xc0.q)=0 v(xrc_7.xr.xc1.qb)=0 v(xrc_7.xr.xc2.q)=0 v(xrc_7.xr.xc3.qb)=0 v(xrc_7.xr.xc4.q)=0 v(xrc_7.xr.xc5.qb)=0 v(xrc_7.xr.xc6.q)=0 v(xrc_7.xr.xc7.qb)=0
-.nodeset v(xrc_7.xr.xc8.q)=0 v(xrc_7.xr.xc9.qb)=0 v(xrc_7.xr.xc10.q)=0 v(xrc_7.xr.xc11.qb)=0 v(xrc_7.xr.xc12.q)=0 v(xrc_7.xr.xc13.qb)=0 v(xrc_7.xr.xc14.q)=0 v(xrc_7.xr.xc15.qb)=0
+
+* cell holders: a plain operating point of a sleeping row leaves every cell at q = qb near
+* mid-rail, and no nodeset, .ic or transient can seed the operating point that ac solves for
+* itself. A 1 MH inductor from each cell's low node to ground pins a checkerboard at DC and
+* is open where the loops cross (69 Gohm at 11 kHz); 1 TH made the transient's first step
+* fail. A held cell's low node sits within microvolts of ground by itself, so the holder
+* carries only the node's leakage, which would otherwise flow through the cell's pull-down to
+* the same ground; its largest current is printed, and the cell check below still runs
+LHra_0 xra.xr.xc0.q 0 1e6
+LHra_1 xra.xr.xc1.qb 0 1e6
+LHra_2 xra.xr.xc2.q 0 1e6
+LHra_3 xra.xr.xc3.qb 0 1e6
+LHra_4 xra.xr.xc4.q 0 1e6
+LHra_5 xra.xr.xc5.qb 0 1e6
+LHra_6 xra.xr.xc6.q 0 1e6
+LHra_7 xra.xr.xc7.qb 0 1e6
+LHra_8 xra.xr.xc8.q 0 1e6
+LHra_9 xra.xr.xc9.qb 0 1e6
+LHra_10 xra.xr.xc10.q 0 1e6
+LHra_11 xra.xr.xc11.qb 0 1e6
+LHra_12 xra.xr.xc12.q 0 1e6
+LHra_13 xra.xr.xc13.qb 0 1e6
+LHra_14 xra.xr.xc14.q 0 1e6
+LHra_15 xra.xr.xc15.qb 0 1e6
+LHrb_0 xrb.xr.xc0.q 0 1e6
+LHrb_1 xrb.xr.xc1.qb 0 1e6
+LHrb_2 xrb.xr.xc2.q 0 1e6
+LHrb_3 xrb.xr.xc3.qb 0 1e6
+LHrb_4 xrb.xr.xc4.q 0 1e6
+LHrb_5 xrb.xr.xc5.qb 0 1e6
+LHrb_6 xrb.xr.xc6.q 0 1e6
+LHrb_7 xrb.xr.xc7.qb 0 1e6
+LHrb_8 xrb.xr.xc8.q 0 1e6
+LHrb_9 xrb.xr.xc9.qb 0 1e6
+LHrb_10 xrb.xr.xc10.q 0 1e6
+LHrb_11 xrb.xr.xc11.qb 0 1e6
+LHrb_12 xrb.xr.xc12.q 0 1e6
+LHrb_13 xrb.xr.xc13.qb 0 1e6
+LHrb_14 xrb.xr.xc14.q 0 1e6
+LHrb_15 xrb.xr.xc15.qb 0 1e6
+LHrc_0 xrc.xr.xc0.q 0 1e6
+LHrc_1 xrc.xr.xc1.qb 0 1e6
+LHrc_2 xrc.xr.xc2.q 0 1e6
+LHrc_3 xrc.xr.xc3.qb 0 1e6
+LHrc_4 xrc.xr.xc4.q 0 1e6
+LHrc_5 xrc.xr.xc5.qb 0 1e6
+LHrc_6 xrc.xr.xc6.q 0 1e6
+LHrc_7 xrc.xr.xc7.qb 0 1e6
+LHrc_8 xrc.xr.xc8.q 0 1e6
+LHrc_9 xrc.xr.xc9.qb 0 1e6
+LHrc_10 xrc.xr.xc10.q 0 1e6
+LHrc_11 xrc.xr.xc11.qb 0 1e6
+LHrc_12 xrc.xr.xc12.q 0 1e6
+LHrc_13 xrc.xr.xc13.qb 0 1e6
+LHrc_14 xrc.xr.xc14.q 0 1e6
+LHrc_15 xrc.xr.xc15.qb 0 1e6
 
 .control
 set num_threads=1
 save v(vret) v(fb) v(sd) v(xg.xdis.dg) v(xg.fg)
-save v(xra_0.xr.xc0.q) v(xra_0.xr.xc0.qb) v(xra_0.xr.xc1.q) v(xra_0.xr.xc1.qb) v(xra_0.xr.xc2.q) v(xra_0.xr.xc2.qb) v(xra_0.xr.xc3.q) v(xra_0.xr.xc3.qb) v(xra_0.xr.xc4.q) v(xra_0.xr.xc4.qb) v(xra_0.xr.xc5.q) v(xra_0.xr.xc5.qb) v(xra_0.xr.xc6.q) v(xra_0.xr.xc6.qb) v(xra_0.xr.xc7.q) v(xra_0.xr.xc7.qb) v(xra_0.xr.xc8.q) v(xra_0.xr.xc8.qb) v(xra_0.xr.xc9.q) v(xra_0.xr.xc9.qb) v(xra_0.xr.xc10.q) v(xra_0.xr.xc10.qb) v(xra_0.xr.xc11.q) v(xra_0.xr.xc11.qb) v(xra_0.xr.xc12.q) v(xra_0.xr.xc12.qb) v(xra_0.xr.xc13.q) v(xra_0.xr.xc13.qb) v(xra_0.xr.xc14.q) v(xra_0.xr.xc14.qb) v(xra_0.xr.xc15.q) v(xra_0.xr.xc15.qb)
-save v(xrb_0.xr.xc0.q) v(xrb_0.xr.xc0.qb) v(xrb_0.xr.xc1.q) v(xrb_0.xr.xc1.qb) v(xrb_0.xr.xc2.q) v(xrb_0.xr.xc2.qb) v(xrb_0.xr.xc3.q) v(xrb_0.xr.xc3.qb) v(xrb_0.xr.xc4.q) v(xrb_0.xr.xc4.qb) v(xrb_0.xr.xc5.q) v(xrb_0.xr.xc5.qb) v(xrb_0.xr.xc6.q) v(xrb_0.xr.xc6.qb) v(xrb_0.xr.xc7.q) v(xrb_0.xr.xc7.qb) v(xrb_0.xr.xc8.q) v(xrb_0.xr.xc8.qb) v(xrb_0.xr.xc9.q) v(xrb_0.xr.xc9.qb) v(xrb_0.xr.xc10.q) v(xrb_0.xr.xc10.qb) v(xrb_0.xr.xc11.q) v(xrb_0.xr.xc11.qb) v(xrb_0.xr.xc12.q) v(xrb_0.xr.xc12.qb) v(xrb_0.xr.xc13.q) v(xrb_0.xr.xc13.qb) v(xrb_0.xr.xc14.q) v(xrb_0.xr.xc14.qb) v(xrb_0.xr.xc15.q) v(xrb_0.xr.xc15.qb)
-save v(xrb_1.xr.xc0.q) v(xrb_1.xr.xc0.qb) v(xrb_1.xr.xc1.q) v(xrb_1.xr.xc1.qb) v(xrb_1.xr.xc2.q) v(xrb_1.xr.xc2.qb) v(xrb_1.xr.xc3.q) v(xrb_1.xr.xc3.qb) v(xrb_1.xr.xc4.q) v(xrb_1.xr.xc4.qb) v(xrb_1.xr.xc5.q) v(xrb_1.xr.xc5.qb) v(xrb_1.xr.xc6.q) v(xrb_1.xr.xc6.qb) v(xrb_1.xr.xc7.q) v(xrb_1.xr.xc7.qb) v(xrb_1.xr.xc8.q) v(xrb_1.xr.xc8.qb) v(xrb_1.xr.xc9.q) v(xrb_1.xr.xc9.qb) v(xrb_1.xr.xc10.q) v(xrb_1.xr.xc10.qb) v(xrb_1.xr.xc11.q) v(xrb_1.xr.xc11.qb) v(xrb_1.xr.xc12.q) v(xrb_1.xr.xc12.qb) v(xrb_1.xr.xc13.q) v(xrb_1.xr.xc13.qb) v(xrb_1.xr.xc14.q) v(xrb_1.xr.xc14.qb) v(xrb_1.xr.xc15.q) v(xrb_1.xr.xc15.qb)
-save v(xrb_2.xr.xc0.q) v(xrb_2.xr.xc0.qb) v(xrb_2.xr.xc1.q) v(xrb_2.xr.xc1.qb) v(xrb_2.xr.xc2.q) v(xrb_2.xr.xc2.qb) v(xrb_2.xr.xc3.q) v(xrb_2.xr.xc3.qb) v(xrb_2.xr.xc4.q) v(xrb_2.xr.xc4.qb) v(xrb_2.xr.xc5.q) v(xrb_2.xr.xc5.qb) v(xrb_2.xr.xc6.q) v(xrb_2.xr.xc6.qb) v(xrb_2.xr.xc7.q) v(xrb_2.xr.xc7.qb) v(xrb_2.xr.xc8.q) v(xrb_2.xr.xc8.qb) v(xrb_2.xr.xc9.q) v(xrb_2.xr.xc9.qb) v(xrb_2.xr.xc10.q) v(xrb_2.xr.xc10.qb) v(xrb_2.xr.xc11.q) v(xrb_2.xr.xc11.qb) v(xrb_2.xr.xc12.q) v(xrb_2.xr.xc12.qb) v(xrb_2.xr.xc13.q) v(xrb_2.xr.xc13.qb) v(xrb_2.xr.xc14.q) v(xrb_2.xr.xc14.qb) v(xrb_2.xr.xc15.q) v(xrb_2.xr.xc15.qb)
-save v(xrb_3.xr.xc0.q) v(xrb_3.xr.xc0.qb) v(xrb_3.xr.xc1.q) v(xrb_3.xr.xc1.qb) v(xrb_3.xr.xc2.q) v(xrb_3.xr.xc2.qb) v(xrb_3.xr.xc3.q) v(xrb_3.xr.xc3.qb) v(xrb_3.xr.xc4.q) v(xrb_3.xr.xc4.qb) v(xrb_3.xr.xc5.q) v(xrb_3.xr.xc5.qb) v(xrb_3.xr.xc6.q) v(xrb_3.xr.xc6.qb) v(xrb_3.xr.xc7.q) v(xrb_3.xr.xc7.qb) v(xrb_3.xr.xc8.q) v(xrb_3.xr.xc8.qb) v(xrb_3.xr.xc9.q) v(xrb_3.xr.xc9.qb) v(xrb_3.xr.xc10.q) v(xrb_3.xr.xc10.qb) v(xrb_3.xr.xc11.q) v(xrb_3.xr.xc11.qb) v(xrb_3.xr.xc12.q) v(xrb_3.xr.xc12.qb) v(xrb_3.xr.xc13.q) v(xrb_3.xr.xc13.qb) v(xrb_3.xr.xc14.q) v(xrb_3.xr.xc14.qb) v(xrb_3.xr.xc15.q) v(xrb_3.xr.xc15.qb)
-save v(xrb_4.xr.xc0.q) v(xrb_4.xr.xc0.qb) v(xrb_4.xr.xc1.q) v(xrb_4.xr.xc1.qb) v(xrb_4.xr.xc2.q) v(xrb_4.xr.xc2.qb) v(xrb_4.xr.xc3.q) v(xrb_4.xr.xc3.qb) v(xrb_4.xr.xc4.q) v(xrb_4.xr.xc4.qb) v(xrb_4.xr.xc5.q) v(xrb_4.xr.xc5.qb) v(xrb_4.xr.xc6.q) v(xrb_4.xr.xc6.qb) v(xrb_4.xr.xc7.q) v(xrb_4.xr.xc7.qb) v(xrb_4.xr.xc8.q) v(xrb_4.xr.xc8.qb) v(xrb_4.xr.xc9.q) v(xrb_4.xr.xc9.qb) v(xrb_4.xr.xc10.q) v(xrb_4.xr.xc10.qb) v(xrb_4.xr.xc11.q) v(xrb_4.xr.xc11.qb) v(xrb_4.xr.xc12.q) v(xrb_4.xr.xc12.qb) v(xrb_4.xr.xc13.q) v(xrb_4.xr.xc13.qb) v(xrb_4.xr.xc14.q) v(xrb_4.xr.xc14.qb) v(xrb_4.xr.xc15.q) v(xrb_4.xr.xc15.qb)
-save v(xrb_5.xr.xc0.q) v(xrb_5.xr.xc0.qb) v(xrb_5.xr.xc1.q) v(xrb_5.xr.xc1.qb) v(xrb_5.xr.xc2.q) v(xrb_5.xr.xc2.qb) v(xrb_5.xr.xc3.q) v(xrb_5.xr.xc3.qb) v(xrb_5.xr.xc4.q) v(xrb_5.xr.xc4.qb) v(xrb_5.xr.xc5.q) v(xrb_5.xr.xc5.qb) v(xrb_5.xr.xc6.q) v(xrb_5.xr.xc6.qb) v(xrb_5.xr.xc7.q) v(xrb_5.xr.xc7.qb) v(xrb_5.xr.xc8.q) v(xrb_5.xr.xc8.qb) v(xrb_5.xr.xc9.q) v(xrb_5.xr.xc9.qb) v(xrb_5.xr.xc10.q) v(xrb_5.xr.xc10.qb) v(xrb_5.xr.xc11.q) v(xrb_5.xr.xc11.qb) v(xrb_5.xr.xc12.q) v(xrb_5.xr.xc12.qb) v(xrb_5.xr.xc13.q) v(xrb_5.xr.xc13.qb) v(xrb_5.xr.xc14.q) v(xrb_5.xr.xc14.qb) v(xrb_5.xr.xc15.q) v(xrb_5.xr.xc15.qb)
-save v(xrb_6.xr.xc0.q) v(xrb_6.xr.xc0.qb) v(xrb_6.xr.xc1.q) v(xrb_6.xr.xc1.qb) v(xrb_6.xr.xc2.q) v(xrb_6.xr.xc2.qb) v(xrb_6.xr.xc3.q) v(xrb_6.xr.xc3.qb) v(xrb_6.xr.xc4.q) v(xrb_6.xr.xc4.qb) v(xrb_6.xr.xc5.q) v(xrb_6.xr.xc5.qb) v(xrb_6.xr.xc6.q) v(xrb_6.xr.xc6.qb) v(xrb_6.xr.xc7.q) v(xrb_6.xr.xc7.qb) v(xrb_6.xr.xc8.q) v(xrb_6.xr.xc8.qb) v(xrb_6.xr.xc9.q) v(xrb_6.xr.xc9.qb) v(xrb_6.xr.xc10.q) v(xrb_6.xr.xc10.qb) v(xrb_6.xr.xc11.q) v(xrb_6.xr.xc11.qb) v(xrb_6.xr.xc12.q) v(xrb_6.xr.xc12.qb) v(xrb_6.xr.xc13.q) v(xrb_6.xr.xc13.qb) v(xrb_6.xr.xc14.q) v(xrb_6.xr.xc14.qb) v(xrb_6.xr.xc15.q) v(xrb_6.xr.xc15.qb)
-save v(xrc_0.xr.xc0.q) v(xrc_0.xr.xc0.qb) v(xrc_0.xr.xc1.q) v(xrc_0.xr.xc1.qb) v(xrc_0.xr.xc2.q) v(xrc_0.xr.xc2.qb) v(xrc_0.xr.xc3.q) v(xrc_0.xr.xc3.qb) v(xrc_0.xr.xc4.q) v(xrc_0.xr.xc4.qb) v(xrc_0.xr.xc5.q) v(xrc_0.xr.xc5.qb) v(xrc_0.xr.xc6.q) v(xrc_0.xr.xc6.qb) v(xrc_0.xr.xc7.q) v(xrc_0.xr.xc7.qb) v(xrc_0.xr.xc8.q) v(xrc_0.xr.xc8.qb) v(xrc_0.xr.xc9.q) v(xrc_0.xr.xc9.qb) v(xrc_0.xr.xc10.q) v(xrc_0.xr.xc10.qb) v(xrc_0.xr.xc11.q) v(xrc_0.xr.xc11.qb) v(xrc_0.xr.xc12.q) v(xrc_0.xr.xc12.qb) v(xrc_0.xr.xc13.q) v(xrc_0.xr.xc13.qb) v(xrc_0.xr.xc14.q) v(xrc_0.xr.xc14.qb) v(xrc_0.xr.xc15.q) v(xrc_0.xr.xc15.qb)
-save v(xrc_1.xr.xc0.q) v(xrc_1.xr.xc0.qb) v(xrc_1.xr.xc1.q) v(xrc_1.xr.xc1.qb) v(xrc_1.xr.xc2.q) v(xrc_1.xr.xc2.qb) v(xrc_1.xr.xc3.q) v(xrc_1.xr.xc3.qb) v(xrc_1.xr.xc4.q) v(xrc_1.xr.xc4.qb) v(xrc_1.xr.xc5.q) v(xrc_1.xr.xc5.qb) v(xrc_1.xr.xc6.q) v(xrc_1.xr.xc6.qb) v(xrc_1.xr.xc7.q) v(xrc_1.xr.xc7.qb) v(xrc_1.xr.xc8.q) v(xrc_1.xr.xc8.qb) v(xrc_1.xr.xc9.q) v(xrc_1.xr.xc9.qb) v(xrc_1.xr.xc10.q) v(xrc_1.xr.xc10.qb) v(xrc_1.xr.xc11.q) v(xrc_1.xr.xc11.qb) v(xrc_1.xr.xc12.q) v(xrc_1.xr.xc12.qb) v(xrc_1.xr.xc13.q) v(xrc_1.xr.xc13.qb) v(xrc_1.xr.xc14.q) v(xrc_1.xr.xc14.qb) v(xrc_1.xr.xc15.q) v(xrc_1.xr.xc15.qb)
-save v(xrc_2.xr.xc0.q) v(xrc_2.xr.xc0.qb) v(xrc_2.xr.xc1.q) v(xrc_2.xr.xc1.qb) v(xrc_2.xr.xc2.q) v(xrc_2.xr.xc2.qb) v(xrc_2.xr.xc3.q) v(xrc_2.xr.xc3.qb) v(xrc_2.xr.xc4.q) v(xrc_2.xr.xc4.qb) v(xrc_2.xr.xc5.q) v(xrc_2.xr.xc5.qb) v(xrc_2.xr.xc6.q) v(xrc_2.xr.xc6.qb) v(xrc_2.xr.xc7.q) v(xrc_2.xr.xc7.qb) v(xrc_2.xr.xc8.q) v(xrc_2.xr.xc8.qb) v(xrc_2.xr.xc9.q) v(xrc_2.xr.xc9.qb) v(xrc_2.xr.xc10.q) v(xrc_2.xr.xc10.qb) v(xrc_2.xr.xc11.q) v(xrc_2.xr.xc11.qb) v(xrc_2.xr.xc12.q) v(xrc_2.xr.xc12.qb) v(xrc_2.xr.xc13.q) v(xrc_2.xr.xc13.qb) v(xrc_2.xr.xc14.q) v(xrc_2.xr.xc14.qb) v(xrc_2.xr.xc15.q) v(xrc_2.xr.xc15.qb)
-save v(xrc_3.xr.xc0.q) v(xrc_3.xr.xc0.qb) v(xrc_3.xr.xc1.q) v(xrc_3.xr.xc1.qb) v(xrc_3.xr.xc2.q) v(xrc_3.xr.xc2.qb) v(xrc_3.xr.xc3.q) v(xrc_3.xr.xc3.qb) v(xrc_3.xr.xc4.q) v(xrc_3.xr.xc4.qb) v(xrc_3.xr.xc5.q) v(xrc_3.xr.xc5.qb) v(xrc_3.xr.xc6.q) v(xrc_3.xr.xc6.qb) v(xrc_3.xr.xc7.q) v(xrc_3.xr.xc7.qb) v(xrc_3.xr.xc8.q) v(xrc_3.xr.xc8.qb) v(xrc_3.xr.xc9.q) v(xrc_3.xr.xc9.qb) v(xrc_3.xr.xc10.q) v(xrc_3.xr.xc10.qb) v(xrc_3.xr.xc11.q) v(xrc_3.xr.xc11.qb) v(xrc_3.xr.xc12.q) v(xrc_3.xr.xc12.qb) v(xrc_3.xr.xc13.q) v(xrc_3.xr.xc13.qb) v(xrc_3.xr.xc14.q) v(xrc_3.xr.xc14.qb) v(xrc_3.xr.xc15.q) v(xrc_3.xr.xc15.qb)
-save v(xrc_4.xr.xc0.q) v(xrc_4.xr.xc0.qb) v(xrc_4.xr.xc1.q) v(xrc_4.xr.xc1.qb) v(xrc_4.xr.xc2.q) v(xrc_4.xr.xc2.qb) v(xrc_4.xr.xc3.q) v(xrc_4.xr.xc3.qb) v(xrc_4.xr.xc4.q) v(xrc_4.xr.xc4.qb) v(xrc_4.xr.xc5.q) v(xrc_4.xr.xc5.qb) v(xrc_4.xr.xc6.q) v(xrc_4.xr.xc6.qb) v(xrc_4.xr.xc7.q) v(xrc_4.xr.xc7.qb) v(xrc_4.xr.xc8.q) v(xrc_4.xr.xc8.qb) v(xrc_4.xr.xc9.q) v(xrc_4.xr.xc9.qb) v(xrc_4.xr.xc10.q) v(xrc_4.xr.xc10.qb) v(xrc_4.xr.xc11.q) v(xrc_4.xr.xc11.qb) v(xrc_4.xr.xc12.q) v(xrc_4.xr.xc12.qb) v(xrc_4.xr.xc13.q) v(xrc_4.xr.xc13.qb) v(xrc_4.xr.xc14.q) v(xrc_4.xr.xc14.qb) v(xrc_4.xr.xc15.q) v(xrc_4.xr.xc15.qb)
-save v(xrc_5.xr.xc0.q) v(xrc_5.xr.xc0.qb) v(xrc_5.xr.xc1.q) v(xrc_5.xr.xc1.qb) v(xrc_5.xr.xc2.q) v(xrc_5.xr.xc2.qb) v(xrc_5.xr.xc3.q) v(xrc_5.xr.xc3.qb) v(xrc_5.xr.xc4.q) v(xrc_5.xr.xc4.qb) v(xrc_5.xr.xc5.q) v(xrc_5.xr.xc5.qb) v(xrc_5.xr.xc6.q) v(xrc_5.xr.xc6.qb) v(xrc_5.xr.xc7.q) v(xrc_5.xr.xc7.qb) v(xrc_5.xr.xc8.q) v(xrc_5.xr.xc8.qb) v(xrc_5.xr.xc9.q) v(xrc_5.xr.xc9.qb) v(xrc_5.xr.xc10.q) v(xrc_5.xr.xc10.qb) v(xrc_5.xr.xc11.q) v(xrc_5.xr.xc11.qb) v(xrc_5.xr.xc12.q) v(xrc_5.xr.xc12.qb) v(xrc_5.xr.xc13.q) v(xrc_5.xr.xc13.qb) v(xrc_5.xr.xc14.q) v(xrc_5.xr.xc14.qb) v(xrc_5.xr.xc15.q) v(xrc_5.xr.xc15.qb)
-save v(xrc_6.xr.xc0.q) v(xrc_6.xr.xc0.qb) v(xrc_6.xr.xc1.q) v(xrc_6.xr.xc1.qb) v(xrc_6.xr.xc2.q) v(xrc_6.xr.xc2.qb) v(xrc_6.xr.xc3.q) v(xrc_6.xr.xc3.qb) v(xrc_6.xr.xc4.q) v(xrc_6.xr.xc4.qb) v(xrc_6.xr.xc5.q) v(xrc_6.xr.xc5.qb) v(xrc_6.xr.xc6.q) v(xrc_6.xr.xc6.qb) v(xrc_6.xr.xc7.q) v(xrc_6.xr.xc7.qb) v(xrc_6.xr.xc8.q) v(xrc_6.xr.xc8.qb) v(xrc_6.xr.xc9.q) v(xrc_6.xr.xc9.qb) v(xrc_6.xr.xc10.q) v(xrc_6.xr.xc10.qb) v(xrc_6.xr.xc11.q) v(xrc_6.xr.xc11.qb) v(xrc_6.xr.xc12.q) v(xrc_6.xr.xc12.qb) v(xrc_6.xr.xc13.q) v(xrc_6.xr.xc13.qb) v(xrc_6.xr.xc14.q) v(xrc_6.xr.xc14.qb) v(xrc_6.xr.xc15.q) v(xrc_6.xr.xc15.qb)
-save v(xrc_7.xr.xc0.q) v(xrc_7.xr.xc0.qb) v(xrc_7.xr.xc1.q) v(xrc_7.xr.xc1.qb) v(xrc_7.xr.xc2.q) v(xrc_7.xr.xc2.qb) v(xrc_7.xr.xc3.q) v(xrc_7.xr.xc3.qb) v(xrc_7.xr.xc4.q) v(xrc_7.xr.xc4.qb) v(xrc_7.xr.xc5.q) v(xrc_7.xr.xc5.qb) v(xrc_7.xr.xc6.q) v(xrc_7.xr.xc6.qb) v(xrc_7.xr.xc7.q) v(xrc_7.xr.xc7.qb) v(xrc_7.xr.xc8.q) v(xrc_7.xr.xc8.qb) v(xrc_7.xr.xc9.q) v(xrc_7.xr.xc9.qb) v(xrc_7.xr.xc10.q) v(xrc_7.xr.xc10.qb) v(xrc_7.xr.xc11.q) v(xrc_7.xr.xc11.qb) v(xrc_7.xr.xc12.q) v(xrc_7.xr.xc12.qb) v(xrc_7.xr.xc13.q) v(xrc_7.xr.xc13.qb) v(xrc_7.xr.xc14.q) v(xrc_7.xr.xc14.qb) v(xrc_7.xr.xc15.q) v(xrc_7.xr.xc15.qb)
+save v(xra.xr.xc0.q) v(xra.xr.xc0.qb) v(xra.xr.xc1.q) v(xra.xr.xc1.qb) v(xra.xr.xc2.q) v(xra.xr.xc2.qb) v(xra.xr.xc3.q) v(xra.xr.xc3.qb) v(xra.xr.xc4.q) v(xra.xr.xc4.qb) v(xra.xr.xc5.q) v(xra.xr.xc5.qb) v(xra.xr.xc6.q) v(xra.xr.xc6.qb) v(xra.xr.xc7.q) v(xra.xr.xc7.qb) v(xra.xr.xc8.q) v(xra.xr.xc8.qb) v(xra.xr.xc9.q) v(xra.xr.xc9.qb) v(xra.xr.xc10.q) v(xra.xr.xc10.qb) v(xra.xr.xc11.q) v(xra.xr.xc11.qb) v(xra.xr.xc12.q) v(xra.xr.xc12.qb) v(xra.xr.xc13.q) v(xra.xr.xc13.qb) v(xra.xr.xc14.q) v(xra.xr.xc14.qb) v(xra.xr.xc15.q) v(xra.xr.xc15.qb)
+save v(xrb.xr.xc0.q) v(xrb.xr.xc0.qb) v(xrb.xr.xc1.q) v(xrb.xr.xc1.qb) v(xrb.xr.xc2.q) v(xrb.xr.xc2.qb) v(xrb.xr.xc3.q) v(xrb.xr.xc3.qb) v(xrb.xr.xc4.q) v(xrb.xr.xc4.qb) v(xrb.xr.xc5.q) v(xrb.xr.xc5.qb) v(xrb.xr.xc6.q) v(xrb.xr.xc6.qb) v(xrb.xr.xc7.q) v(xrb.xr.xc7.qb) v(xrb.xr.xc8.q) v(xrb.xr.xc8.qb) v(xrb.xr.xc9.q) v(xrb.xr.xc9.qb) v(xrb.xr.xc10.q) v(xrb.xr.xc10.qb) v(xrb.xr.xc11.q) v(xrb.xr.xc11.qb) v(xrb.xr.xc12.q) v(xrb.xr.xc12.qb) v(xrb.xr.xc13.q) v(xrb.xr.xc13.qb) v(xrb.xr.xc14.q) v(xrb.xr.xc14.qb) v(xrb.xr.xc15.q) v(xrb.xr.xc15.qb)
+save v(xrc.xr.xc0.q) v(xrc.xr.xc0.qb) v(xrc.xr.xc1.q) v(xrc.xr.xc1.qb) v(xrc.xr.xc2.q) v(xrc.xr.xc2.qb) v(xrc.xr.xc3.q) v(xrc.xr.xc3.qb) v(xrc.xr.xc4.q) v(xrc.xr.xc4.qb) v(xrc.xr.xc5.q) v(xrc.xr.xc5.qb) v(xrc.xr.xc6.q) v(xrc.xr.xc6.qb) v(xrc.xr.xc7.q) v(xrc.xr.xc7.qb) v(xrc.xr.xc8.q) v(xrc.xr.xc8.qb) v(xrc.xr.xc9.q) v(xrc.xr.xc9.qb) v(xrc.xr.xc10.q) v(xrc.xr.xc10.qb) v(xrc.xr.xc11.q) v(xrc.xr.xc11.qb) v(xrc.xr.xc12.q) v(xrc.xr.xc12.qb) v(xrc.xr.xc13.q) v(xrc.xr.xc13.qb) v(xrc.xr.xc14.q) v(xrc.xr.xc14.qb) v(xrc.xr.xc15.q) v(xrc.xr.xc15.qb)
+save lhra_0#branch lhra_1#branch lhra_2#branch lhra_3#branch lhra_4#branch lhra_5#branch lhra_6#branch lhra_7#branch lhra_8#branch lhra_9#branch lhra_10#branch lhra_11#branch lhra_12#branch lhra_13#branch lhra_14#branch lhra_15#branch
+save lhrb_0#branch lhrb_1#branch lhrb_2#branch lhrb_3#branch lhrb_4#branch lhrb_5#branch lhrb_6#branch lhrb_7#branch lhrb_8#branch lhrb_9#branch lhrb_10#branch lhrb_11#branch lhrb_12#branch lhrb_13#branch lhrb_14#branch lhrb_15#branch
+save lhrc_0#branch lhrc_1#branch lhrc_2#branch lhrc_3#branch lhrc_4#branch lhrc_5#branch lhrc_6#branch lhrc_7#branch lhrc_8#branch lhrc_9#branch lhrc_10#branch lhrc_11#branch lhrc_12#branch lhrc_13#branch lhrc_14#branch lhrc_15#branch
 
 
 * a case's margin is 180 - |phase(fc) - phase0| on the unwrapped phase of -T, where phase0 = 0
@@ -131,6 +139,7 @@ save v(xrc_7.xr.xc0.q) v(xrc_7.xr.xc0.qb) v(xrc_7.xr.xc1.q) v(xrc_7.xr.xc1.qb) v
 * The least over the first and last unity crossings is kept
 set main_least = 1000
 set dis_least = 1000
+
 foreach k 1 2 3 4 5 6 7 8 9 10 11
   * set up the case
   if $k = 1
@@ -190,18 +199,16 @@ foreach k 1 2 3 4 5 6 7 8 9 10 11
     set case = dm_6u
   end
 
-  * rail and discharger gate of the engaged cases
-  if $k > 6
+  * operating point of the first and last cases: rail, discharger gate and the cells
+  if $k = 1
+    op
+  end
+  if $k = 11
     op
     let rail_mv = v(vret)*1000
     let gate_mv = v(xg.xdis.dg)*1000
     echo rail_mv_$case = "$&rail_mv"
     echo gate_mv_$case = "$&gate_mv"
-  end
-
-  * with every row joined, first and last, check that no cell sits at q = qb
-  if $k = 1
-    op
   end
   let check = 0
   if $k = 1
@@ -212,16 +219,23 @@ foreach k 1 2 3 4 5 6 7 8 9 10 11
   end
   if check = 1
     let split = 10
-    foreach row xra_0 xrb_0 xrb_1 xrb_2 xrb_3 xrb_4 xrb_5 xrb_6 xrc_0 xrc_1 xrc_2 xrc_3 xrc_4 xrc_5 xrc_6 xrc_7
+    let held = 0
+    foreach row ra rb rc
       foreach col 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-        let cell = abs(v({$row}.xr.xc{$col}.q) - v({$row}.xr.xc{$col}.qb))
+        let cell = abs(v(x{$row}.xr.xc{$col}.q) - v(x{$row}.xr.xc{$col}.qb))
         if cell < split
           let split = cell
+        end
+        let hold = abs(i(lh{$row}_{$col}))
+        if hold > held
+          let held = hold
         end
       end
     end
     let cell_split_mv = split*1000
+    let holder_pa = held*1e12
     echo cell_split_mv_$case = "$&cell_split_mv"
+    echo holder_pa_$case = "$&holder_pa"
     if $k = 1
       set cell_split_v = "$&cell_split_mv"
     else
