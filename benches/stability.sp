@@ -35,7 +35,7 @@ VINJD sd vret dc 0 ac 0
 
 * 16 drowsy rows in groups of 1, 7 and 8, each group joined to VRET by a switch resistor:
 * 1 ohm joined (under 1 mV at the rows' nA and far above 1 GHz with their capacitance),
-* 1 Tohm apart; the first case has every row joined
+* 1 Tohm apart; the main loop runs with 16, 0, 1 and 8 rows joined, the discharger with 16
 RSWA vret vreta 1
 RSWB vret vretb 1
 RSWC vret vretc 1
@@ -140,7 +140,7 @@ save lhrc_0#branch lhrc_1#branch lhrc_2#branch lhrc_3#branch lhrc_4#branch lhrc_
 set main_least = 1000
 set dis_least = 1000
 
-foreach k 1 2 3 4 5 6 7 8 9 10 11
+foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13
   * set up the case
   if $k = 1
     set case = pm_l0_r16
@@ -172,29 +172,39 @@ foreach k 1 2 3 4 5 6 7 8 9 10 11
   end
   if $k = 7
     alter rha = 1e12
-    alter rhb = 1e12
+    alter rswa = 1
+    set case = pm_l0_r1
+  end
+  if $k = 8
+    alter rswa = 1e12
+    alter rha = 1
     alter rhc = 1e12
+    alter rswc = 1
+    set case = pm_l0_r8
+  end
+  if $k = 9
+    alter rha = 1e12
+    alter rhb = 1e12
     alter rswa = 1
     alter rswb = 1
-    alter rswc = 1
     alter vinj ac = 0
     alter vinjd ac = 1
     alter ipush dc = 0.5u
     set case = dm_0u5
   end
-  if $k = 8
+  if $k = 10
     alter ipush dc = 1u
     set case = dm_1u
   end
-  if $k = 9
+  if $k = 11
     alter ipush dc = 2u
     set case = dm_2u
   end
-  if $k = 10
+  if $k = 12
     alter ipush dc = 4u
     set case = dm_4u
   end
-  if $k = 11
+  if $k = 13
     alter ipush dc = 6u
     set case = dm_6u
   end
@@ -203,7 +213,7 @@ foreach k 1 2 3 4 5 6 7 8 9 10 11
   if $k = 1
     op
   end
-  if $k = 11
+  if $k = 13
     op
     let rail_mv = v(vret)*1000
     let gate_mv = v(xg.xdis.dg)*1000
@@ -214,7 +224,7 @@ foreach k 1 2 3 4 5 6 7 8 9 10 11
   if $k = 1
     let check = 1
   end
-  if $k = 11
+  if $k = 13
     let check = 1
   end
   if check = 1
@@ -248,7 +258,7 @@ foreach k 1 2 3 4 5 6 7 8 9 10 11
 
   * loop gain
   ac dec 10 0.01 100meg
-  if $k < 7
+  if $k < 9
     let loop = -v(vret)/v(fb)
   else
     let loop = -v(vret)/v(sd)
@@ -285,7 +295,7 @@ foreach k 1 2 3 4 5 6 7 8 9 10 11
   echo gain_db_$case = "$&mag_dc"
 
   * keep the least of each loop
-  if $k < 7
+  if $k < 9
     let least = $main_least
     if margin < least
       set main_least = "$&margin"
