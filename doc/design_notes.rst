@@ -175,18 +175,34 @@ Main loop margin with a static push
 
 Cells at q = qb under the stability bench
    The stability bench sets a checkerboard ``.nodeset`` on every cell and
-   checks after the 16-row operating point that no cell sits at q = qb. A
-   short test deck with the same nodesets settled every cell, but in the
-   bench every cell still reads q = qb = 208 mV at tt, so both figures print
-   -1 until the cause is found. The per-case margins are printed beside them.
-   Three attempts are recorded, none of which settled the cells: the
-   checkerboard nodesets; ngspice's operating point by transient
-   (``optran``), where 2 us from zero does not bring the generator up; and
-   a 100 Gohm resistor from each cell's low node to ground, which carries
-   no current in a held cell and still left a least split of 4.4 mV at tt
-   in the first case (``signoff sim ... stability --corner tt``, stopped
-   after that case). A linearisation at the end of a short transient, which
-   ngspice's ``ac`` does not offer, is the next thing to try.
+   checks after the 16-row operating point that no cell sits at q = qb. In
+   the bench every cell still read q = qb = 208 mV at tt, so both figures
+   printed -1. Three attempts did not settle the cells: the checkerboard
+   nodesets, ngspice's operating point by transient (``optran``), and a
+   100 Gohm resistor from each cell's low node to ground (least split
+   4.4 mV). The cause is that the operating point of this deck never
+   converges directly. It falls back to gmin stepping, and gmin stepping
+   drops the nodesets. Every analysis solves its own operating point, so a
+   settled transient can't seed ``ac`` either.
+
+   The fix is a 1 MH inductor from each cell's low node to ground. It is a
+   short at DC, so every operating point has the cell in its state, and an
+   open circuit where the loops cross. A held low node sits within
+   microvolts of ground by itself, so the inductor carries only that node's
+   leakage, at most 35 pA (fs_hot), and the cells split by 496 mV at every
+   corner. A 1 TH inductor also held the cells but made the transient's
+   first step fail.
+
+Stability bench run time
+   With the cells held, each operating point of the 16-row deck needed true
+   gmin stepping and took about 85 s, and ngspice spent 97 s setting up the
+   rows' 1,700 kit transistors, so one corner ran past 15 minutes. The rows
+   hold one state and no mismatch, so a group of n rows is now one row whose
+   rail current a current-controlled source copies n - 1 more times. The
+   three rows load the deck in under a second, every operating point
+   converges directly, and a corner takes about 20 s with the same margins
+   as the 16 separate rows (77.98 and 72.93 degrees against 78.08 and 73.12
+   at tt).
 
 Benches and measurement
 -----------------------
