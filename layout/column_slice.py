@@ -32,13 +32,15 @@ TYPE_CHANGE_GAP = 2.0
 # A tap is added before any diffusion would end farther than this from the last tap.
 TAP_REACH = 12.0
 
-# Paired nets sit on neighbouring tracks over one shared span, so each carries the same wire.
+# Paired nets run over one shared span, so each carries the same wire.
 PAIRS = [("SBL", "SBLB"), ("DP", "DN"), ("XP", "XN"), ("XPB", "XNB"), ("HOLD", "HOLD_B"),
          ("BL0", "BLB0"), ("BL1", "BLB1"), ("WBL", "WBLB")]
-# A grounded shield track (SHIELD) sits on either side of every pair that the decision hangs on.
+# A grounded shield track (SHIELD) sits on either side of every pair that the decision hangs on, and between
+# XP and XN, whose coupling the latch would have to swing twice.
 SHIELD = "|"
-TRACK_ORDER = [SHIELD, "XP", "XN", SHIELD, "DP", "DN", SHIELD, "XPB", "XNB", SHIELD, "SBL", "SBLB", SHIELD,
-               "SAE", "TAIL", "HOLD", "HOLD_B", "DOUT", SHIELD, "BL0", "BLB0", SHIELD, "BL1", "BLB1", SHIELD,
+TRACK_ORDER = [SHIELD, "XP", SHIELD, "XN", SHIELD, "DP", "DN", SHIELD, "XPB", "XNB", SHIELD, "SBL", "SBLB", SHIELD,
+               "SAE", "TAIL", "HOLD", "HOLD_B", "DOUT", SHIELD,
+               "BL0", "BLB0", SHIELD, "BL1", "BLB1", SHIELD,
                "PRE_N", "RSEL_N0", "RSEL_N1", "WSEL0", "WSEL1", "WBL", "WBLB", "WEN", "D", "DB"]
 
 
@@ -269,36 +271,44 @@ def build(slice_):
     slice_.strip(n, 0.42, 0.15, ["DB", "VSS"], ["D"], "write driver")
     slice_.strip(n, 2.0, 0.15, ["WBL", "BLMID", "VSS", "BLBMID", "WBLB"], ["WEN", "DB", "D", "WEN"], "write driver")
 
-    # Sense amplifier, mirrored about the input pair: pfets at both ends, nfets inside, taps placed in pairs.
+    # Sense amplifier, mirrored about the latch pfets. Every device on XP or XN sits in the middle, so both
+    # nets stay short, and the input pair is split into mirrored halves outside them.
     slice_.auto_taps = False
-    slice_.tap(p)
-    slice_.strip(p, 0.42, 0.15, ["XPB", "VDD", "DP"], ["XP", "SAE"], "sense amp")
-    slice_.strip(p, 0.84, 0.15, ["XP", "VDD"], ["SAE"], "sense amp")
-    slice_.strip(p, 1.0, 0.3, ["XP", "VDD"], ["XN"], "latch pfet")
     slice_.tap(n)
-    slice_.strip(n, 0.84, 0.15, ["XPB", "VSS"], ["XP"], "sense amp")
+    slice_.strip(n, 2.0, 0.15, ["VSS", "TAIL"], ["SAE"], "tail")
+    # Input pair as AABB here and BBAA in the right half. The end dummies have every terminal on TAIL, so LVS
+    # drops them.
+    slice_.strip(n, 1.5, 0.5, ["TAIL", "TAIL", "DP", "TAIL", "DN", "TAIL"], ["TAIL", "SBL", "SBL", "SBLB", "SBLB"],
+                 "input pair")
+    slice_.tap(n)
+    slice_.strip(n, 1.68, 0.15, ["XPB", "VSS"], ["XP"], "sense amp")
     slice_.strip(n, 2.0, 0.3, ["DP", "XP", "DP"], ["XN", "XN"], "latch nfets")
-    slice_.strip(n, 1.0, 0.15, ["VSS", "TAIL"], ["SAE"], "tail")
-    slice_.tap(n)
-    # Input pair as AABBBBAA fingers. The end dummies have every terminal on TAIL, so LVS drops them.
-    slice_.strip(n, 1.5, 0.5, ["TAIL", "TAIL", "DP", "TAIL", "DN", "TAIL", "DN", "TAIL", "DP", "TAIL", "TAIL"],
-                 ["TAIL", "SBL", "SBL", "SBLB", "SBLB", "SBLB", "SBLB", "SBL", "SBL", "TAIL"], "input pair")
-    slice_.tap(n)
-    slice_.strip(n, 1.0, 0.15, ["TAIL", "VSS"], ["SAE"], "tail")
-    slice_.strip(n, 2.0, 0.3, ["DN", "XN", "DN"], ["XP", "XP"], "latch nfets")
-    slice_.strip(n, 0.84, 0.15, ["VSS", "XNB"], ["XN"], "sense amp")
-    slice_.tap(n)
-    slice_.strip(p, 1.0, 0.3, ["VDD", "XN"], ["XP"], "latch pfet")
-    slice_.strip(p, 0.84, 0.15, ["VDD", "XN"], ["SAE"], "sense amp")
-    slice_.strip(p, 0.42, 0.15, ["DN", "VDD", "XNB"], ["SAE", "XN"], "sense amp")
+
+    # pfets of both halves share one well, mirrored about the latch pfets
     slice_.tap(p)
+    slice_.strip(p, 0.42, 0.15, ["DP", "VDD"], ["SAE"], "sense amp")
+    slice_.strip(p, 0.84, 0.15, ["XPB", "VDD"], ["XP"], "sense amp")
+    slice_.strip(p, 0.84, 0.15, ["XP", "VDD"], ["SAE"], "sense amp")
+    slice_.strip(p, 1.0, 0.3, ["XP", "VDD", "XN"], ["XN", "XP"], "latch pfets")
+    slice_.strip(p, 0.84, 0.15, ["VDD", "XN"], ["SAE"], "sense amp")
+    slice_.strip(p, 0.84, 0.15, ["VDD", "XNB"], ["XN"], "sense amp")
+    slice_.strip(p, 0.42, 0.15, ["VDD", "DN"], ["SAE"], "sense amp")
+    slice_.tap(p)
+
+    slice_.strip(n, 2.0, 0.3, ["DN", "XN", "DN"], ["XP", "XP"], "latch nfets")
+    slice_.strip(n, 1.68, 0.15, ["VSS", "XNB"], ["XN"], "sense amp")
+    slice_.tap(n)
+    slice_.strip(n, 1.5, 0.5, ["TAIL", "DN", "TAIL", "DP", "TAIL", "TAIL"], ["SBLB", "SBLB", "SBL", "SBL", "TAIL"],
+                 "input pair")
+    slice_.strip(n, 2.0, 0.15, ["TAIL", "VSS"], ["SAE"], "tail")
+    slice_.tap(n)
     slice_.auto_taps = True
 
     # output latch and pin driver
-    slice_.strip(n, 0.42, 0.15, ["VSS", "HOLD", "VSS", "HOLD_B", "VSS"], ["XNB", "HOLD_B", "XPB", "HOLD"],
+    slice_.strip(n, 0.84, 0.15, ["VSS", "HOLD", "VSS", "HOLD_B", "VSS"], ["XNB", "HOLD_B", "XPB", "HOLD"],
                  "output latch")
     slice_.strip(n, 1.0, 0.15, ["DOUT", "VSS"], ["HOLD_B"], "driver")
-    slice_.strip(p, 1.0, 0.15, ["HOLD", "HPMID", "VDD", "HBPMID", "HOLD_B"], ["HOLD_B", "XNB", "XPB", "HOLD"],
+    slice_.strip(p, 2.0, 0.15, ["HOLD", "HPMID", "VDD", "HBPMID", "HOLD_B"], ["HOLD_B", "XNB", "XPB", "HOLD"],
                  "output latch")
     slice_.strip(p, 2.0, 0.15, ["VDD", "DOUT"], ["HOLD_B"], "driver")
 

@@ -1,7 +1,8 @@
 * StrongARM sense amplifier with output latch
 .subckt sense_amp SAE SBL SBLB DOUT VDD VSS
-* tail
-XTAIL TAIL SAE VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* tail: 4 um, because the drawn DP, DN, XP and XN carry 13 to 15 fF of wiring each, which a 2 um tail
+* discharged in 0.7 ns at ss_cold
+XTAIL TAIL SAE VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * input pair: 6 x 0.5 um (3 um2), 2.3 mV Vth sigma a device and 2.6 mV of input offset for the pair
 XIN0 DP SBL TAIL VSS sky130_fd_pr__nfet_01v8 w=6.0 l=0.5 ad=1.74 as=0.87 pd=12.58 ps=6.29
@@ -25,20 +26,22 @@ XRDN DN SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 * output inverters: the latch loads XP and XN through these, whose gate charge is the same in either held state
 * A set-reset latch hung on XP and XN directly loads them by its held state and gave 40 mV of hysteresis.
 * The nfet at twice the pfet sets the trip point near 0.7 V, below the common-mode dip of XP and XN.
-XOPP XPB XP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XOPN XPB XP VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XONP XNB XN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XONN XNB XN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* 0.84 / 1.68 um because XPB and XNB carry about 16 fF of drawn wiring to the output latch.
+XOPP XPB XP VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XOPN XPB XP VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XONP XNB XN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XONN XNB XN VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * NOR set-reset latch holds the decision while XPB and XNB sit low
-XHP0 HPMID XNB VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58
-XHP1 HOLD HOLD_B HPMID VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.145 pd=2.58 ps=1.29
-XHN0 HOLD XNB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
-XHN1 HOLD HOLD_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
-XHBP0 HBPMID XPB VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.145 as=0.29 pd=1.29 ps=2.58
-XHBP1 HOLD_B HOLD HBPMID VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.145 pd=2.58 ps=1.29
-XHBN0 HOLD_B XPB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
-XHBN1 HOLD_B HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
+* Twice the first cut's widths, because HOLD and HOLD_B carry 10 to 14 fF of drawn wiring.
+XHP0 HPMID XNB VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.29 as=0.58 pd=2.29 ps=4.58
+XHP1 HOLD HOLD_B HPMID VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.29 pd=4.58 ps=2.29
+XHN0 HOLD XNB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.2436 pd=1.13 ps=2.26
+XHN1 HOLD HOLD_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.2436 pd=1.13 ps=2.26
+XHBP0 HBPMID XPB VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.29 as=0.58 pd=2.29 ps=4.58
+XHBP1 HOLD_B HOLD HBPMID VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.29 pd=4.58 ps=2.29
+XHBN0 HOLD_B XPB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.2436 pd=1.13 ps=2.26
+XHBN1 HOLD_B HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.2436 pd=1.13 ps=2.26
 
 * pin driver: 2 / 1 um switches 20 fF plus a gate in about 0.1 ns
 XDRP DOUT HOLD_B VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

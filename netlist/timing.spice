@@ -41,10 +41,13 @@ XRA0 RBL WLEN RS0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.0609 
 XRD0 RS0 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.2436 pd=1.13 ps=2.26
 XRA1 RBL WLEN RS1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
 XRD1 RS1 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.2436 pd=1.13 ps=2.26
-* replica load: MIM sized so RBL reaches mid-rail well after a bitline has split by 100 mV
-XCRBL RBL VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+
+* No load capacitor on RBL. The stacks start with WLEN, about 0.3 ns before the wordline, and the
+* gates from RBL to SAE take another 0.3 ns at ss_cold, so RBL must trip almost at once for SAE to
+* meet a split near 150 mV. The 5 x 5 um MIM of the first cut held SAE to a 600 mV split.
+* The 2 um pfet sets the trip point high, so CKD2 rises early in RBL's fall.
 XRB0N CKD2 RBL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XRB0P CKD2 RBL VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XRB0P CKD2 RBL VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * wordline end: three inversions after CKD2 close WLEN about 0.5 ns after SAE
 XD7N D7 CKD2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -89,8 +92,9 @@ XSE2N SE1 CK VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.1827 as=0.3654 p
 XSE0P SEB RDEN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.2436 pd=1.13 ps=2.26
 XSE1P SEB CKD2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.2436 pd=1.13 ps=2.26
 XSE2P SEB CK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.2436 pd=1.13 ps=2.26
-XSE3N SAE SEB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSE3P SAE SEB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 6 / 3 um for the drawn slices' SAE wiring, about 20 fF a slice
+XSE3N SAE SEB VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XSE3P SAE SEB VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * column select: read pass gates follow COLSEL, its complement for column 1
 XCS0N COLB COLSEL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
