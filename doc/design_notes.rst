@@ -35,6 +35,27 @@ Sense enable ahead of the wordline
    precharged by CKD1. RBL stays low after WLEN falls, which also keeps the
    wordline window from opening again before the clock falls.
 
+Sense enable at a full-rail split
+   SAE fired at a 583 to 617 mV bitline split at ss_cold (access bench,
+   schematic), against the plan's 100 mV. The 5 x 5 um MIM on RBL was not
+   the whole cause. RBL starts to fall with WLEN, about 0.3 ns before the
+   wordline reaches mid-rail, but the gates from RBL to SAE take another
+   0.5 ns at ss_cold, while the bitlines split by 100 mV within 0.35 ns of
+   WLEN. RBL now carries no load capacitor and trips a CKD2 inverter with a
+   2 um pfet, so CKD2 rises early in RBL's fall. The SAE inverter is 6 / 3 um
+   for the 20 fF of SAE wiring in each drawn slice.
+
+Writes lost on the extracted slice
+   With the earlier SAE and the extracted slice, no write completed at
+   ss_cold. The wordline window ends a fixed delay after CKD2, so it had
+   shrunk from 1.6 ns to 1.0 ns, and WEN and WSEL, each driven by a 2 / 1 um
+   inverter, now carry about 17 fF and 7 fF of wiring in every slice. WEN
+   reached 0.86 V and WSEL0 never rose. The WEN and WSEL inverters are now
+   8 / 4 um, and two more L 0.75 stages end the window about 1.2 ns after
+   SAE at ss_cold. In a scratch deck of the timing block, the array and
+   eight extracted slices, the written cell then flipped 1 ns before the
+   wordline fell, where three inversions left 0.2 ns.
+
 Wordline chain ahead of the controller
    The chain raised WEN 1.33 ns and WLEN 1.45 ns after CLK at ss_cold, while
    the placed controller drives its outputs 1.3 ns after CLK at that corner,
@@ -73,11 +94,12 @@ Drawn slice offset from wire capacitance
    The extracted offset moves by about 14 mV for each femtofarad of
    difference between XP and XN. With XP on the lowest track and no shield
    below it, XP carried 2.8 fF less than XN and the offset was 38.5 mV at tt.
-   The sense amplifier is now drawn as a mirror image about the centre of its
-   input pair (pfets at both ends, nfets inside), with a shield below XP, so
-   XP and XN differ by 0.005 fF in the extraction. The offset bench gives
-   1.333 mV (tt), 0.908 mV (ss_cold) and 1.480 mV (ff_hot) on the extracted
-   slice (``signoff run signoff/column_slice.toml``).
+   The sense amplifier is now drawn as a mirror image about its latch pfets,
+   with the input pair split into mirrored halves at both ends and a shield
+   on each side of XP and XN, so the two differ by 0.005 fF in the
+   extraction (13.100 and 13.105 fF). The offset bench gives 1.274 mV (tt),
+   0.967 mV (ss_cold) and 1.509 mV (ff_hot) on the extracted slice
+   (``signoff run signoff/column_slice.toml``).
 
 Slow decisions on the extracted slice
    About 16 fF of wiring on each of XP and XN slows regeneration at ss_cold.
@@ -86,20 +108,28 @@ Slow decisions on the extracted slice
    bench now allows 6 ns, which is enough because it measures the trip point
    and not speed. The access bench judges speed.
 
-Macro reads inverted on the extracted slice (open)
-   With the extracted slice in the macro, the access bench read every one of
-   its 32 bits inverted at tt and at ss_cold (``signoff sim
-   signoff/islandretentionram.toml access --corner tt``, and the same at
-   ss_cold), so read_access_ns has no value. The bench reads 0x00 and 0xFF
-   in turn, so an inverted read is the previous read's value: the sense
-   amplifier has not settled before SAE falls and resets it, and the output
-   latch keeps the old word. The extraction shows why it is slow. XP and XN
-   carry 16.6 fF of wiring each, 6.3 fF of it between the two on
-   neighbouring tracks, which the latch must swing in opposite directions.
-   The offset bench agrees: at ss_cold it needed 6 ns instead of 3 ns to
-   settle an input 7.5 mV from the trip point. The fix is to separate the
-   XP and XN tracks by a shield and keep them short, with the latch wired
-   locally. Until then the macro benches simulate the schematic slice.
+Macro reads inverted on the extracted slice
+   With the first drawn slice in the macro, the access bench read every one
+   of its 32 bits inverted at tt and at ss_cold, which is the previous read's
+   value. XP and XN carried 16.6 fF of wiring each, 6.3 fF of it between the
+   two on neighbouring tracks. A first redraw put a shield between them,
+   and it read correctly but slowly. Waveforms of a scratch deck (the timing
+   block, the array and eight extracted slices, reads only, ss_cold) showed
+   that the whole path after SAE was slow, not only the latch. From SAE to
+   XN took 0.68 ns against 0.26 ns on the schematic, and from XN to DOUT
+   1.9 ns against 0.46 ns, because XPB and XNB carry 16.6 fF and HOLD and
+   HOLD_B 10 to 14 fF of wiring, which the first cut's minimum devices were
+   never sized for.
+
+   Every device on XP or XN now sits in the middle of the sense amplifier,
+   with a shield between the two tracks, so XP carries 13.1 fF and only
+   2.4 fF of it to XN. The tail is 4 um (from 2), the output inverters
+   0.84 / 1.68 um (from 0.42 / 0.84) and the NOR latch devices twice their
+   width. The same deck at ss_cold then went from SAE to XN in 0.48 ns and
+   read every bit correctly. On the macro, see the access and function rows
+   of the design review. The offset sigma over 30 samples is 5.80 mV at tt
+   on the extracted slice (``signoff sim ... sa_offset --corner tt``), where
+   the schematic with the first cut's sizes gave 4.46 mV.
 
 Input pair dummies in LVS
    LVS only drops a dummy when its gate, source and drain are on one net. The

@@ -142,8 +142,11 @@ exist yet or has only run at the typical corner.
        extracted periphery is slower.
      - can pass a slow macro
      - The access bench must use the extracted column slice once it is drawn.
-     - The row ``read_access_extracted`` stays in ``signoff/pending`` until
-       the access bench has passed on the extracted column slice.
+     - The models configuration lists the drawn slice, so every macro bench
+       simulates its extraction. Access bench at ss_cold: 4.485 ns, 0 bit
+       errors (``signoff sim ... access --corner ss_cold``). Function bench:
+       0 bit errors at tt, ss_cold, ff_hot, sf_hot and fs_hot
+       (``signoff sim ... function --corner NAME``, extracted slice).
 
 Review of the first build
 -------------------------
@@ -183,6 +186,16 @@ schematic runs named in each row.
        same column at the next edge: 0 bit errors at tt, ss_cold, ff_hot,
        sf_hot and fs_hot (``signoff sim ... function --corner NAME``,
        schematic). Read access at ss_cold 3.96 ns.
+   * - R13, SAE
+     - SAE fired at a 583 to 617 mV bitline split at ss_cold, where the plan
+       asks for at least 100 mV and not a full-rail split.
+     - No load capacitor on RBL, a CKD2 inverter that trips high, and a
+       6 / 3 um SAE inverter for the drawn slices' SAE wiring.
+     - Access bench on the extracted slice at ss_cold: 171.4 mV at SAE,
+       4.485 ns, 0 bit errors (``signoff sim ... access --corner ss_cold``).
+       At the other corners (same bench, ``--corner NAME``): 192.8 mV and
+       2.981 ns (tt), 194.5 mV and 2.271 ns (ff_hot), 197.4 mV and 3.755 ns
+       (sf_hot), 137.1 mV and 3.721 ns (fs_hot), 0 bit errors at each.
    * - R14
      - SLEEP from active mode and DROWSY_EN 0 to 1 drop 15 or 16 rows at
        once and lift VRET about 120 mV by charge sharing alone.
