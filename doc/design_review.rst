@@ -230,10 +230,13 @@ schematic runs named in each row.
        cells metastable and pushed through 330 kohm.
      - Margin from the unwrapped phase with its sign, 0.5 to 6 uA from a
        bench current source, both levels, with and without a 50 nA push,
-       a closed-loop step, a check that no cell sits at q = qb.
-     - Stability bench at tt and ss_cold. Not closed: the operating point
-       still leaves the cells at q = qb in the first cases, so both figures
-       print -1.
+       16, 0, 1 and 8 rows joined, a closed-loop step. Every cell is held in
+       its state at DC by a 1 MH inductor from its low node to ground, and
+       the bench checks that no cell sits at q = qb.
+     - Stability bench at every corner (schematic, ``signoff sim
+       signoff/islandretentionram.toml stability``): main loop at least
+       64.65 degrees (ss_cold, 50 nA pushed), cells split by 496 mV, holder
+       current at most 35 pA.
    * - R18
      - The controller testbench took the controller's own AWAKE as its
        reference and let two policy bugs through.
@@ -271,8 +274,10 @@ schematic runs named in each row.
      - The phase at 0.01 Hz is checked against the expected 0 degrees and
        the figure is negative beyond 90 degrees; a phase that rises past
        +180 degrees at the crossing counts as a lag.
-     - Stability bench at tt and ss_cold. The swapped-pair circuit fault is
-       not written.
+     - Stability bench at every corner. The planted circuit fault is the
+       main amplifier's compensation at a tenth (``[[fault]]`` in the models
+       configuration, 36.7 degrees at tt and 30.6 at ss_cold on a patched
+       copy), not the swapped pair.
    * - lesser
      - The access bench took a bit's first crossing. A wake read past the
        20 ns window stopped with an error. The bench writer's expected words,
