@@ -77,6 +77,8 @@ rawake awake_src awake 200
 .ic v(xa.xr15.xc0.qb)=0 v(xa.xr15.xc1.q)=0 v(xa.xr15.xc2.qb)=0 v(xa.xr15.xc3.q)=0 v(xa.xr15.xc4.qb)=0 v(xa.xr15.xc5.q)=0 v(xa.xr15.xc6.qb)=0 v(xa.xr15.xc7.q)=0
 .ic v(xa.xr15.xc8.qb)=0 v(xa.xr15.xc9.q)=0 v(xa.xr15.xc10.qb)=0 v(xa.xr15.xc11.q)=0 v(xa.xr15.xc12.qb)=0 v(xa.xr15.xc13.q)=0 v(xa.xr15.xc14.qb)=0 v(xa.xr15.xc15.q)=0
 
+.option klu
+
 .control
 set num_threads=1
 save v(vret) v(vdd) i(vmeter) @m.xgen.xcore.xfol.xf0.msky130_fd_pr__nfet_01v8_lvt[id] @m.xgen.xcore.xfol.xf1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xgen.xcore.xfol.xf2.msky130_fd_pr__nfet_01v8_lvt[id] @m.xgen.xcore.xfol.xf3.msky130_fd_pr__nfet_01v8_lvt[id] @m.xgen.xcore.xfol.xf4.msky130_fd_pr__nfet_01v8_lvt[id] @m.xgen.xcore.xfol.xs0.msky130_fd_pr__nfet_01v8[id] @m.xgen.xcore.xfol.xs1.msky130_fd_pr__nfet_01v8[id] @m.xgen.xcore.xfol.xs2.msky130_fd_pr__nfet_01v8[id] @m.xgen.xcore.xfol.xs3.msky130_fd_pr__nfet_01v8[id] @m.xgen.xcore.xfol.xs4.msky130_fd_pr__nfet_01v8[id] @m.xgen.xcore.xfol.xs5.msky130_fd_pr__nfet_01v8[id] @m.xgen.xcore.xfol.xs6.msky130_fd_pr__nfet_01v8[id] @m.xgen.xcore.xfol.xs7.msky130_fd_pr__nfet_01v8[id] @m.xgen.xcore.xfol.xs8.msky130_fd_pr__nfet_01v8[id] @m.xgen.xcore.xfol.xs9.msky130_fd_pr__nfet_01v8[id] @m.xgen.xcore.xfol.xs10.msky130_fd_pr__nfet_01v8[id] @m.xa.xr0.xsw.xhdr.msky130_fd_pr__pfet_01v8[id]

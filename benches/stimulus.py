@@ -24,6 +24,7 @@ STALL_SAMPLE_NS = 5.0
 
 # generator settle before the first edge; the operating point already settles it
 SETTLE_US = 5.0
+SETTLE_TOLERANCE_V = 0.05
 
 # Step limit of the long decks. Clock edges and pin changes set their own breakpoints,
 # so the limit only matters in the clock-stopped sleeps, where 10 ns cost most of the run.
@@ -229,7 +230,7 @@ def access_sequence(settle_us=SETTLE_US):
     return s
 
 
-def standby_sequence(settle_us=20.0, sleep_us=30.0):
+def standby_sequence(settle_us=SETTLE_US, sleep_us=30.0):
     """Reset, SLEEP for two edges, then the clock stopped."""
     s = Schedule(settle_us)
     reset(s)
@@ -332,6 +333,15 @@ def rail_lines(schedule):
     return lines
 
 
+def settle_lines(schedule):
+    """VRET on the low level before the first edge."""
+    # A failed operating point lets ngspice go on from a transient one with the generator
+    # off, and the reads can still pass, so a rail far from its level counts as an error.
+    at = schedule.edges[0] - SETUP_NS - 1.0
+    return [f"meas tran vret_settled find v(xm.vret) at={at:.3f}n",
+            f"let unsettled = abs(vret_settled - vref*{LOW_SHARE:.9f}) gt {SETTLE_TOLERANCE_V:g}"]
+
+
 def vret_lines(schedule):
     start = schedule.edges[2]
     return [f"meas tran vret_min_v min v(xm.vret) from={start:.3f}n to={schedule.stop() - 1:.3f}n",
@@ -359,11 +369,11 @@ def function_deck(schedule):
     awake = [f"xm.awake{r}" for r in range(16)]
     lines += ["", ".control", *preamble(), saves(awake),
               f"tran 20p {schedule.stop():.3f}n 0 {MAX_STEP_NS:g}n"]
-    lines += check_lines(schedule) + vret_lines(schedule)
-    lines += ["let bit_errors = bit_errors + stall_errors + awake_in_sleep",
+    lines += check_lines(schedule) + settle_lines(schedule) + vret_lines(schedule)
+    lines += ["let bit_errors = bit_errors + stall_errors + awake_in_sleep + unsettled",
               "let vret_min_mv = vret_min_v*1000", "let vret_max_mv = vret_max_v*1000",
-              *figures("bit_errors", "stall_errors", "awake_in_sleep", "vret_min_mv",
-                       "vret_max_mv"),
+              *figures("bit_errors", "stall_errors", "awake_in_sleep", "unsettled",
+                       "vret_min_mv", "vret_max_mv"),
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -373,11 +383,12 @@ def retention_deck(schedule):
     rails = [f"xm.xarr.xr{r}.vddr" for r in range(16)] + [f"xm.awake{r}" for r in range(16)]
     lines += ["", ".control", *preamble(), saves(rails),
               f"tran 20p {schedule.stop():.3f}n 0 {MAX_STEP_NS:g}n"]
-    lines += check_lines(schedule) + rail_lines(schedule) + vret_lines(schedule)
-    lines += ["let bit_errors = bit_errors + stall_errors + awake_in_sleep",
+    lines += (check_lines(schedule) + settle_lines(schedule) + rail_lines(schedule)
+              + vret_lines(schedule))
+    lines += ["let bit_errors = bit_errors + stall_errors + awake_in_sleep + unsettled",
               "let vret_min_mv = vret_min_v*1000", "let vret_max_mv = vret_max_v*1000",
-              *figures("bit_errors", "stall_errors", "awake_in_sleep", "rail_error_mv",
-                       "vret_min_mv", "vret_max_mv"),
+              *figures("bit_errors", "stall_errors", "awake_in_sleep", "unsettled",
+                       "rail_error_mv", "vret_min_mv", "vret_max_mv"),
               wrap("wrdata retention_dout.txt v(clk) " + " ".join(f"v(do{b})" for b in range(8))),
               ".endc", ".end"]
     return "\n".join(lines) + "\n"

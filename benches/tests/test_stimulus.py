@@ -122,7 +122,7 @@ def test_sample_times(name):
 
 def test_settle_is_short():
     print("generator settle")
-    for sequence in SEQUENCES.values():
+    for sequence in [*SEQUENCES.values(), stimulus.standby_sequence]:
         assert sequence().start == pytest.approx(stimulus.SETTLE_US * 1000.0)
 
 
@@ -134,6 +134,7 @@ def test_stall_errors_count_as_bit_errors(name):
     right = {f"r{n}b{b}": 1.8 * ((read["expected"] >> b) & 1)
              for n, read in enumerate(schedule.reads) for b in range(8)}
     right.update({f"s{n}": 1.8 * stall for n, (_, stall) in enumerate(schedule.stalls)})
+    right["vret_settled"] = 1.2 * stimulus.LOW_SHARE
     assert run_control(control(deck), right)["bit_errors"] == 0
     wrong = dict(right, s0=1.8 - right["s0"])
     assert run_control(control(deck), wrong)["bit_errors"] == 1
@@ -182,3 +183,17 @@ def test_access_takes_the_last_crossing():
     deck = stimulus.access_deck(stimulus.access_sequence())
     measures = re.findall(r"meas tran t\d+b\d+ when v\(do\d\)=vdd/2 (\S+)", deck)
     assert measures and set(measures) == {"cross=LAST"}
+
+
+@pytest.mark.parametrize("name", ["function", "retention"])
+def test_unsettled_rail_counts_as_a_bit_error(name):
+    print(f"generator off after the operating point in {name}")
+    schedule = SEQUENCES[name]()
+    deck = getattr(stimulus, f"{name}_deck")(schedule)
+    right = {f"r{n}b{b}": 1.8 * ((read["expected"] >> b) & 1)
+             for n, read in enumerate(schedule.reads) for b in range(8)}
+    right.update({f"s{n}": 1.8 * stall for n, (_, stall) in enumerate(schedule.stalls)})
+    right["vret_settled"] = 1.2 * stimulus.LOW_SHARE + 0.004
+    assert run_control(control(deck), right)["bit_errors"] == 0
+    off = dict(right, vret_settled=-0.015)
+    assert run_control(control(deck), off)["bit_errors"] == 1
