@@ -1,32 +1,165 @@
 CPU time of the benches
 =======================
 
-The plan budgets CPU time for every bench so that CI, which runs ``signoff
-run`` whole on 8 cores, stays within its 30-minute aim (design review R8).
-This page sets the measured times against that budget. Every run is one
-ngspice thread (``set num_threads=1``) on the schematic (models
-configuration).
+The plan holds the whole of CI, drawn slice, model, flow and faults included,
+to 200 CPU minutes, so that it still ends within 120 minutes on a machine
+with 2 cores. Every run is one ngspice thread (``set num_threads=1``) on the
+schematic (models configuration). The whole-macro benches set the total, and
+this page shows where their time goes.
 
 How it was measured
 -------------------
 
-On 2026-12-24, on the 8-core, 23 GB machine that runs CI here:
+The runs on this page were made on the 8-core, 23 GB machine that runs CI
+here, on 2026-12-24 and 2026-12-25, with other simulations beside them (load
+average about 4). A bench's CPU time is the user time that ``/usr/bin/time``
+gives for ``signoff sim signoff/islandretentionram.toml BENCH --corner
+CORNER``. The split inside a run comes from the run's own ``run.sp`` started
+by hand with ``rusage all`` after a shortened transient (the first 20 edges,
+0 to 5.2 us). Two runs of the same deck can differ by 10 to 15 % with the
+load, so read the times below to about that.
 
-* ``signoff sim signoff/islandretentionram.toml BENCH --corner tt`` for each
-  bench. snm, aging, sa_offset and startup ran under ``/usr/bin/time``,
-  which gives user CPU seconds for all their runs together. The five long
-  benches (function, retention, access, leakage, standby) ran side by side
-  with the two traffic dumps of ``make dumps``, seven single-thread runs on
-  8 cores, so each had a core to itself; their figure is the wall time of
-  ``signoff sim``, which on a core of its own is the CPU time within a few
-  seconds. stability ran beside the two traffic dumps.
-* The CI column is the CPU time of each ngspice process in the clean-clone
-  run of ``.ci/run`` (``make test``) on the same day and machine, sampled
-  from ``ps`` every 3 s; eight runs shared the 8 cores, with the two traffic
-  dumps beside them for the first 20 minutes, so these times are longer
-  than those of a run alone.
+Where the time of a whole-macro run goes
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - CPU, retention deck at tt
+     - note
+   * - subcircuit and parameter expansion
+     - 160 to 190 s
+     - the kit's models are expanded for every transistor, before any
+       analysis, in every whole-macro run
+   * - operating point
+     - 145 to 170 s
+     - dynamic gmin stepping fails, true gmin stepping finds the point
+   * - generator settle (5 us)
+     - a few seconds
+     - 81 time points
+   * - each 40 us sleep
+     - about 10 s
+     - 417 time points with the 100 ns step limit
+   * - each clocked edge
+     - 5 to 7 s
+     - about 82 accepted time points and 4.8 iterations a point
+
+The retention deck has 205 edges and the function deck 46, so the edges set
+the retention bench's time. The time points of an edge follow the
+breakpoints of the clock, the pins and the controller's outputs, not the
+step limit.
+
+What was tried
+--------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - first 20 edges, transient CPU
+     - result
+   * - none
+     - 119 s, 1,945 points
+     - reference
+   * - ``bypass=1``
+     - 75 s, 1,937 points
+     - false operating point with the default stepping, not used
+   * - ``reltol=2e-3``
+     - 90 s, 1,549 points
+     - rail error 17.96 mV instead of 3.85 mV at tt, not used
+   * - ``method=gear``
+     - 178 s, 2,700 points
+     - slower, not used
+   * - ``gminsteps=0``
+     - operating point 48 s instead of about 150 s
+     - source stepping fails on the function deck at tt and the retention
+       deck at ss_cold, not used
+
+The design notes give the details of each. The changes kept are small: the
+leakage deck now uses KLU like the generated decks, and the standby deck
+settles for 5 us instead of 20 us before its reset. Because a failed
+operating point lets ngspice carry on with the generator off, the function
+and retention decks now count a VRET more than 50 mV from the low level
+before the first edge as a bit error (printed as ``unsettled``).
 
 Per bench
+---------
+
+The retention, function, leakage and standby times below come from runs
+made for this page. The other times are earlier measurements on the same
+machine (``signoff sim`` at tt, schematic unless a corner is named). The
+two retention runs of the present deck still carried the ``stop``,
+``option bypass=1`` and ``resume`` lines of the bypass attempt, which had no
+effect (the tt figures equal the old deck's to the last digit).
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - runs in CI
+     - CPU a run before
+     - CPU a run now
+     - figures before and now
+   * - retention
+     - 5
+     - 1,764 s at tt
+     - 1,560 s at tt; 1,697 s at ss_cold
+     - tt: 0 bit errors, rail error 3.8467 mV, wake read 12.6699 ns, VRET
+       496.264 to 692.931 mV, the same to the last digit now. ss_cold now: 0 bit errors, rail error
+       4.1901 mV, wake read 14.055 ns, VRET 496.283 to 674.834 mV (the
+       clean-clone CI run gave 14.06 ns there; no run of the old deck at
+       ss_cold was made for this page)
+   * - function
+     - 5
+     - 340 s at tt
+     - not rerun; its simulation is unchanged
+     - 0 bit errors, VRET 495.775 to 631.066 mV at tt
+   * - access
+     - 1 (ss_cold)
+     - 8.4 min at ss_cold
+     - not rerun; unchanged
+     - 3.96 ns at ss_cold
+   * - leakage
+     - 1 (ff_hot)
+     - 8.7 min at tt, on SPARSE
+     - 404 s at tt, on KLU
+     - at tt now: ``ratio_pct`` -5.06 % (the rails' drowsy power is
+       negative at tt), bitline leakage 2.38 nW, VRET 497.7 mV; no run of
+       the SPARSE deck at tt was made to compare
+   * - standby
+     - 1 (tt)
+     - 7.7 min at tt, 20 us settle
+     - 513 s at tt, 5 us settle
+     - 315.439 nA at tt now, VRET 497.7 mV; the clean-clone CI run gave
+       315.4 nA with the 20 us settle
+   * - snm
+     - 200
+     - 4.8 s
+     - unchanged
+     -
+   * - aging
+     - 200
+     - 7.9 s
+     - unchanged
+     -
+   * - sa_offset
+     - 35
+     - 9.6 s
+     - unchanged
+     -
+   * - stability
+     - 5
+     - about 5.5 min
+     - unchanged
+     -
+   * - startup
+     - 5
+     - 0.5 min
+     - unchanged
+     -
+
+Whole run
 ---------
 
 .. list-table::
@@ -34,85 +167,58 @@ Per bench
 
    * - bench
      - runs in CI
-     - CPU a run at tt, ``signoff sim``
-     - CPU a run in CI
-     - plan's target a run
+     - CPU a run
+     - CPU in CI
    * - retention
      - 5
-     - about 27.7 min (09:05 to 09:33)
-     - 22.6 to 29.4 min
-     - 10 min
+     - about 28 min
+     - 140 min
    * - function
      - 5
-     - 11.0 min
-     - 5.7 to 13.6 min
-     - 4 min
-   * - snm
-     - 200 (40 a corner)
-     - 4.8 s (192 s for 40 samples)
-     - 1.7 s mean
-     - 5 s
+     - 5.7 min
+     - 28 min
    * - aging
-     - 200 (40 a corner)
-     - 7.9 s (316 s for 40 samples, post script included)
-     - 3.5 s mean
-     - 5 s
-   * - sa_offset
-     - 30 + 5
-     - 9.6 s (336 s for 35 runs)
-     - 6.6 s mean
-     - 20 s
-   * - access
-     - 1 (ss_cold)
-     - 8.5 min at tt; 8.4 min at ss_cold alone
-     - 11.6 min
-     - 2 min
-   * - leakage
-     - 1 (ff_hot)
-     - 8.7 min at tt
-     - 3.3 min at ff_hot
-     - 2 min
-   * - standby
-     - 1 (tt)
-     - 7.7 min
-     - 8.1 min
-     - 2 min
+     - 200
+     - 7.9 s
+     - 26 min
    * - stability
      - 5
-     - 1.3 min (one generator, 16 rows)
-     - 0.3 to 1.5 min
-     - 2 min
+     - 5.5 min
+     - 28 min
+   * - snm
+     - 200
+     - 4.8 s
+     - 16 min
+   * - access
+     - 1
+     - 8.4 min
+     - 8 min
+   * - standby
+     - 1
+     - 8.6 min
+     - 9 min
+   * - leakage
+     - 1
+     - 6.7 min
+     - 7 min
+   * - sa_offset
+     - 35
+     - 9.6 s
+     - 6 min
    * - startup
      - 5
-     - 0.5 min (28 s)
-     - 0.3 to 0.4 min
-     - 2 min
+     - 0.5 min
+     - 3 min
 
-The per-sample times of snm, aging and sa_offset in CI are ps samples of
-runs that often ended between two samples, so they read low; the
-``signoff sim`` figures are the ones to plan with.
+The sum is about 270 CPU minutes before the column slice's own
+configuration, against the budget of 200. The clean-clone CI run of
+``.ci/run`` measured 292 CPU minutes and 38 min 26 s on 8 cores. The
+retention bench alone is about half of the total.
 
-Whole run
----------
-
-The plan's sum is about 170 CPU minutes, about 25 minutes on 8 cores. The
-clean-clone run of ``.ci/run`` took 35 minutes 11 seconds of wall time and
-246 CPU minutes (user time of the whole job), of which ``signoff run``'s
-spec check was 2,102 seconds. A second clean-clone run, of the final
-commit with nothing beside it, took 39 minutes 20 seconds. The retention bench alone, 22.6 to 29.4 CPU
-minutes a corner, sets a floor near 30 minutes however the runs are
-ordered. Memory: a whole-macro run holds 2.1 GB, so eight side by side take
-about 17 GB of the machine's 23 GB (design notes, runs killed for memory).
-
-Over budget
------------
-
-* retention and function: about 2.8 times their budget. Tried: KLU and the
-  SPICE default truncation tolerance (a factor of 6 on the function bench),
-  the clock stopped and the step limit at 10 ns in the sleeps; a step limit
-  of 50 ns in the sleeps barely changed the time, so the clocked cycles and
-  the 30 us generator settle dominate. Still open: ``ci_time`` in
-  ``signoff/pending``.
-* access, leakage and standby: each starts with the generator's 30 us
-  settle at a whole-array or whole-macro size, which alone costs several
-  minutes; they run at one corner each.
+Of every whole-macro run, about 3 minutes go to expanding the kit's models
+and about 2.5 minutes to the operating point, which is about 70 CPU minutes
+over the 13 whole-macro runs of CI. Device bypass in the transient alone
+would take about a third off every clocked edge, but ngspice reads the
+option when an analysis starts, so the operating point would have to be
+found in a first analysis and handed to a second one, for example as
+``.ic`` lines. That has not been built.

@@ -248,3 +248,41 @@ Runs killed for memory
    the same figures at tt (73.4 and 74.8 degrees) and ss_cold (70.7 and 6.2
    degrees) as the five-copy deck. Eight whole-macro runs side by side now
    need about 17 GB; the dumps are not run beside a whole run.
+
+Operating point by source stepping
+   Dynamic gmin stepping fails on the retention deck at tt, and the true gmin
+   stepping after it costs about 150 CPU seconds. With ``gminsteps=0``
+   ngspice went straight to source stepping, which found the point in about
+   50 seconds on the retention deck at tt. It failed on the function deck at
+   tt and on the retention deck at ss_cold, and ngspice then went on from a
+   transient start with the generator off (VRET at -15 mV), while the
+   function bench still read 0 bit errors. The decks keep ngspice's default
+   stepping. The function and retention decks now count a VRET more than
+   50 mV from the low level just before the first edge as a bit error
+   (``unsettled``), so a failed operating point can no longer pass.
+
+Device bypass at the operating point
+   ngspice leaves device bypass off, so all of the macro's transistors are
+   evaluated at every iteration although most of the array sits still in
+   each cycle. With ``bypass=1`` the first 20 edges of the retention deck took
+   75 CPU seconds of transient instead of 119 at the same 1,940 time points,
+   and the whole retention bench at tt took 1,155 CPU seconds instead of
+   1,764 (rail error 3.81 mV against 3.85 mV, wake read 12.666 ns against
+   12.670 ns, with source stepping for its operating point). Set as a deck
+   option, bypass also took the default gmin stepping to a false operating
+   point with VRET at 13 mV (function and retention decks at tt), and source
+   stepping fails at other corners (see above). Switching it on after the
+   operating point with ``stop``, ``option bypass=1`` and ``resume`` had no
+   effect: the retention bench at tt gave the figures of the deck without it
+   to the last digit. The decks do not use bypass.
+
+Looser tolerances rejected
+   ``reltol=2e-3`` saved another 24 % of the transient, but the retention
+   bench at tt read a rail error of 17.96 mV instead of 3.81 mV and a VRET
+   peak of 4.26 V from a bad step. Gear integration took 50 % longer than
+   the trapezoidal rule over the same 20 edges. The decks keep reltol at
+   1e-3 and the trapezoidal rule.
+
+Leakage deck on SPARSE
+   The leakage deck, written by hand, never got the ``.option klu`` of the
+   generated macro decks. It now has it.

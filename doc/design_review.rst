@@ -88,7 +88,11 @@ exist yet or has only run at the typical corner.
      - Short function bench, clock stopped in sleeps, KLU, and the XSPICE
        step tolerance restored.
      - CPU time of every bench at tt in ``doc/cpu_time.rst``; one whole CI
-       run timed there.
+       run timed there. Still open: the clean-clone CI run took 292 CPU
+       minutes against 200. Device bypass, a looser reltol, gear integration
+       and source stepping were tried on the retention deck and none was kept
+       (design notes); the retention bench still takes about 26 to 29 CPU
+       minutes a corner.
    * - R9
      - Minimum latch devices give 16 to 26 mV of sense-amplifier offset.
      - breaks sa_offset_sigma
@@ -198,8 +202,13 @@ schematic runs named in each row.
        count in ``bit_errors``.
      - Function bench on a copy with the write driver's pull-downs starved
        (W 0.42, L 4): 80 bit errors at ff_hot. At a tenth of their strength
-       every write still completed at tt (0 errors). The retention bench was
-       not run on the copy (``doc/runs/write_fault.txt``).
+       every write still completed at tt (0 errors).
+       Retention bench on the starved copy at ff_hot, run by hand outside CI:
+       264 bit errors, every word of the low-level pass. The high-level pass
+       read clean, as expected, because the failed writes left the power-up
+       state, which is that pass's pattern. The read-back before SLEEP is
+       still not in the deck, so a failed write and a word lost in sleep
+       read alike (``doc/runs/write_fault.txt``).
    * - R16
      - ``ratio_pct`` added the bitline power to both states, so the judged
        figure was mostly bitline leakage.
