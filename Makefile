@@ -107,9 +107,9 @@ gen-mismatch:
 	mkdir -p $(GEN_OUT) doc/runs
 	for c in tt ss_cold; do \
 	  echo "== gen_mismatch at $$c, $(GEN_SAMPLES) samples"; \
-	  $(SIGNOFF) sim $(DEV_CONFIG) gen_mismatch --corner $$c --samples $(GEN_SAMPLES) \
+	  $(SIGNOFF) sim $(DEV_CONFIG) gen_mismatch --corner $$c --samples $(GEN_SAMPLES) -j 2 \
 	    --out $(GEN_OUT)/$$c > $(GEN_OUT)/$$c.txt || exit 1; done
-	$(PYTHON) scripts/gen_mismatch.py $(GEN_SAMPLES) $(GEN_OUT)/tt.txt $(GEN_OUT)/ss_cold.txt \
+	$(PYTHON) scripts/gen_mismatch.py $(GEN_SAMPLES) $(GEN_OUT)/tt $(GEN_OUT)/ss_cold \
 	  > $(GEN_OUT)/record.txt; rc=$$?; cp $(GEN_OUT)/record.txt doc/runs/gen_mismatch.txt; \
 	  cat doc/runs/gen_mismatch.txt; exit $$rc
 

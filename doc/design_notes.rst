@@ -188,6 +188,60 @@ Cells at q = qb under the stability bench
    after that case). A linearisation at the end of a short transient, which
    ngspice's ``ac`` does not offer, is the next thing to try.
 
+Discharger too weak to engage in a burst
+   With 0.5 pF and 2 Mohm from its gate to VRET, the discharger's own
+   amplifier (a 50 nA tail) delivers only about 12 nA at 30 mV of error,
+   because the pfet pair's slope at these currents is about 59 mV per
+   e-fold. The gate has to rise about 0.25 V, so ``gen_mismatch`` (the
+   generator alone, row traffic emulated as 80 fC every 20 ns) read a
+   traffic peak of +123.5 mV at tt, +164.5 mV at ss_cold and +100.5 mV at
+   ff_hot, and a floor of -34.3, -34.2 and -31.3 mV after the traffic
+   (schematic, the discharger of the first build). Three boosts were tried.
+   Extra tail current steered by a third input waited for the main mirror
+   to turn off and added nothing in the first 100 ns. A comparator pair
+   feeding its own tail latched on at rest (0.69 uA in the discharger at
+   tt), because a w=4 pfet and a w=1 pfet sit in different bins 43 mV
+   apart, so the intended 4:1 ratio was gone. The boost now compares VRET
+   with the tap as the current ratio of two grounded-source nfets and
+   drives the gate through a 1:10 mirror.
+
+Follower copy in the discharger made its loop positive
+   A copy of half a follower unit into the discharger's mirror was meant
+   to hold the gate low while the follower carries its standby current.
+   While the discharger is engaged the clamp makes the follower gate
+   follow VRET, so that copy closed a positive loop, and the stability
+   bench printed -90 (a loop of the wrong sign at DC) at 0.5 and 1 uA at
+   tt. The copy was removed.
+
+Engagement boost leaking at ff_hot
+   A single 4.2/0.15 pfet at the boost output passed about 50 nA into the
+   discharger gate at ff_hot with its gate at VDD, through drain-induced
+   barrier lowering at 1.5 V drain bias, and the discharger drew 0.44 uA at
+   the level. Two such pfets in series left 41 nA (transient of the
+   ``gen_mismatch`` deck at ff_hot, schematic, in a trial with 0.25 pF and
+   4 Mohm as compensation).
+
+Tap dragged by the pair
+   The divider leaves REF30 at about 3 Mohm. When VRET jumped, the
+   discharger pair's gate capacitance pulled REF30 up with the tail node,
+   so the error that engages the discharger was partly hidden. A 0.25 pF
+   capacitor now holds REF30.
+
+Discharger mirror pole at sf_hot
+   A 1/2 mirror in the discharger amplifier, sized for offset, put its pole
+   near the 2.5 MHz crossover: the margin at sf_hot with 6 uA pushed was
+   46.2 degrees. The mirror is back at 0.42/2, which gives 53.6 degrees
+   there (stability bench, schematic). In that case the bench also reports
+   every cell at q = qb, so the figure waits for the repaired bench.
+
+Traffic dumps too slow with the boosted discharger
+   With the engagement boost in place, ``dumps_traffic_low`` ran 38 CPU
+   minutes at tt and 31 at ss_cold without finishing (the first build's
+   discharger took about 12), and both runs were stopped to leave the
+   cores to the other dumps and the mismatch run. The cause is not found
+   yet. The likely one is the boost's short pfets and their series node,
+   which respond within nanoseconds at every one of the 2,500 row changes.
+
 Benches and measurement
 -----------------------
 

@@ -1,15 +1,15 @@
 #!/usr/bin/env python3
 """Generator mismatch record
 
-Reads what `signoff sim benches/dev/dev.toml gen_mismatch --samples N` printed at each corner
-and writes one line a sample, the worst of each figure, and the window's spread.
+Reads every sample's log of `signoff sim benches/dev/dev.toml gen_mismatch --samples N` at each
+corner and writes one line a sample, the worst of each figure, and the window's spread.
 """
+import pathlib
 import re
 import statistics
 import sys
 
-LINE = re.compile(r"^gen_mismatch (\S+): (.*)$")
-PAIR = re.compile(r"^(\w+)=(-?\d+(?:\.\d+)?(?:e[-+]?\d+)?)$", re.IGNORECASE)
+FIGURE = re.compile(r"^(\w+)\s*=\s*(-?\d+(?:\.\d+)?(?:e[-+]?\d+)?)", re.IGNORECASE)
 
 # figure, heading, worst is the greater (+1) or the lesser (-1), budget as (sign, bound) or None
 COLUMNS = [
@@ -23,23 +23,22 @@ COLUMNS = [
 ]
 
 
-def read(path):
+def read(out, samples):
+    """Figures of every sample's run.log under a signoff sim --out folder."""
     runs = []
-    with open(path) as handle:
-        for raw in handle:
-            match = LINE.match(raw.strip())
-            if not match:
-                continue
-            figures = {}
-            for item in match.group(2).split(", "):
-                pair = PAIR.match(item.strip())
-                if not pair:
-                    raise SystemExit(f"{path}: cannot read {item!r} in {raw.strip()!r}")
-                figures[pair.group(1)] = float(pair.group(2))
-            missing = [name for name, *_ in COLUMNS if name not in figures]
-            if missing:
-                raise SystemExit(f"{path}: {match.group(1)} lacks {', '.join(missing)}")
-            runs.append((match.group(1), figures))
+    for log in sorted(pathlib.Path(out).glob("spec/gen_mismatch/*_sample_*/run.log"),
+                      key=lambda path: int(path.parent.name.rsplit("_", 1)[1])):
+        figures = {}
+        for raw in log.read_text().splitlines():
+            match = FIGURE.match(raw.strip())
+            if match:
+                figures[match.group(1)] = float(match.group(2))
+        missing = [name for name, *_ in COLUMNS if name not in figures]
+        if missing:
+            raise SystemExit(f"{log}: no {', '.join(missing)}")
+        runs.append((log.parent.name.replace("_sample_", " #"), figures))
+    if len(runs) != samples:
+        raise SystemExit(f"{out}: {len(runs)} sample logs of {samples}")
     return runs
 
 
@@ -50,14 +49,11 @@ def main(argv):
           f" --corner C --samples {samples}")
     print("# (schematic, generator alone with 0.7 pF for the rows; row traffic emulated as 80 fC"
           " every 20 ns for 10 us)")
-    print("# window margin: the least of engagement above the rail at rest, 60 mV less the traffic"
-          " peak, and the floor less -20 mV")
+    print("# window margin: the least of the engagement point above the rail at rest, the room"
+          " under level + 60 mV at the traffic peak, and the room above level - 20 mV at the floor")
     status = 0
     for path in paths:
-        runs = read(path)
-        if len(runs) < samples:
-            print(f"{path}: {len(runs)} samples printed of {samples}")
-            status = 2
+        runs = read(path, samples)
         print()
         print("| sample | " + " | ".join(heading for _, heading, _, _ in COLUMNS) + " |")
         print("|---" * (len(COLUMNS) + 1) + "|")
@@ -76,7 +72,7 @@ def main(argv):
                 if missed:
                     status = max(status, 1)
             worst.append(f"{heading} {value:.3g}{verdict}")
-        corner = runs[0][0].split()[0].split("#")[0] if runs else path
+        corner = runs[0][0].split()[0]
         print(f"\nworst at {corner}: " + "; ".join(worst))
         margins = [figures["engage_mv"] - figures["rail_error_mv"] for _, figures in runs]
         if len(margins) > 1:

@@ -25,7 +25,8 @@ RFORCE force vret 1e12
 .control
 set num_threads=1
 save v(vret) v(xgen.xcore.ref) i(vvdd) i(vvref) i(vforce) v(xgen.xcore.xdis.dg) v(xgen.xcore.fg)
-save @m.xgen.xcore.xdis.xd0.msky130_fd_pr__nfet_01v8[id]
+save @m.xgen.xcore.xdis.xd0.msky130_fd_pr__nfet_01v8[id] @m.xgen.xcore.xdis.xd1.msky130_fd_pr__nfet_01v8[id]
+save @m.xgen.xcore.xdis.xd2.msky130_fd_pr__nfet_01v8[id] @m.xgen.xcore.xdis.xd3.msky130_fd_pr__nfet_01v8[id]
 tran 1n 40u 0 2n
 
 * standby at the level, settled from the operating point
@@ -33,10 +34,12 @@ meas tran level find v(xgen.xcore.ref) at=19u
 meas tran rail find v(vret) at=19u
 meas tran ivdd avg i(vvdd) from=15u to=19u
 meas tran ivref avg i(vvref) from=15u to=19u
-meas tran idis_unit find @m.xgen.xcore.xdis.xd0.msky130_fd_pr__nfet_01v8[id] at=19u
+* discharger current: the sum of its four units, which differ under mismatch
+let idis = @m.xgen.xcore.xdis.xd0.msky130_fd_pr__nfet_01v8[id] + @m.xgen.xcore.xdis.xd1.msky130_fd_pr__nfet_01v8[id] + @m.xgen.xcore.xdis.xd2.msky130_fd_pr__nfet_01v8[id] + @m.xgen.xcore.xdis.xd3.msky130_fd_pr__nfet_01v8[id]
+meas tran idis_level find idis at=19u
 let rail_error_mv = (rail - level)*1000
 let standby_na = -(ivdd + ivref)*1e9
-let dis_level_na = idis_unit*4e9
+let dis_level_na = idis_level*1e9
 print rail_error_mv standby_na dis_level_na
 
 * traffic: peak above the level, least below it, return
@@ -80,7 +83,7 @@ print engage_mv window_low_mv window_high_mv window_floor_mv window_mv
 alter vforce dc = $force_v
 alter rforce = 1
 op
-let limit_ua = @m.xgen.xcore.xdis.xd0.msky130_fd_pr__nfet_01v8[id]*4e6
+let limit_ua = (@m.xgen.xcore.xdis.xd0.msky130_fd_pr__nfet_01v8[id] + @m.xgen.xcore.xdis.xd1.msky130_fd_pr__nfet_01v8[id] + @m.xgen.xcore.xdis.xd2.msky130_fd_pr__nfet_01v8[id] + @m.xgen.xcore.xdis.xd3.msky130_fd_pr__nfet_01v8[id])*1e6
 print limit_ua
 .endc
 .end
