@@ -234,6 +234,17 @@ Discharger mirror pole at sf_hot
    there (stability bench, schematic). In that case the bench also reports
    every cell at q = qb, so the figure waits for the repaired bench.
 
+Floor after row traffic
+   When traffic stops, the compensation capacitor holds the gate-to-rail
+   voltage of the engaged state, with 2 Mohm and 0.5 pF a time constant of
+   1 us. The current that the resistor draws is about as large as the
+   amplifier's turn-off sink (the 50 nA tail and the gate-driven boost), so
+   the discharger keeps 0.3 to 0.7 uA for about a microsecond and VRET falls
+   to 37.1 mV below the level (``gen_mismatch`` at tt, schematic). A gate-driven
+   boost three times stronger moved the floor by 2 mV. In a trial, 4 Mohm
+   with 0.25 pF gave floors of -15 to -22 mV but only 47.4 degrees at 4 uA
+   at tt. Not fixed.
+
 Traffic dumps too slow with the boosted discharger
    With the engagement boost in place, ``dumps_traffic_low`` ran 38 CPU
    minutes at tt and 31 at ss_cold without finishing (the first build's

@@ -160,17 +160,26 @@ schematic runs named in each row.
      - fix
      - test or run
    * - R11
-     - The discharger loop rang at ss_cold with 4 uA pushed.
-     - 0.5 pF with 2 Mohm in series from the discharger gate to VRET.
-     - Stability bench over 0.5 to 6 uA: 93.0 to 109.9 degrees at ss_cold,
-       85.0 to 107.7 at tt, 81.0 to 108.8 at fs_hot, 83.5 to 112.8 at
-       sf_hot. Not closed: the bench's cell check fails, ff_hot and
-       ``make dumps`` are not run, and the error-driven engagement boost is
-       not built.
+     - The discharger loop rang at ss_cold with 4 uA pushed, and with its
+       compensation it engaged too slowly for a burst.
+     - 0.5 pF with 2 Mohm in series from the discharger gate to VRET. An
+       engagement boost driven by the input error (two grounded-source
+       nfets compare VRET with the tap, the excess drives the gate 1:10).
+     - Stability bench over 0.5 to 6 uA (schematic): 82.8 to 115.2 degrees
+       at tt, 90.8 to 125.7 at ss_cold, 79.1 to 118.3 at fs_hot, 73.6 to
+       102.4 at ff_hot, 80.0 to 105.0 at sf_hot but 53.6 at 6 uA there.
+       The bench prints -1 at every corner but ss_cold because its cell
+       check still finds cells at q = qb. Not closed: sf_hot at 6 uA, and
+       the burst ceiling (see R21).
    * - R12
      - The discharger can be on at the main loop's level under mismatch.
-     - Not fixed.
-     - Open: the generator's mismatch run is not built.
+     - Pair 2/2 for about 4 mV of pair offset sigma. The tap stays at
+       +30 mV, because the divider keeps its taps.
+     - ``make gen-mismatch`` (``doc/runs/gen_mismatch.txt``, 30 samples,
+       schematic): the discharger engages 17.9 mV (median) above the rail
+       at rest at tt, sigma 9.9 mV, so mean - 4 sigma is -18.5 mV (-19.9 at
+       ss_cold), and it carries more than 20 nA at the level in 11 of 30
+       parts at tt. Not closed.
    * - R13
      - The timing chain started from CLK and used the controller's outputs
        before a routed controller (1.3 ns at ss_cold) had changed them, so a
@@ -188,9 +197,7 @@ schematic runs named in each row.
        once and lift VRET about 120 mV by charge sharing alone.
      - Those two cases are held to the floor and the return only, with
        their peak printed; +60 mV applies to row-to-row traffic.
-     - ``make dumps`` at tt (``doc/runs/dumps_tt.txt``, from before this
-       build's generator change). Not rerun at every corner and both levels
-       (listed as ``dumps_corners``).
+     - ``make dumps CORNER=NAME`` (``doc/runs/dumps_NAME.txt``): GEN_R14
    * - R15
      - The decks started from the checkerboard they wrote first, so writes
        that all failed still read back without error.
@@ -226,17 +233,26 @@ schematic runs named in each row.
    * - R19
      - Turn-off from the current limit too slow with an error-driven boost
        alone.
-     - The gate-driven boost is kept.
-     - Open: ``make dumps`` is not rerun.
+     - The gate-driven boost is kept beside the error-driven one.
+     - ``make dumps``, LEVEL 1 to 0 asleep (level10): GEN_R19
    * - R20
      - The current limit's sense device does not match the discharger.
-     - The sense unit is the discharger's own device and the limit
-       resistor is 200 kohm, for a limit near 12 uA.
-     - Open: the limit is not measured yet under mismatch.
+     - The sense device is a fifth discharger unit (four 0.84/0.15 units
+       carry the current), its mirror 0.84/0.3 and the pull-down 1/0.3.
+     - ``make gen-mismatch``: the limit is 3.1 to 25.4 uA at tt (median
+       10.9) and 3.7 to 29.6 uA at ss_cold, below 9 uA in 12 and 9 parts
+       of 30. Not closed. The likely cause is the engagement boost, a few
+       hundred nA into the gate, which the limit's pull-down has to
+       overcome.
    * - R21
      - Floor and ceiling can't both hold with two offsets.
-     - Not fixed.
-     - Open.
+     - Not fixed. A follower copy as the starvation sense made the
+       discharger loop positive at DC (design notes), so the discharger
+       still engages from its own tap.
+     - ``make gen-mismatch`` prints both bounds: with traffic emulated as
+       80 fC every 20 ns, every part at tt and ss_cold rises above the
+       level + 60 mV (median +97.3 mV at tt, +124.5 mV at ss_cold), and 25
+       and 26 of 30 fall below the level - 20 mV afterwards. Not closed.
    * - R22
      - A two-flop RST_N synchroniser drops requests at the first two edges
        with STALL = 0.
