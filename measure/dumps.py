@@ -13,6 +13,9 @@ import sys
 UNDERSHOOT_V = 0.020
 BACK_US = 5.0
 BURST_OVERSHOOT_V = 0.060
+# the divider tap moves a fraction of a mV while rows drop, so the level printed at the end of
+# each dump may differ by that much
+LEVEL_SPREAD_V = 0.002
 
 LINE = re.compile(r"^(\w+) (\w+): (.*)$")
 NUMBER = r"-?\d+(?:\.\d+)?(?:e[-+]?\d+)?"
@@ -26,8 +29,8 @@ class DumpError(ValueError):
 def parse(text):
     """List of (bench, corner, {figure: value}) from the printed lines.
 
-    A figure printed more than once (v_end=a..b) keeps its range; the level l_end must be a
-    single value. A bench line that is not all name=value pairs is an error."""
+    A figure printed more than once (v_end=a..b) keeps its range; the level l_end may spread
+    by LEVEL_SPREAD_V at most. A bench line that is not all name=value pairs is an error."""
     runs = []
     for raw in text.splitlines():
         line = raw.strip()
@@ -56,9 +59,9 @@ def judge(runs):
         if "l_end" not in figures:
             raise DumpError(f"{bench} {corner}: no l_end (the level) printed")
         lo, hi = figures["l_end"]
-        if lo != hi:
+        if hi - lo > LEVEL_SPREAD_V:
             raise DumpError(f"{bench} {corner}: the level l_end moved between dumps ({lo}..{hi})")
-        level = lo
+        level = (lo + hi) / 2
         names = sorted({k[: -len("_vret_min")] for k in figures if k.endswith("_vret_min")})
         if not names:
             raise DumpError(f"{bench} {corner}: no NAME_vret_min figure")

@@ -43,3 +43,10 @@ def test_garbled_and_missing_input_fail():
         judge(parse(GOOD.replace(" l_end=0.45,", "")))
     with pytest.raises(DumpError):
         judge(parse(GOOD.replace(" drop1_back_us=0,", "")))
+
+
+def test_level_spread():
+    lines, _ = judge(parse(GOOD.replace(" l_end=0.45,", " l_end=0.4495..0.4503,")))
+    assert lines
+    with pytest.raises(DumpError):
+        judge(parse(GOOD.replace(" l_end=0.45,", " l_end=0.44..0.45,")))
