@@ -256,6 +256,12 @@ Traffic dumps too slow with the boosted discharger
 Benches and measurement
 -----------------------
 
+Dump level printed as a range
+   With the tap hold capacitor, the level read at the end of each dump
+   differs by up to 0.3 mV (0.49952 and 0.49973 V in ``dumps_single`` at
+   tt), and ``measure/dumps.py`` refused the record. It now accepts a
+   spread of 2 mV and judges against the middle of it.
+
 Drowsy array power below zero
    At tt the leakage bench read the drowsy array's power as -0.34 nW and its
    ratio as -4.3 %. A drowsy cell holding 1 takes leakage from its

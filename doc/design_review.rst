@@ -197,7 +197,11 @@ schematic runs named in each row.
        once and lift VRET about 120 mV by charge sharing alone.
      - Those two cases are held to the floor and the return only, with
        their peak printed; +60 mV applies to row-to-row traffic.
-     - ``make dumps CORNER=NAME`` (``doc/runs/dumps_NAME.txt``): GEN_R14
+     - ``make dumps CORNER=NAME`` (``doc/runs/dumps_NAME.txt``, schematic,
+       the single, modes and level benches): SLEEP from active mode peaks
+       at +114.2 mV at tt and +84.6 mV at ss_cold, DROWSY_EN 0 to 1 at
+       +112.2 and +82.3 mV, with floors of -9.6 mV or better and returns
+       within 2.5 us. Other corners and the traffic benches are not run.
    * - R15
      - The decks started from the checkerboard they wrote first, so writes
        that all failed still read back without error.
@@ -234,7 +238,11 @@ schematic runs named in each row.
      - Turn-off from the current limit too slow with an error-driven boost
        alone.
      - The gate-driven boost is kept beside the error-driven one.
-     - ``make dumps``, LEVEL 1 to 0 asleep (level10): GEN_R19
+     - ``make dumps``, LEVEL 1 to 0 asleep (level10, schematic): VRET
+       stays above the new level (least +9.2 mV at tt, +15.7 mV at
+       ss_cold), but at ss_cold it is back within 20 mV only after 6.94 us
+       against 5 us (4.62 us at tt). Not closed; the burst of 16 rows also
+       rises +85.9 mV at ss_cold (+22.5 mV at tt).
    * - R20
      - The current limit's sense device does not match the discharger.
      - The sense device is a fifth discharger unit (four 0.84/0.15 units
