@@ -245,6 +245,14 @@ Floor after row traffic
    with 0.25 pF gave floors of -15 to -22 mV but only 47.4 degrees at 4 uA
    at tt. Not fixed.
 
+Slow return after LEVEL 1 to 0 at ss_cold
+   After the level falls asleep, the discharger lets go once VRET is near
+   its tap, 30 mV above the new level, and the bias sink alone brings the
+   rail the rest of the way. At ss_cold VRET was back within 20 mV after
+   6.94 us against 5 us, and still 15.7 mV high at 10 us (``make dumps
+   CORNER=ss_cold``, schematic). The 0.25 pF on REF30 also delays the
+   tap's own fall by about 0.75 us. Not fixed.
+
 Traffic dumps too slow with the boosted discharger
    With the engagement boost in place, ``dumps_traffic_low`` ran 38 CPU
    minutes at tt and 31 at ss_cold without finishing (the first build's
