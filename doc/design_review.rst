@@ -201,8 +201,8 @@ schematic runs named in each row.
        the single, modes and level benches): SLEEP from active mode peaks
        at +114.2 mV at tt, +84.6 mV at ss_cold and +149.3 mV at ff_hot,
        DROWSY_EN 0 to 1 at +112.2, +82.3 and +142.7 mV, with floors of
-       -9.6 mV or better and returns within 2.5 us. sf_hot, fs_hot and the
-       traffic benches are not run.
+       -9.6 mV or better and returns within 2.5 us. At sf_hot only the
+       single-row bench ran, and fs_hot and the traffic benches are not run.
    * - R15
      - The decks started from the checkerboard they wrote first, so writes
        that all failed still read back without error.
@@ -243,7 +243,8 @@ schematic runs named in each row.
        stays above the new level (least +9.2 mV at tt, +15.7 mV at
        ss_cold, +9.3 mV at ff_hot), but at ss_cold it is back within 20 mV
        only after 6.94 us against 5 us (4.62 us at tt, 2.66 us at ff_hot). Not closed; the burst of 16 rows also
-       rises +85.9 mV at ss_cold and +71.5 mV at ff_hot (+22.5 mV at tt).
+       rises +85.9 mV at ss_cold, +71.5 mV at ff_hot and +65.7 mV at sf_hot
+       (+22.5 mV at tt).
    * - R20
      - The current limit's sense device does not match the discharger.
      - The sense device is a fifth discharger unit (four 0.84/0.15 units
