@@ -51,13 +51,15 @@ XD2 VRET DG VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd
 XD3 VRET DG VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * current limit: a fifth discharger unit senses a quarter of the current, and its copy across
-* 150 kohm turns on a pull-down of the gate near 9 uA at ff_hot, its lowest corner. Sense and
-* mirror devices are sized for matching: about 24 mV sigma on the sense unit against 12 mV for
-* the four discharger units, 12 mV on each mirror pfet and 11 mV on the pull-down
+* 100 kohm turns on a pull-down of the gate. VRET stays under the level + 60 mV up to 11.3 uA
+* pushed at ff_hot, its lowest corner. At 150 kohm the pull-down began to conduct at 6 uA at
+* sf_hot, and its own loop cut the discharger's margin to 54 degrees. Sense and mirror devices
+* are sized for matching: about 24 mV sigma on the sense unit against 12 mV for the four
+* discharger units, 12 mV on each mirror pfet and 11 mV on the pull-down
 XS SD DG VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XSD SD SD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XSM VL SD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XSR VL VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=27
+XSR VL VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=18
 XSL DG VL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * tap hold: the divider leaves REF30 near 3 Mohm, and the pair's gate capacitance would drag it
