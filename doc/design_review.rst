@@ -175,12 +175,12 @@ schematic runs named in each row.
      - 0.5 pF with 2 Mohm in series from the discharger gate to VRET. An
        engagement boost driven by the input error (two grounded-source
        nfets compare VRET with the tap, the excess drives the gate 1:10).
-     - Stability bench over 0.5 to 6 uA (schematic): 82.8 to 115.2 degrees
-       at tt, 90.8 to 125.7 at ss_cold, 79.1 to 118.3 at fs_hot, 73.6 to
-       102.4 at ff_hot, 80.0 to 105.0 at sf_hot but 53.6 at 6 uA there.
-       The bench prints -1 at every corner but ss_cold because its cell
-       check still finds cells at q = qb. Not closed: sf_hot at 6 uA, and
-       the burst ceiling (see R21).
+     - Stability bench over 0.5 to 6 uA (schematic, every corner, with the
+       limit across 100 kohm): 82.8 to 115.1 degrees at tt, 90.8 to 125.7
+       at ss_cold, 79.1 to 116.2 at fs_hot, 74.0 to 97.8 at ff_hot, 79.9 to
+       104.8 at sf_hot. With the limit across 150 kohm its pull-down began
+       to conduct at 6 uA at sf_hot and the margin there was 53.7 degrees.
+       The burst ceiling is not closed (see R21).
    * - R12
      - The discharger can be on at the main loop's level under mismatch.
      - Pair 2/2 for about 4 mV of pair offset sigma. The tap stays at

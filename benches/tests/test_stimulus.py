@@ -126,15 +126,21 @@ def test_settle_is_short():
         assert sequence().start == pytest.approx(stimulus.SETTLE_US * 1000.0)
 
 
-@pytest.mark.parametrize("name", ["function", "retention"])
-def test_stall_errors_count_as_bit_errors(name):
-    print(f"a wrong STALL in {name}")
+def deck_with_right_values(name, vret_settled):
+    """A deck of the sequence and the values its checks read on a correct run."""
     schedule = SEQUENCES[name]()
     deck = getattr(stimulus, f"{name}_deck")(schedule)
     right = {f"r{n}b{b}": 1.8 * ((read["expected"] >> b) & 1)
              for n, read in enumerate(schedule.reads) for b in range(8)}
     right.update({f"s{n}": 1.8 * stall for n, (_, stall) in enumerate(schedule.stalls)})
-    right["vret_settled"] = 1.2 * stimulus.LOW_SHARE
+    right["vret_settled"] = vret_settled
+    return deck, right
+
+
+@pytest.mark.parametrize("name", ["function", "retention"])
+def test_stall_errors_count_as_bit_errors(name):
+    print(f"a wrong STALL in {name}")
+    deck, right = deck_with_right_values(name, 1.2 * stimulus.LOW_SHARE)
     assert run_control(control(deck), right)["bit_errors"] == 0
     wrong = dict(right, s0=1.8 - right["s0"])
     assert run_control(control(deck), wrong)["bit_errors"] == 1
@@ -188,12 +194,7 @@ def test_access_takes_the_last_crossing():
 @pytest.mark.parametrize("name", ["function", "retention"])
 def test_unsettled_rail_counts_as_a_bit_error(name):
     print(f"generator off after the operating point in {name}")
-    schedule = SEQUENCES[name]()
-    deck = getattr(stimulus, f"{name}_deck")(schedule)
-    right = {f"r{n}b{b}": 1.8 * ((read["expected"] >> b) & 1)
-             for n, read in enumerate(schedule.reads) for b in range(8)}
-    right.update({f"s{n}": 1.8 * stall for n, (_, stall) in enumerate(schedule.stalls)})
-    right["vret_settled"] = 1.2 * stimulus.LOW_SHARE + 0.004
+    deck, right = deck_with_right_values(name, 1.2 * stimulus.LOW_SHARE + 0.004)
     assert run_control(control(deck), right)["bit_errors"] == 0
     off = dict(right, vret_settled=-0.015)
     assert run_control(control(deck), off)["bit_errors"] == 1
