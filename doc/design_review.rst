@@ -277,11 +277,11 @@ schematic runs named in each row.
      - The current limit's sense device does not match the discharger.
      - The sense device is a fifth discharger unit (four 0.84/0.15 units
        carry the current), its mirror 0.84/0.3 and the pull-down 1/0.3.
-     - ``make gen-mismatch``: the limit is 3.1 to 25.4 uA at tt (median
-       10.9) and 3.7 to 29.6 uA at ss_cold, below 9 uA in 12 and 9 parts
-       of 30. Not closed. The likely cause is the engagement boost, a few
-       hundred nA into the gate, which the limit's pull-down has to
-       overcome.
+     - ``make gen-mismatch``, 30 samples: with the limit across 150 kohm it
+       was 3.1 to 25.4 uA at tt and 3.7 to 29.6 uA at ss_cold, below 9 uA
+       in 12 and 9 parts. Across 100 kohm (this build, nominal 11.3 uA at
+       ff_hot and 13.4 uA at tt) the least is 5.48 uA at tt and 6.38 uA at
+       ss_cold, below 9 uA in 4 and 3 parts. Not closed.
    * - R21
      - Floor and ceiling can't both hold with two offsets.
      - Not fixed. A follower copy as the starvation sense made the
