@@ -8,9 +8,43 @@
 
 * array with every row driven by the bench as the controller would
 XA 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 awake awake awake awake awake awake awake awake awake awake
-+ awake awake awake awake awake awake vret bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6
-+ blb6 bl7 blb7 bl8 blb8 bl9 blb9 bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15
++ awake awake awake awake awake awake vret abl0 ablb0 abl1 ablb1 abl2 ablb2 abl3 ablb3 abl4 ablb4 abl5 ablb5 abl6
++ ablb6 abl7 ablb7 abl8 ablb8 abl9 ablb9 abl10 ablb10 abl11 ablb11 abl12 ablb12 abl13 ablb13 abl14 ablb14 abl15 ablb15
 + vdd 0 array
+
+* zero-volt ammeters in every bitline between the slices and the array (bench probes only)
+vbl0 bl0 abl0 0
+vblb0 blb0 ablb0 0
+vbl1 bl1 abl1 0
+vblb1 blb1 ablb1 0
+vbl2 bl2 abl2 0
+vblb2 blb2 ablb2 0
+vbl3 bl3 abl3 0
+vblb3 blb3 ablb3 0
+vbl4 bl4 abl4 0
+vblb4 blb4 ablb4 0
+vbl5 bl5 abl5 0
+vblb5 blb5 ablb5 0
+vbl6 bl6 abl6 0
+vblb6 blb6 ablb6 0
+vbl7 bl7 abl7 0
+vblb7 blb7 ablb7 0
+vbl8 bl8 abl8 0
+vblb8 blb8 ablb8 0
+vbl9 bl9 abl9 0
+vblb9 blb9 ablb9 0
+vbl10 bl10 abl10 0
+vblb10 blb10 ablb10 0
+vbl11 bl11 abl11 0
+vblb11 blb11 ablb11 0
+vbl12 bl12 abl12 0
+vblb12 blb12 ablb12 0
+vbl13 bl13 abl13 0
+vblb13 blb13 ablb13 0
+vbl14 bl14 abl14 0
+vblb14 blb14 ablb14 0
+vbl15 bl15 abl15 0
+vblb15 blb15 ablb15 0
 
 * column slices idle: precharge on, no sense, no write
 XCOL0 0 vdd vdd 0 0 0 0 0 dout0 bl0 blb0 bl1 blb1 vdd 0 column_slice
@@ -97,28 +131,15 @@ save v(vret) v(vdd) i(vmeter) @m.xgen.xcore.xfol.xf0.msky130_fd_pr__nfet_01v8_lv
 + @m.xa.xr12.xsw.xret.msky130_fd_pr__nfet_01v8[id] @m.xa.xr13.xsw.xhdr.msky130_fd_pr__pfet_01v8[id]
 + @m.xa.xr13.xsw.xret.msky130_fd_pr__nfet_01v8[id] @m.xa.xr14.xsw.xhdr.msky130_fd_pr__pfet_01v8[id]
 + @m.xa.xr14.xsw.xret.msky130_fd_pr__nfet_01v8[id] @m.xa.xr15.xsw.xhdr.msky130_fd_pr__pfet_01v8[id]
-+ @m.xa.xr15.xsw.xret.msky130_fd_pr__nfet_01v8[id] @m.xcol0.xpre0.xpbl.msky130_fd_pr__pfet_01v8[id]
-+ @m.xcol0.xpre0.xpblb.msky130_fd_pr__pfet_01v8[id] @m.xcol0.xpre1.xpbl.msky130_fd_pr__pfet_01v8[id]
-+ @m.xcol0.xpre1.xpblb.msky130_fd_pr__pfet_01v8[id] @m.xcol1.xpre0.xpbl.msky130_fd_pr__pfet_01v8[id]
-+ @m.xcol1.xpre0.xpblb.msky130_fd_pr__pfet_01v8[id] @m.xcol1.xpre1.xpbl.msky130_fd_pr__pfet_01v8[id]
-+ @m.xcol1.xpre1.xpblb.msky130_fd_pr__pfet_01v8[id] @m.xcol2.xpre0.xpbl.msky130_fd_pr__pfet_01v8[id]
-+ @m.xcol2.xpre0.xpblb.msky130_fd_pr__pfet_01v8[id] @m.xcol2.xpre1.xpbl.msky130_fd_pr__pfet_01v8[id]
-+ @m.xcol2.xpre1.xpblb.msky130_fd_pr__pfet_01v8[id] @m.xcol3.xpre0.xpbl.msky130_fd_pr__pfet_01v8[id]
-+ @m.xcol3.xpre0.xpblb.msky130_fd_pr__pfet_01v8[id] @m.xcol3.xpre1.xpbl.msky130_fd_pr__pfet_01v8[id]
-+ @m.xcol3.xpre1.xpblb.msky130_fd_pr__pfet_01v8[id] @m.xcol4.xpre0.xpbl.msky130_fd_pr__pfet_01v8[id]
-+ @m.xcol4.xpre0.xpblb.msky130_fd_pr__pfet_01v8[id] @m.xcol4.xpre1.xpbl.msky130_fd_pr__pfet_01v8[id]
-+ @m.xcol4.xpre1.xpblb.msky130_fd_pr__pfet_01v8[id] @m.xcol5.xpre0.xpbl.msky130_fd_pr__pfet_01v8[id]
-+ @m.xcol5.xpre0.xpblb.msky130_fd_pr__pfet_01v8[id] @m.xcol5.xpre1.xpbl.msky130_fd_pr__pfet_01v8[id]
-+ @m.xcol5.xpre1.xpblb.msky130_fd_pr__pfet_01v8[id] @m.xcol6.xpre0.xpbl.msky130_fd_pr__pfet_01v8[id]
-+ @m.xcol6.xpre0.xpblb.msky130_fd_pr__pfet_01v8[id] @m.xcol6.xpre1.xpbl.msky130_fd_pr__pfet_01v8[id]
-+ @m.xcol6.xpre1.xpblb.msky130_fd_pr__pfet_01v8[id] @m.xcol7.xpre0.xpbl.msky130_fd_pr__pfet_01v8[id]
-+ @m.xcol7.xpre0.xpblb.msky130_fd_pr__pfet_01v8[id] @m.xcol7.xpre1.xpbl.msky130_fd_pr__pfet_01v8[id]
-+ @m.xcol7.xpre1.xpblb.msky130_fd_pr__pfet_01v8[id]
++ @m.xa.xr15.xsw.xret.msky130_fd_pr__nfet_01v8[id]
+save i(vbl0) i(vblb0) i(vbl1) i(vblb1) i(vbl2) i(vblb2) i(vbl3) i(vblb3) i(vbl4) i(vblb4) i(vbl5) i(vblb5) i(vbl6) i(vblb6) i(vbl7) i(vblb7) i(vbl8) i(vblb8) i(vbl9) i(vblb9) i(vbl10) i(vblb10) i(vbl11) i(vblb11) i(vbl12) i(vblb12) i(vbl13) i(vblb13) i(vbl14) i(vblb14) i(vbl15) i(vblb15)
 tran 1n 40u 0 20n
 * array power: header current from VDD (a pfet's id leaves its drain) and the current that
 * the array takes from VRET, each times its source voltage. A drowsy cell holding 1 takes
 * bitline current at VDD and returns it into VRET, so VRET's current can come out negative;
-* the bitline power is measured beside the rails in both states.
+* the bitline power, the current that the bitlines carry into the array at VDD, is measured
+* beside the rails in both states. The slices are extracted, so the bench reads their bitline
+* current at ammeters and not at the precharge devices.
 let iheaders = (@m.xa.xr0.xsw.xhdr.msky130_fd_pr__pfet_01v8[id] + @m.xa.xr1.xsw.xhdr.msky130_fd_pr__pfet_01v8[id] +
 + @m.xa.xr2.xsw.xhdr.msky130_fd_pr__pfet_01v8[id] + @m.xa.xr3.xsw.xhdr.msky130_fd_pr__pfet_01v8[id]
 + + @m.xa.xr4.xsw.xhdr.msky130_fd_pr__pfet_01v8[id] +
@@ -133,38 +154,22 @@ let iheaders = (@m.xa.xr0.xsw.xhdr.msky130_fd_pr__pfet_01v8[id] + @m.xa.xr1.xsw.
 + @m.xa.xr15.xsw.xhdr.msky130_fd_pr__pfet_01v8[id])
 let iret = i(vmeter)
 let parray = iheaders*v(vdd) + iret*v(vret)
-let pbitline = (@m.xcol0.xpre0.xpbl.msky130_fd_pr__pfet_01v8[id] +
-+ @m.xcol0.xpre0.xpblb.msky130_fd_pr__pfet_01v8[id] +
-+ @m.xcol0.xpre1.xpbl.msky130_fd_pr__pfet_01v8[id] +
-+ @m.xcol0.xpre1.xpblb.msky130_fd_pr__pfet_01v8[id] +
-+ @m.xcol1.xpre0.xpbl.msky130_fd_pr__pfet_01v8[id] +
-+ @m.xcol1.xpre0.xpblb.msky130_fd_pr__pfet_01v8[id] +
-+ @m.xcol1.xpre1.xpbl.msky130_fd_pr__pfet_01v8[id] +
-+ @m.xcol1.xpre1.xpblb.msky130_fd_pr__pfet_01v8[id] +
-+ @m.xcol2.xpre0.xpbl.msky130_fd_pr__pfet_01v8[id] +
-+ @m.xcol2.xpre0.xpblb.msky130_fd_pr__pfet_01v8[id] +
-+ @m.xcol2.xpre1.xpbl.msky130_fd_pr__pfet_01v8[id] +
-+ @m.xcol2.xpre1.xpblb.msky130_fd_pr__pfet_01v8[id] +
-+ @m.xcol3.xpre0.xpbl.msky130_fd_pr__pfet_01v8[id] +
-+ @m.xcol3.xpre0.xpblb.msky130_fd_pr__pfet_01v8[id] +
-+ @m.xcol3.xpre1.xpbl.msky130_fd_pr__pfet_01v8[id] +
-+ @m.xcol3.xpre1.xpblb.msky130_fd_pr__pfet_01v8[id] +
-+ @m.xcol4.xpre0.xpbl.msky130_fd_pr__pfet_01v8[id] +
-+ @m.xcol4.xpre0.xpblb.msky130_fd_pr__pfet_01v8[id] +
-+ @m.xcol4.xpre1.xpbl.msky130_fd_pr__pfet_01v8[id] +
-+ @m.xcol4.xpre1.xpblb.msky130_fd_pr__pfet_01v8[id] +
-+ @m.xcol5.xpre0.xpbl.msky130_fd_pr__pfet_01v8[id] +
-+ @m.xcol5.xpre0.xpblb.msky130_fd_pr__pfet_01v8[id] +
-+ @m.xcol5.xpre1.xpbl.msky130_fd_pr__pfet_01v8[id] +
-+ @m.xcol5.xpre1.xpblb.msky130_fd_pr__pfet_01v8[id] +
-+ @m.xcol6.xpre0.xpbl.msky130_fd_pr__pfet_01v8[id] +
-+ @m.xcol6.xpre0.xpblb.msky130_fd_pr__pfet_01v8[id] +
-+ @m.xcol6.xpre1.xpbl.msky130_fd_pr__pfet_01v8[id] +
-+ @m.xcol6.xpre1.xpblb.msky130_fd_pr__pfet_01v8[id] +
-+ @m.xcol7.xpre0.xpbl.msky130_fd_pr__pfet_01v8[id] +
-+ @m.xcol7.xpre0.xpblb.msky130_fd_pr__pfet_01v8[id] +
-+ @m.xcol7.xpre1.xpbl.msky130_fd_pr__pfet_01v8[id] +
-+ @m.xcol7.xpre1.xpblb.msky130_fd_pr__pfet_01v8[id])*v(vdd)
+let pbitline = (i(vbl0) + i(vblb0) +
++ i(vbl1) + i(vblb1) +
++ i(vbl2) + i(vblb2) +
++ i(vbl3) + i(vblb3) +
++ i(vbl4) + i(vblb4) +
++ i(vbl5) + i(vblb5) +
++ i(vbl6) + i(vblb6) +
++ i(vbl7) + i(vblb7) +
++ i(vbl8) + i(vblb8) +
++ i(vbl9) + i(vblb9) +
++ i(vbl10) + i(vblb10) +
++ i(vbl11) + i(vblb11) +
++ i(vbl12) + i(vblb12) +
++ i(vbl13) + i(vblb13) +
++ i(vbl14) + i(vblb14) +
++ i(vbl15) + i(vblb15))*v(vdd)
 meas tran p_active avg parray from=6u to=10u
 meas tran p_drowsy avg parray from=30u to=40u
 meas tran i_headers avg iheaders from=30u to=40u

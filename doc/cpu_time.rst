@@ -151,8 +151,9 @@ effect (the tt figures equal the old deck's to the last digit).
    * - stability
      - 5
      - about 5.5 min
-     - unchanged
-     -
+     - about 20 s (16 rows as three whose rail currents are multiplied)
+     - 77.98 and 72.93 degrees against 78.08 and 73.12 with 16 separate rows
+       at tt (main loop, without and with the 50 nA push)
    * - startup
      - 5
      - 0.5 min
@@ -183,8 +184,8 @@ Whole run
      - 26 min
    * - stability
      - 5
-     - 5.5 min
-     - 28 min
+     - 0.3 min
+     - 2 min
    * - snm
      - 200
      - 4.8 s
