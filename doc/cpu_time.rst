@@ -211,10 +211,14 @@ Whole run
      - 0.5 min
      - 3 min
 
-The sum is about 270 CPU minutes before the column slice's own
+The sum is about 244 CPU minutes (runs timed beside other work, so on the high side) before the column slice's own
 configuration, against the budget of 200. The clean-clone CI run of
-``.ci/run`` measured 292 CPU minutes and 38 min 26 s on 8 cores. The
-retention bench alone is about half of the total.
+``.ci/run`` on commit b37818d (2026-12-25) took 31 min 40 s on 8 cores and
+about 199 CPU minutes, sampled from ``ps`` every 3 s; the samples miss the
+last seconds of each short run, so the whole is at or a little over the
+budget. The earlier run of commit 5455285 measured 292 CPU minutes and
+38 min 26 s the same way, before the stability bench was cut to about 20 s
+a corner. The retention bench alone is more than half of the total.
 
 Of every whole-macro run, about 3 minutes go to expanding the kit's models
 and about 2.5 minutes to the operating point, which is about 70 CPU minutes

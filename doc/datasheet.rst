@@ -8,13 +8,10 @@ on-macro generator derives from a 1.2 V reference. A row that is not in use
 stays on VRET, where its leakage power is a small share of that at VDD. A
 request to such a row costs one stall cycle while the row's rail rises.
 
-This is a first cut. The figures below come from schematic simulations of an
-earlier build unless a row says otherwise; the README's results table gives
-this build's figures from its CI run, and the low level is now 0.50 V. Rows
-that have not been met or not yet run at every corner are listed in
-``signoff/pending``. The drawn column slice is shown below; it passes its DRC,
-LVS and systematic-offset checks, but the macro benches still use the
-schematic slice.
+This is a first cut of the datasheet. Rows that are not met, or not yet
+built, stand in ``signoff/pending``. The drawn column slice is shown below.
+It passes its DRC, LVS and systematic-offset checks, and the macro benches
+simulate its extraction.
 
 .. image:: column_slice.png
 
@@ -104,11 +101,11 @@ Retention levels
 Characteristics
 ---------------
 
-Every figure below comes from the clean-clone CI run of commit 67b0d95 on 2026-12-24
-(``.ci/run``: ``signoff run signoff/islandretentionram.toml``) on the
-schematic, with estimated wire loads and no extracted layout, unless its row
-names another run. Where the row holds several corners, the worst is given
-with its corner.
+Every figure below comes from the clean-clone CI run of commit b37818d on
+2026-12-25 (``.ci/run``: ``signoff run signoff/islandretentionram.toml``).
+The macro benches use the extracted column slice with the schematic array,
+timing and generator. Where the row holds several corners, the worst is
+given with its corner.
 
 .. list-table::
    :header-rows: 1
@@ -127,78 +124,75 @@ with its corner.
      - 0
    * - rail distance from its level at the end of a sleep
      - worst, sf_hot
-     - 4.33 mV
+     - 4.13 mV
      - at most 20 mV
    * - wake: request to valid data for a row on VRET
-     - all five corners, 11.54 to 13.19 ns; worst ss_cold
-     - 13.19 ns
+     - all five corners, 12.31 to 14.46 ns; worst ss_cold
+     - 14.46 ns
      - at most 20 ns
    * - read access, clock to valid output
-     - ss_cold (1.62 V, 0 °C), schematic column slice
-     - 3.18 ns
-     - at most 5 ns on the extracted periphery (not drawn yet)
-   * - read access at typical
-     - tt, ``signoff sim ... access --corner tt``
-     - 2.05 ns
-     -
+     - ss_cold (1.62 V, 0 °C)
+     - 4.49 ns, SAE at a 171 mV bitline split
+     - at most 5 ns
    * - sense-amplifier offset, sigma
      - tt, 30 fixed-seed mismatch samples
-     - 4.46 mV
+     - 5.80 mV
      - at most 10 mV
    * - sense-amplifier systematic offset
-     - worst, ss_cold, schematic column slice
-     - 0.088 mV
-     - at most 2 mV on the extracted slice (not drawn yet)
-   * - hold SNM of a sleeping cell at V_L
-     - 40 mismatched cells a corner
-     - 139.8 mV at tt; 130.6 mV at ff_hot; 69.2 mV at sf_hot; 58.8 mV at
-       fs_hot; 44.9 mV at ss_cold
-     - at least 60 mV: **not met** at ss_cold and fs_hot (4 of 200 cells);
-       V_L is a first guess until the level sweep
-   * - hold SNM at V_H with every cell pull-up |Vth| raised 30 mV, less the
+     - worst, ff_hot (0.97 mV at ss_cold)
+     - 1.51 mV
+     - at most 2 mV
+   * - hold SNM of a sleeping cell at V_L = 0.50 V
+     - 40 mismatched cells a corner, worst fs_hot (schematic cell)
+     - 82.1 mV
+     - at least 60 mV
+   * - hold SNM at V_H with every pfet |Vth| raised 30 mV, less the
        unshifted figure at V_L
      - worst, sf_hot
-     - 35.4 mV
+     - 34.4 mV
      - at least 0 mV (stretch)
-   * - array leakage at V_L as a share of that at 1.8 V
-     - ff_hot, 1.8 V; bitline current counted in both states
-     - 0.59 % (4.55 nW against 772 nW)
+   * - array leakage at V_L as a share of that at 1.8 V, rails only
+     - ff_hot, 1.8 V
+     - 0.072 % (0.61 % with the bitline current in both states)
      - at most 30 %
    * - bitline leakage at V_L
      - ff_hot, 1.8 V
-     - 4.26 nW
+     - 4.15 nW
      - reported
    * - standby current, all rows on V_L, clock stopped
      - tt, 27 °C
-     - 314.3 nA (VREF 69.9 nA of it)
+     - 350.8 nA (VREF 69.9 nA of it)
      - at most 600 nA
    * - VRET at standby
      - tt
-     - 446.5 mV
+     - 495.0 mV
      -
-   * - generator main loop phase margin, 0 to 16 drowsy rows
-     - worst, fs_hot (73.4 degrees at tt)
-     - 70.5 degrees
+   * - generator main loop phase margin, 0 to 16 drowsy rows, both levels
+     - worst, ss_cold
+     - 69.5 degrees
      - at least 60 degrees
-   * - overshoot discharger loop margin, engaged by 4 uA
-     - ss_cold; fs_hot; tt
-     - 6.2; 9.0; 74.8 degrees
-     - none in the specification; **open**, too little margin at the slow
-       and skewed corners
+   * - overshoot discharger loop margin, 0.5 to 6 uA pushed
+     - worst, ff_hot
+     - 74.0 degrees
+     - at least 60 degrees
    * - generator start-up to within 20 mV of its level
-     - worst, ss_cold (71.9 us at tt)
-     - 99.3 us
+     - worst, ss_cold
+     - 140.7 us
      - at most 200 us
    * - VRET range while running and sleeping
      - function and retention benches, all corners
-     - 443.0 to 615.2 mV
+     - 488.9 to 664.0 mV
      -
-   * - VRET under row dumps
-     - ``make dumps`` at tt (``doc/runs/dumps_tt.txt``)
-     - within 10.4 mV below and 120.1 mV above the level for single drops,
-       bursts and mode changes, back within 20 mV in 0.57 us at most; 62.4 mV
-       above the level under 50 us of row changes every 20 ns
-     - the plan's budgets (level - 20 mV, back within 5 us, at most 60 mV
-       above in a burst): the last is **missed** by 2.4 mV
+   * - column slice area
+     - drawn slice, bounding box
+     - 2277.3 um2 (107.32 x 21.22 um)
+     - reported
+
+Rail dumps, the generator under mismatch and the crossings of the supply,
+temperature and passive ranges were run outside CI and are recorded in
+``doc/runs/``. The 16-row burst rises 65.7 to 98.6 mV above the level at
+ss_cold, ff_hot, sf_hot and fs_hot (22.5 mV at tt) against the plan's 60 mV,
+and the standby current exceeds 600 nA at 70 °C (675 nA at tt), where the
+specification gives no limit.
 
 Open items, with their reasons and figures, stand in ``signoff/pending``.

@@ -326,6 +326,14 @@ Drowsy array power below zero
    the current that the bitlines carry into the cells in both states. At
    ff_hot the ratio went from 0.04 % to 0.59 % (signoff sim, schematic).
 
+Bitline probe lost on the extracted slice
+   With the extracted slice in the macro, the leakage bench stopped with an
+   error, because it read the bitline current at the precharge devices by
+   name and the extraction renumbers devices. The bench now places a 0 V
+   source in every bitline between the slices and the array and reads the
+   current there (4.15 nW at ff_hot against 4.26 nW at the precharge
+   devices on the schematic slice).
+
 Whole-macro run time
    The function bench took 25 minutes of CPU at tt. XSPICE lowers ngspice's
    truncation-error tolerance to 1 when bridges are present, and SPARSE is

@@ -243,9 +243,11 @@ schematic runs named in each row.
      - ``ratio_pct`` is the rails alone (headers from VDD, the nfet
        switches from VRET). ``ratio_with_bitline_pct``, ``bitline_leak_nw``
        and ``follower_vdd_nw`` are printed beside it.
-     - Leakage bench at ff_hot, 1.8 V (schematic): 0.0375 % on the rails
-       (0.288 nW against 767.9 nW), 0.589 % with the bitlines, 350.7 nW of
-       follower power from VDD.
+     - Leakage bench at ff_hot, 1.8 V (extracted column slices, schematic
+       array and generator, ``signoff sim ... leakage --corner ff_hot``):
+       0.072 % on the rails (0.552 nW against 767.9 nW), 0.609 % with the
+       bitlines (4.15 nW into the array), 330.6 nW of follower power from
+       VDD.
    * - R17
      - The stability bench passed a loop that crossed -180 degrees, left
        cells metastable and pushed through 330 kohm.

@@ -12,7 +12,7 @@ VREF 1.2 V -> res_xhigh_po divider -> tap mux <- LEVEL
                                          |
                        5T OTA -> nfet_01v8_lvt follower --+--> VRET   bias sink
                          ^----------- feedback -----------+
-         V_L + 30 mV tap -> discharger 5T OTA -> nfet discharger (VRET -> VSS), R-C from gate to VRET
+         V_L + 30 mV tap -> discharger 5T OTA (error-driven boost, current limit) -> nfet discharger (VRET -> VSS)
 
 CLK RST_N CE WE ADDR DIN SLEEP DROWSY_EN
   -> drowsy controller (SystemVerilog, d_cosim) -> AWAKE[15:0] -> rail switch -> VDDR[i] = VDD or VRET
@@ -29,37 +29,42 @@ ngspice through d_cosim and Icarus, with every output driven through a kit
 
 ## Results
 
-Figures from the clean-clone CI run of commit 5455285 on 2026-12-24 (`.ci/run`, 38 min 26 s on
-8 cores, 292 CPU minutes), the worst corner of those the row holds. `signoff run` ended SIGNOFF
-PASS for `signoff/column_slice.toml` and SIGNOFF OPEN for `signoff/islandretentionram.toml`. The
-macro's rows come from the schematic (estimated wire loads): the macro benches still simulate the
-schematic column slice, because the extracted one reads too slowly in the macro (see
-`read_access_extracted` in `signoff/pending`). Unmet and unbuilt rows stand in `signoff/pending`.
+Figures from the clean-clone CI run of commit b37818d on 2026-12-25 (`.ci/run`, 31 min 40 s on 8
+cores, about 199 CPU minutes sampled from `ps`), the worst corner of those the row holds.
+`signoff run` ended SIGNOFF PASS for `signoff/column_slice.toml` and SIGNOFF OPEN for
+`signoff/islandretentionram.toml`, where every failed row stands in `signoff/pending`. The macro
+benches simulate the extracted column slice (C-only extraction) with the schematic array, timing
+and generator; signoff labels such a run "schematic" because not every cell is extracted.
 
 | row | limit | figure | where | view | status |
 |---|---|---|---|---|---|
-| function_typical, function_corners | 0 bit errors | 0 at every corner | all five | schematic | met |
-| retention_errors | 0 bit errors after 40 us asleep at each level | 0 at every corner | all five | schematic | met |
-| retention_rail | at most 20 mV from the level | 4.41 mV | fs_hot | schematic | met |
-| retention_wake | at most 20 ns | 14.06 ns | ss_cold | schematic | met |
-| sa_offset_sigma | at most 10 mV | 5.71 mV, 30 samples | tt | schematic | met |
-| sa_offset_systematic | at most 2 mV | 1.48 mV (0.91 at ss_cold, 1.33 at tt) | ff_hot | extracted slice (`signoff/column_slice.toml`) | met |
-| hold_snm | at least 60 mV, 40 cells a corner | 82.4 mV at V_L = 0.50 V | fs_hot | schematic | met |
-| read_access | at most 5 ns | 4.02 ns | ss_cold | schematic slice; the extracted slice reads wrong in the macro | met on the schematic, listed |
-| leakage_ratio | at most 30 % | 0.073 % | ff_hot, 1.8 V | schematic | met |
-| bitline_leakage | reported | 4.26 nW | ff_hot, 1.8 V | schematic | reported |
-| standby_current | at most 600 nA | 315.4 nA | tt | schematic | met |
-| generator_stability | at least 60 degrees | -1 (bench refuses: cells at q = qb in its first case); its per-case margins in `signoff sim` runs before the merge: least 64.6 degrees (ss_cold), ff_hot not run | all five | schematic | unmet, listed |
-| generator_discharger_stability | at least 60 degrees | -1 (same); per case in the same runs 81.0 to 112.8 degrees over 0.5 to 6 uA, ff_hot not run | all five | schematic | unmet, listed |
-| generator_startup | at most 200 us | 140.5 us | ss_cold | schematic | met |
-| aging_snm (stretch) | at least 0 mV | 34.7 mV, every pfet shifted | sf_hot | schematic | met |
-| area (stretch) | reported | 2248.7 um2 (108.32 x 20.76 um) | | extracted slice (`signoff/column_slice.toml`) | reported |
+| function_typical, function_corners | 0 bit errors | 0 at every corner | all five | extracted slice | met |
+| retention_errors | 0 bit errors after 40 us asleep at each level | 0 at every corner | all five | extracted slice | met |
+| retention_rail | at most 20 mV from the level | 4.13 mV | sf_hot | extracted slice | met |
+| retention_wake | at most 20 ns | 14.46 ns | ss_cold | extracted slice | met |
+| sa_offset_sigma | at most 10 mV | 5.80 mV, 30 samples | tt | extracted slice | met |
+| sa_offset_systematic | at most 2 mV | 1.51 mV (0.97 at ss_cold, 1.27 at tt) | ff_hot | extracted slice, both configurations | met |
+| hold_snm | at least 60 mV, 40 cells a corner | 82.1 mV at V_L = 0.50 V | fs_hot | schematic | met |
+| read_access | at most 5 ns | 4.49 ns (SAE at a 171 mV split) | ss_cold | extracted slice | met |
+| leakage_ratio | at most 30 % | 0.072 % (0.61 % with the bitlines) | ff_hot, 1.8 V | extracted slice | met |
+| bitline_leakage | reported | 4.15 nW | ff_hot, 1.8 V | extracted slice | reported |
+| standby_current | at most 600 nA | 350.8 nA | tt | schematic | met |
+| generator_stability | at least 60 degrees | 69.5 degrees | ss_cold | schematic | met |
+| generator_discharger_stability | at least 60 degrees | 74.0 degrees over 0.5 to 6 uA pushed | ff_hot | schematic | met |
+| generator_startup | at most 200 us | 140.7 us | ss_cold | schematic | met |
+| aging_snm (stretch) | at least 0 mV | 34.4 mV, every pfet shifted | sf_hot | schematic | met |
+| area (stretch) | reported | 2277.3 um2 (107.32 x 21.22 um) | | extracted slice | reported |
 | model_agreement, logic_bench, logic_reset, flow rows | see the specification | not built yet | | | listed |
 
 The drawn column slice has zero DRC errors (KLayout deck and Magic's full rules) and matches its
-schematic in Netgen. The low level was set by `make level-sweep` (`doc/runs/level_sweep.txt`,
-`doc/level_sweep.png`). CPU times of the earlier build are in `doc/cpu_time.rst`; this run's
-292 CPU minutes are over the plan's 200 (`ci_time` in `signoff/pending`).
+schematic in Netgen. Both planted faults entered so far are caught: a missing contact stride in the
+slice (by lvs) and the main amplifier's compensation at a tenth (by generator_stability). The low
+level was set by `make level-sweep` (`doc/runs/level_sweep.txt`). Runs made outside CI are
+recorded in `doc/runs/`: the crossings of the supply, temperature and passive ranges, the
+generator under mismatch, the rail dumps, the sense amplifier's offset split and the write-driver
+fault. The generator's behaviour under mismatch and the rail under bursts miss parts of the plan
+(`discharger_design`, `dumps_corners` and `dumps_traffic_burst` in `signoff/pending`). CPU times
+are in `doc/cpu_time.rst`.
 
 ## Getting started
 
@@ -80,7 +85,7 @@ every part not built yet with its reason.
 Other targets: `make layout` (draws the column slice into `build/layout/`), `make layout-png`
 (its picture), `make level-sweep` (hold SNM against the low tap at every corner),
 `make crossings` (the shortest block benches at the crossings of the supply, temperature and
-passive ranges), `make dumps` (VRET under row dumps at typical), `make generated` (types the
+passive ranges), `make dumps CORNER=tt` and `make dumps-all` (VRET under row dumps), `make gen-mismatch` (the generator with 30 mismatch samples), `make sa-split` (the sense amplifier's offset split by device group), `make generated` (types the
 generated netlists and decks out again).
 
 ## Layout of the project
