@@ -217,12 +217,12 @@ schematic runs named in each row.
        once and lift VRET about 120 mV by charge sharing alone.
      - Those two cases are held to the floor and the return only, with
        their peak printed; +60 mV applies to row-to-row traffic.
-     - ``make dumps CORNER=NAME`` (``doc/runs/dumps_NAME.txt``, schematic,
-       the single, modes and level benches): SLEEP from active mode peaks
-       at +114.2 mV at tt, +84.6 mV at ss_cold and +149.3 mV at ff_hot,
-       DROWSY_EN 0 to 1 at +112.2, +82.3 and +142.7 mV, with floors of
-       -9.6 mV or better and returns within 2.5 us. At sf_hot only the
-       single-row bench ran, and fs_hot and the traffic benches are not run.
+     - ``make dumps-all`` (``doc/runs/dumps_NAME.txt``, schematic, the
+       single, modes and level benches at every corner): SLEEP from active
+       mode peaks at +84.6 (ss_cold) to +149.5 mV (ff_hot), DROWSY_EN 0 to 1
+       at +82.3 to +142.7 mV, with floors of -13.0 mV or better and returns
+       within 2.5 us, so both cases are met at every corner. The 50 us
+       traffic benches did not finish on this discharger and are not run.
    * - R15
      - The decks started from the checkerboard they wrote first, so writes
        that all failed still read back without error.
