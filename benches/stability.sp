@@ -210,8 +210,10 @@ foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13
   end
 
   * operating point of the first and last cases: rail, discharger gate and the cells
+  let check = 0
   if $k = 1
     op
+    let check = 1
   end
   if $k = 13
     op
@@ -219,12 +221,6 @@ foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13
     let gate_mv = v(xg.xdis.dg)*1000
     echo rail_mv_$case = "$&rail_mv"
     echo gate_mv_$case = "$&gate_mv"
-  end
-  let check = 0
-  if $k = 1
-    let check = 1
-  end
-  if $k = 13
     let check = 1
   end
   if check = 1

@@ -5,11 +5,12 @@ Reads every sample's log of `signoff sim benches/dev/dev.toml gen_mismatch --sam
 corner and writes one line a sample, the worst of each figure, and the window's spread.
 """
 import pathlib
-import re
 import statistics
 import sys
 
-FIGURE = re.compile(r"^(\w+)\s*=\s*(-?\d+(?:\.\d+)?(?:e[-+]?\d+)?)", re.IGNORECASE)
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "measure"))
+
+from offset import OffsetError, read_figure  # noqa: E402
 
 # figure, heading, worst is the greater (+1) or the lesser (-1), budget as (sign, bound) or None
 COLUMNS = [
@@ -28,14 +29,12 @@ def read(out, samples):
     runs = []
     for log in sorted(pathlib.Path(out).glob("spec/gen_mismatch/*_sample_*/run.log"),
                       key=lambda path: int(path.parent.name.rsplit("_", 1)[1])):
-        figures = {}
-        for raw in log.read_text().splitlines():
-            match = FIGURE.match(raw.strip())
-            if match:
-                figures[match.group(1)] = float(match.group(2))
-        missing = [name for name, *_ in COLUMNS if name not in figures]
-        if missing:
-            raise SystemExit(f"{log}: no {', '.join(missing)}")
+        text = log.read_text()
+        try:
+            figures = {name: read_figure(text, name)
+                       for name in [column[0] for column in COLUMNS] + ["rail_error_mv"]}
+        except OffsetError as error:
+            raise SystemExit(f"{log}: {error}") from None
         runs.append((log.parent.name.replace("_sample_", " #"), figures))
     if len(runs) != samples:
         raise SystemExit(f"{out}: {len(runs)} sample logs of {samples}")

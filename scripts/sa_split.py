@@ -17,6 +17,10 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "measure"))
+
+from offset import OffsetError, read_figure  # noqa: E402
+
 CELLS = ["bitcell", "precharge", "colmux", "sense_amp", "write_driver"]
 PAIR = {("sense_amp", "XIN0"), ("sense_amp", "XIN1")}
 QUIET = "mult=1e6"
@@ -58,10 +62,10 @@ def run(name, netdir, out, samples):
     offsets = []
     for sample in range(1, samples + 1):
         log = out / f"sim-{name}" / "spec" / "sa_offset" / f"tt_sample_{sample}" / "command.log"
-        found = re.findall(r"^offset_mv = (\S+)$", log.read_text(), re.MULTILINE)
-        if len(found) != 1:
-            sys.exit(f"{name}: no single offset_mv in {log}")
-        offsets.append(float(found[0]))
+        try:
+            offsets.append(read_figure(log.read_text(), "offset_mv"))
+        except OffsetError as error:
+            sys.exit(f"{name}: {log}: {error}")
     return offsets
 
 
