@@ -276,9 +276,15 @@ Tap dragged by the pair
 Discharger mirror pole at sf_hot
    A 1/2 mirror in the discharger amplifier, sized for offset, put its pole
    near the 2.5 MHz crossover: the margin at sf_hot with 6 uA pushed was
-   46.2 degrees. The mirror is back at 0.42/2, which gives 53.6 degrees
-   there (stability bench, schematic). In that case the bench also reports
-   every cell at q = qb, so the figure waits for the repaired bench.
+   46.2 degrees. The mirror is back at 0.42/2, which gave 53.6 degrees
+   there. The cause of that last shortfall was the current limit: with its
+   sense copy across 150 kohm, the limit's pull-down already conducted at
+   6 uA at sf_hot (its gate at 348 mV), and its own loop cut the margin.
+   Across 100 kohm the pull-down stays off up to the largest test current,
+   and the least margin over every corner is 74.0 degrees at ff_hot
+   (stability bench with held cells, schematic). VRET now reaches the level
+   + 60 mV only at 11.3 uA pushed at ff_hot and 13.4 to 16.1 uA elsewhere
+   (a DC sweep of the bench's push, schematic).
 
 Floor after row traffic
    When traffic stops, the compensation capacitor holds the gate-to-rail
