@@ -44,8 +44,10 @@ check-generated:
 	$(PYTHON) scripts/gen_divider.py --out $(GEN_CHECK)/netlist
 	$(PYTHON) benches/stimulus.py --out $(GEN_CHECK)/benches
 	$(PYTHON) benches/aging_deck.py --out $(GEN_CHECK)/benches
-	for f in $(GEN_CHECK)/netlist/*.spice; do diff -q $$f netlist/$$(basename $$f); done
-	for f in $(GEN_CHECK)/benches/*.sp; do diff -q $$f benches/$$(basename $$f); done
+	status=0; \
+	  for f in $(GEN_CHECK)/netlist/*.spice; do diff -q $$f netlist/$$(basename $$f) || status=1; done; \
+	  for f in $(GEN_CHECK)/benches/*.sp; do diff -q $$f benches/$$(basename $$f) || status=1; done; \
+	  exit $$status
 	@echo "generated files match their generators"
 
 pytest:

@@ -118,21 +118,21 @@ def pwl(points, vdd="{vdd}"):
     return f"pwl({text})"
 
 
-def reset(schedule, release=True, **values):
-    """One edge in reset; the next edge, idle or not, is the first after it."""
+def reset(schedule, **values):
+    """One edge in reset, then the synchroniser's two edges with CE low."""
     schedule.idle(RST_N=0, **values)
-    if release:
-        schedule.idle(RST_N=1)
+    schedule.idle(RST_N=1)
+    schedule.idle()
 
 
 def function_sequence(settle_us=SETTLE_US, sleep_us=5.0):
     """Active mode from reset, drowsy wakes, SLEEP in a stall, both levels."""
     s = Schedule(settle_us)
-    reset(s, release=False)
+    reset(s)
     words = {(0, 0): 0xA5, (5, 1): 0x3C, (10, 0): 0x96, (15, 1): 0x0F, (0, 1): 0xC3}
 
-    # write in active mode at the first edge after reset: it stalls and wakes every row
-    s.request(0, 0, words[(0, 0)], stall=True, RST_N=1)
+    # write in active mode at the first edge out of reset: it stalls and wakes every row
+    s.request(0, 0, words[(0, 0)], stall=True)
     for row, column in [(5, 1), (10, 0), (15, 1), (0, 1)]:
         s.request(row, column, words[(row, column)])
 

@@ -38,6 +38,20 @@ module drowsy_ctrl (
     logic        hold_next;
     logic        stall_next;
     logic [15:0] awake_next;
+    logic [1:0]  reset_sync;
+    logic        rst_n_sync;
+
+    // Release reset two edges after RST_N rises
+    // Asserted at once, released through two flops, so a RST_N edge near CLK
+    // cannot leave half of the registers in reset. CE must be 0 at those edges.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            reset_sync <= 2'b00;
+        else
+            reset_sync <= {reset_sync[0], 1'b1};
+    end
+
+    assign rst_n_sync = reset_sync[1];
 
     // Pick the held request over the pins
     always_comb begin
@@ -87,8 +101,8 @@ module drowsy_ctrl (
     end
 
     // Register rails, held request and STALL
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge rst_n_sync) begin
+        if (!rst_n_sync) begin
             awake     <= 16'b0;
             stall     <= 1'b0;
             held      <= 1'b0;
@@ -113,8 +127,8 @@ module drowsy_ctrl (
     // Register the decoded access
     // ROWSEL is decoded ahead of its flops, so CLK to ROWSEL is one
     // clock-to-q and a stall or SLEEP edge loads zeros.
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge rst_n_sync) begin
+        if (!rst_n_sync) begin
             rowsel <= 16'b0;
             rden   <= 1'b0;
             wren   <= 1'b0;

@@ -195,6 +195,16 @@ module tb_drowsy_ctrl;
         check(awake == 16'b0 && !stall, "reset holds through a clock edge");
         @(negedge clk);
         rst_n = 1'b1;
+
+        // Hold CE low through the synchroniser's two edges
+        ce = 1'b0;
+        repeat (2) begin
+            @(posedge clk);
+            #1;
+            check(awake == 16'b0 && !stall && rowsel == 16'b0 && !rden && !wren,
+                  "no access while the reset synchroniser releases");
+        end
+        @(negedge clk);
         soc_held = 1'b0;
         awake_steady = 1'b0;
         drowsy_before = 1'b0;
