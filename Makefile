@@ -6,7 +6,7 @@ CONFIG = signoff/islandretentionram.toml
 DEV_CONFIG = benches/dev/dev.toml
 GEN_CHECK = build/generated
 
-.PHONY: all rtl test-rtl test demo generated check-generated pytest signoff pending dumps dumps-all dump-record gen-mismatch level-sweep crossings layout layout-png sa-split clean
+.PHONY: all rtl test-rtl test demo generated check-generated pytest signoff pending dumps dumps-all dump-record gen-mismatch level-sweep crossings layout layout-png sa-split clk-high clean
 
 all: rtl
 
@@ -63,8 +63,9 @@ pending:
 
 test: check-generated pytest test-rtl signoff pending
 
-demo: rtl
-	$(SIGNOFF) sim $(CONFIG) function --corner tt
+# the function bench at tt, summarised, with doc/demo.png of VRET and one row rail
+demo: rtl layout
+	$(PYTHON) scripts/demo.py
 
 # rail dumps (design review R1, R14 and R19) at one corner, CORNER=tt by default, recorded in
 # doc/runs/dumps_CORNER.txt; dumps-all runs every corner, and `make -j2 dumps-all` keeps two
@@ -138,6 +139,12 @@ crossings:
 	  echo "# (schematic); snm with two mismatch samples (the fewest signoff sim takes), the other benches nominal"; \
 	  cat $(CROSS_OUT)/snm.txt $(CROSS_OUT)/blocks.txt; } > doc/runs/crossings.txt
 	cat doc/runs/crossings.txt
+
+# read access at ss_cold with a shorter clock high phase, recorded in doc/runs/clk_high.txt
+CLK_HIGH_NS ?= 4.5 4.0 3.5
+
+clk-high: rtl
+	$(PYTHON) scripts/clk_high.py $(CLK_HIGH_NS)
 
 # drawn column slice, and its picture for the documents
 PYTHON_EXE ?= python3

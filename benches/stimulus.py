@@ -34,6 +34,9 @@ MAX_STEP_NS = 100.0
 INPUTS = (["RST_N", "CE", "WE"] + [f"A{i}" for i in range(5)] + [f"DI{b}" for b in range(8)]
           + ["SLEEP", "LEVEL", "DROWSY_EN"])
 
+# row whose rail make demo plots beside VRET
+DEMO_ROW = 5
+
 INCLUDES = ["macro", "array", "row", "column_slice", "ret_gen", "ctrl"]
 
 
@@ -366,7 +369,7 @@ def saves(extra=()):
 
 def function_deck(schedule):
     lines = deck_header("Whole macro function, two patterns and two sleeps", schedule)
-    awake = [f"xm.awake{r}" for r in range(16)]
+    awake = [f"xm.awake{r}" for r in range(16)] + [f"xm.xarr.xr{DEMO_ROW}.vddr"]
     lines += ["", ".control", *preamble(), saves(awake),
               f"tran 20p {schedule.stop():.3f}n 0 {MAX_STEP_NS:g}n"]
     lines += check_lines(schedule) + settle_lines(schedule) + vret_lines(schedule)
@@ -374,6 +377,8 @@ def function_deck(schedule):
               "let vret_min_mv = vret_min_v*1000", "let vret_max_mv = vret_max_v*1000",
               *figures("bit_errors", "stall_errors", "awake_in_sleep", "unsettled",
                        "vret_min_mv", "vret_max_mv"),
+              wrap(f"wrdata function_demo.txt v(clk) v(xm.vret) v(xm.xarr.xr{DEMO_ROW}.vddr) "
+                   + " ".join(f"v(do{b})" for b in range(8))),
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -425,3 +425,23 @@ Looser tolerances rejected
 Leakage deck on SPARSE
    The leakage deck, written by hand, never got the ``.option klu`` of the
    generated macro decks. It now has it.
+
+Stale aging deck behind the generated-file check
+   ``make check-generated`` compared every generated deck with its committed
+   copy in a shell loop whose exit status was that of the last comparison
+   only, so the aging deck, written before the discharger got its boost
+   devices, passed while it differed from its generator. That deck shifted
+   the discharger's older pfets and left its newer ones (the boost and limit
+   mirrors) unshifted, so the aging figure of the CI runs before this note
+   came from a partly shifted generator. The loop now fails on any
+   differing file, and the deck was written again.
+
+Header at minimum length
+   A rail switch header drawn at L 0.15 um instead of 0.25 um leaks about
+   10 nA off at ff_hot. The leakage bench at ff_hot and 1.8 V on such a
+   copy gave a drowsy share of 27.4 % (``signoff sim
+   signoff/islandretentionram.toml leakage --corner ff_hot``, schematic
+   array, extracted slice), with the headers carrying 38 % of the drowsy
+   array's power. That is inside the specification's 30 %, so the row
+   would not catch the slip, and the header length is the design's main
+   guard on the drowsy saving at hot corners.

@@ -298,8 +298,11 @@ schematic runs named in each row.
        with STALL = 0.
      - The datasheet asks for CE = 0 at those edges; the logic bench flags a
        request there.
-     - Not built yet: no synchroniser is in the controller, and the logic
-       bench is listed in ``signoff/pending``.
+     - The controller releases reset through two flops, and every macro
+       bench holds CE low at the two edges after RST_N rises (function at tt
+       after the change: 0 bit errors, ``signoff sim ... function --corner
+       tt``). The logic bench's part is listed in ``signoff/pending`` until
+       it lands.
    * - R23
      - A strobe's toggle flop can make an edge at reset, and d_cosim gives a
        strobe and the data one delay.
@@ -314,7 +317,12 @@ schematic runs named in each row.
      - Stability bench at every corner. The planted circuit fault is the
        main amplifier's compensation at a tenth (``[[fault]]`` in the models
        configuration, 36.7 degrees at tt and 30.6 at ss_cold on a patched
-       copy), not the swapped pair.
+       copy). A second circuit fault swaps the gates of the discharger
+       amplifier's input pair (``[[fault]]`` on
+       generator_discharger_stability): on a patched copy the discharger
+       loop prints -90.0 degrees at tt, because its phase near DC is
+       180 degrees from the expected one (``signoff sim
+       signoff/islandretentionram.toml stability --corner tt``).
    * - lesser
      - The access bench took a bit's first crossing. A wake read past the
        20 ns window stopped with an error. The bench writer's expected words,
