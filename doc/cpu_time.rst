@@ -75,6 +75,11 @@ What was tried
      - operating point 48 s instead of about 150 s
      - source stepping fails on the function deck at tt and the retention
        deck at ss_cold, not used
+   * - ``gminsteps=10`` (true gmin stepping from the start, without the
+       failing dynamic pass)
+     - expansion and operating point of the function deck at tt: 223 s
+       against 200 s without it
+     - slower, not used
 
 The design notes give the details of each. The changes kept are small: the
 leakage deck now uses KLU like the generated decks, and the standby deck
