@@ -89,6 +89,8 @@ module drowsy_ctrl (
             perform   = row_ready;
             hold_next = !row_ready;
             stall_next = !row_ready;
+            if (drowsy_en)
+                awake_next = awake & request_onehot;
         end else begin
             perform    = request && row_ready;
             hold_next  = request && !row_ready;
