@@ -6,7 +6,7 @@ CONFIG = signoff/islandretentionram.toml
 DEV_CONFIG = benches/dev/dev.toml
 GEN_CHECK = build/generated
 
-.PHONY: all rtl test-rtl test demo generated check-generated pytest signoff pending dumps dumps-all dump-record gen-mismatch level-sweep crossings layout layout-png sa-split clean
+.PHONY: all rtl test-rtl test demo generated check-generated pytest signoff pending dumps dumps-all dump-record gen-mismatch level-sweep crossings layout layout-png sa-split logic logic-mutants clean
 
 all: rtl
 
@@ -154,3 +154,11 @@ clean:
 # sense amplifier offset with mismatch on the input pair alone and on the rest (design review R9)
 sa-split:
 	$(PYTHON) scripts/sa_split.py
+
+# logic bench around the model, and the controller mutants it must catch, recorded in
+# doc/runs/logic_mutants.txt
+logic:
+	$(PYTHON) benches/logic.py
+
+logic-mutants:
+	$(PYTHON) scripts/logic_mutants.py

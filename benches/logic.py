@@ -145,6 +145,8 @@ def main():
     parser.add_argument("--controller", default=str(ROOT / CONTROLLER),
                         help="controller source (a mutant, for make logic-mutants)")
     parser.add_argument("--out", help="work folder (default $SIGNOFF_DIR or build/logic)")
+    parser.add_argument("--stop-on-failure", action="store_true",
+                        help="stop after the first case that fails")
     parser.add_argument("cases", nargs="*", help="case names (default: every case)")
     args = parser.parse_args()
 
@@ -163,6 +165,9 @@ def main():
                   f"{figures['reset_unknowns']} unknown after reset", flush=True)
             for key in SUMMARY:
                 totals[key] += figures[key]
+            if args.stop_on_failure and (figures["failures"] or figures["reset_unknowns"]):
+                print("stopped at the first failing case")
+                break
     except (CaseError, OSError, subprocess.SubprocessError) as error:
         print(f"logic bench error: {error}", file=sys.stderr)
         return 1

@@ -12,7 +12,7 @@ module tb_logic;
     real        VDD = 1.8;
     real        VREF = 1.2;
     logic       CLK = 1'b0;
-    logic       RST_N = 1'b0;
+    logic       RST_N;
     logic       CE = 1'b0;
     logic       WE = 1'b0;
     logic [4:0] ADDR = 5'b0;
@@ -410,7 +410,10 @@ module tb_logic;
         real previous;
         integer waited;
 
+        // Drive RST_N from unknown to low, so the reset is an edge as at power-up
         $display("power-up: RST_N low until VRET settles");
+        #1.0;
+        RST_N = 1'b0;
         previous = -1.0;
         waited = 0;
         while (waited < 2000 && !(waited >= 2 && dut.vret > 0.2 && dut.vret - previous < 0.001
