@@ -68,6 +68,12 @@ MUTANTS = [
      ""),
 ]
 
+# mutants that change no output of the controller, with the reason
+EQUIVALENT = {
+    "last_row_on_perform_only": "no output differs: a held request is performed at the next edge, "
+                                "which sets the row before any idle cycle reads it",
+}
+
 
 def make_mutant(name, old, new, source):
     if source.count(old) != 1:
@@ -137,6 +143,8 @@ def main():
     for name, what, result, counts in results:
         detail = ", ".join(f"{key} {value}" for key, value in sorted(counts.items()))
         lines.append(f"{result:7s} {name:28s} {what} ({detail})")
+        if result == "missed" and name in EQUIVALENT:
+            lines.append(f"{'':36s} {EQUIVALENT[name]}")
     lines += [
         "",
         f"caught {caught} of {len(results)}, missed "

@@ -362,7 +362,7 @@ module tb_logic;
                 sleep_taken = 1'b1;
                 if (below(2) && $realtime > quiet_until) begin
                     single_edge_sleeps++;
-                    stop_clock(10.0 + below(3000));
+                    stop_clock(10.0 + below(1000));
                 end
             end else if ($realtime > quiet_until && chance(p_stop)) begin
                 stop_clock(1.0 + below(300));
