@@ -475,8 +475,8 @@ module tb_logic;
                 "drowsy": DROWSY_EN = a0;
                 "level":  LEVEL = a0;
                 "stop":   begin
-                    clock_stops++;
-                    #(a0);
+                    stop_clock(a0);
+                    check_dout();
                 end
                 default:  $fatal(1, "unknown command %0s", op);
             endcase
