@@ -149,6 +149,17 @@ Unknown band on CLK
    value while CLK crosses, which Icarus takes as two edges. Both thresholds
    are now at half the supply.
 
+Controller policy
+-----------------
+
+Rows kept where SLEEP completes a held request
+   When DROWSY_EN rose at the edge where SLEEP completed a held request, the
+   controller kept every row that active mode had woken, so 16 rows stayed
+   on VDD in drowsy mode for one cycle. The logic bench found it in its
+   random case ``logic_random_sleep``. At that edge the controller now keeps
+   only the request's row in drowsy mode, and it still wakes no row while
+   SLEEP is 1.
+
 Retention rail generator
 ------------------------
 

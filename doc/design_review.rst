@@ -263,8 +263,13 @@ schematic runs named in each row.
    * - R18
      - The controller testbench took the controller's own AWAKE as its
        reference and let two policy bugs through.
-     - A logic bench around the model with an independent reference model.
-     - Not built yet (``logic_bench`` in ``signoff/pending``).
+     - A logic bench around the model with an independent reference model,
+       random resets, SLEEP during held requests and clock stops.
+     - Logic bench (``signoff sim ... logic --corner tt``, RTL in Icarus): 0
+       failures in 12,163 edges and 175,837 checks. ``make logic-mutants``
+       catches both bugs above and 14 of the 15 other slips
+       (``doc/runs/logic_mutants.txt``). The planted logic fault drops the
+       last-accessed row in drowsy idle cycles (2,259 failures).
    * - R19
      - Turn-off from the current limit too slow with an error-driven boost
        alone.
@@ -298,8 +303,9 @@ schematic runs named in each row.
        with STALL = 0.
      - The datasheet asks for CE = 0 at those edges; the logic bench flags a
        request there.
-     - Not built yet: no synchroniser is in the controller, and the logic
-       bench is listed in ``signoff/pending``.
+     - Logic bench: every case keeps CE at 0 there (0 protocol errors), and
+       ``make logic-mutants`` shows the flag (``logic_flag_r22``) and catches
+       a synchroniser with one flop.
    * - R23
      - A strobe's toggle flop can make an edge at reset, and d_cosim gives a
        strobe and the data one delay.

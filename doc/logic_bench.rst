@@ -52,8 +52,8 @@ Just after every edge the bench compares AWAKE, the controller's STALL,
 ROWSEL, RDEN and WREN with the reference, and COLSEL and D where the
 reference performs an access. The STALL pin is compared after the model's
 ``ctrl_delay_ns``. DOUT is compared with the expected word 5 ns after every
-edge and again before the next one, so a read must be valid within 5 ns and
-DOUT must hold until the next read.
+edge and again when the next inputs are set, after any clock stop, so a read
+must be valid within 5 ns and DOUT must hold until the next read.
 
 These assertions are checked on the controller itself, apart from the
 reference:
@@ -151,20 +151,21 @@ changes from a fixed seed.
 
 In random traffic, resets fall either 3 ns before an edge or within 0.3 ns of
 it on either side, and rise at one of four places around a later edge. Half
-of the requests go to the row of the previous request. After a stall, SLEEP
+of the requests are to the row of the previous request, the rest to random
+addresses. After a stall, SLEEP
 rises with ten times its usual chance, so that held requests meet SLEEP
 often. Half of the edges that put the macro to sleep are followed at once by
-a clock stop of up to 1 us.
+a clock stop of 10 ns to 1 us.
 
 Figures of this build
 ---------------------
 
 ``signoff sim signoff/islandretentionram.toml logic --corner tt`` on this
 build (RTL in Icarus, the model's built-in defaults) ran 12,163 edges and
-175,834 checks, of which 22,476 compared DOUT with a known word. It gave 0
+175,837 checks, of which 22,479 compared DOUT with a known word. It gave 0
 failures, 0 protocol errors and 0 unknown outputs over 127 resets (79 of them
 near an edge). SLEEP met a held request 155 times, and 113 sleeps stopped the
-clock after exactly one edge. The run took 15 s.
+clock after exactly one edge. The run took about 15 s of CPU time.
 
 Mutants and the logic fault
 ---------------------------
@@ -181,4 +182,5 @@ same run shows that a request inside the synchroniser window is flagged
 
 The planted logic fault (``tests/faults/drowsy_idle_drop.patch``) drops
 every row in a drowsy idle cycle, the last-accessed row included. On a
-patched copy after ``make rtl``, the bench gave 2,838 failures.
+patched copy after ``make rtl``, ``signoff sim ... logic --corner tt`` gave
+2,259 failures.
