@@ -76,6 +76,7 @@ module drowsy_ctrl (
     // Decide perform, stall and the next rails
     // A request made while SLEEP is high is dropped, but a held one still
     // completes, so SLEEP takes effect only at an edge with nothing held.
+    // No row wakes at that edge, and drowsy mode keeps only the held row.
     always_comb begin
         perform    = 1'b0;
         hold_next  = 1'b0;
