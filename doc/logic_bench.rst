@@ -24,7 +24,7 @@ You run the bench as signoff does::
 the controller from source with iverilog, runs each case in its own
 simulation and prints the totals. It stops with a non-zero exit when the
 compilation or a simulation fails, a case file is missing or cannot be read,
-or a summary line is missing. Each case's log is kept beside the totals.
+or a summary line is missing. Each case's log stays in the work folder.
 
 .. list-table::
    :header-rows: 1
