@@ -76,6 +76,7 @@ module drowsy_ctrl (
     // Decide perform, stall and the next rails
     // A request made while SLEEP is high is dropped, but a held one still
     // completes, so SLEEP takes effect only at an edge with nothing held.
+    // No row wakes at that edge, and drowsy mode keeps only the held row.
     always_comb begin
         perform    = 1'b0;
         hold_next  = 1'b0;
@@ -89,6 +90,8 @@ module drowsy_ctrl (
             perform   = row_ready;
             hold_next = !row_ready;
             stall_next = !row_ready;
+            if (drowsy_en)
+                awake_next = awake & request_onehot;
         end else begin
             perform    = request && row_ready;
             hold_next  = request && !row_ready;
