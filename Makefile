@@ -6,7 +6,7 @@ CONFIG = signoff/islandretentionram.toml
 DEV_CONFIG = benches/dev/dev.toml
 GEN_CHECK = build/generated
 
-.PHONY: all rtl test-rtl test demo generated check-generated pytest signoff pending dumps dumps-all dump-record gen-mismatch level-sweep crossings layout layout-png sa-split clean
+.PHONY: all rtl test-rtl test demo generated check-generated pytest signoff pending dumps dumps-all dump-record gen-mismatch level-sweep crossings layout layout-png sa-split flow clean
 
 all: rtl
 
@@ -147,6 +147,11 @@ layout:
 
 layout-png: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/column_slice.gds doc/column_slice.png
+
+# the controller through the stock ORFS flow into build/flow, with its routed clock-to-output
+# recorded in doc/runs/flow_ctrl_delay.txt; NUM_CORES=2 by default
+flow:
+	$(PYTHON) flow/flow.py --work build/flow --record doc/runs/flow_ctrl_delay.txt
 
 clean:
 	rm -rf build

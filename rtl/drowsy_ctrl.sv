@@ -71,7 +71,11 @@ module drowsy_ctrl (
     assign request_row    = request_addr[4:1];
     assign request_onehot = 16'b1 << request_row;
     assign last_onehot    = 16'b1 << last_row;
-    assign row_ready      = |(awake & request_onehot);
+
+    // Look up the row's rail before the request mux
+    // The pins settle late, so the held row's lookup runs from its flops in
+    // parallel and the pins pass one mux less.
+    assign row_ready = held ? awake[held_addr[4:1]] : awake[addr[4:1]];
 
     // Decide perform, stall and the next rails
     // A request made while SLEEP is high is dropped, but a held one still
@@ -114,10 +118,14 @@ module drowsy_ctrl (
             awake <= awake_next;
             stall <= stall_next;
             held  <= hold_next;
-            if (hold_next && !held) begin
-                held_we   <= request_we;
-                held_addr <= request_addr;
-                held_din  <= request_din;
+
+            // Load the pins at every edge with nothing held
+            // Only a held request reads these flops, so loading them also at
+            // edges that perform keeps the row lookup off their enable.
+            if (!held) begin
+                held_we   <= we;
+                held_addr <= addr;
+                held_din  <= din;
             end
             if (perform || hold_next)
                 last_row <= request_row;

@@ -1,0 +1,57 @@
+# Drowsy controller constraints
+
+current_design drowsy_ctrl
+
+# Clock from the SoC, 100 MHz
+# The clock-to-output counts from CLK at the pin, where the array's timing
+# chain starts too, so the pin gets the benches' 0.1 ns edge and no driver delay.
+set period 10.0
+create_clock -name clk -period $period [get_ports clk]
+set_input_transition 0.1 [get_ports clk]
+
+# Request inputs
+# The SoC settles them 2.5 ns before CLK rises and launches them from its own
+# flops on the same edge, so they hold for at least 0.5 ns after it. A min of
+# 0 would add hold buffers that the 2.5 ns setup window cannot afford at the
+# slow corner.
+set request_inputs [get_ports {ce we addr[*] din[*] sleep drowsy_en}]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $request_inputs
+set_input_delay -clock clk -max [expr {$period - 2.5}] $request_inputs
+set_input_delay -clock clk -min 0.5 $request_inputs
+
+# Reset into the synchroniser
+# RST_N clears both synchroniser flops at once and its release is resynchronised
+# there, so its removal check is cut. The recovery check keeps a bound of half a
+# period from the pin to keep the reset net short.
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports rst_n]
+set_input_delay -clock clk 0.0 [get_ports rst_n]
+set_max_delay 5.0 -ignore_clock_latency -from [get_ports rst_n]
+set_false_path -hold -from [get_ports rst_n]
+
+# Output budget from the controller-to-array contract
+# The array's wordline delay holds until 1.64 ns at the slow Liberty corners
+# (fs_hot), 1.02 ns at ff_hot and 1.29 ns at tt, and every output must settle
+# by that over 1.25. The flow repairs both corners against the slow budget, and
+# the final timing of each corner alone applies its own (CTRL_CORNER).
+set budget_ns [dict create slow 1.31 fast 0.82 typical 1.03]
+set budget_corner slow
+if {[info exists ::env(CTRL_CORNER)] && [dict exists $budget_ns $::env(CTRL_CORNER)]} {
+    set budget_corner $::env(CTRL_CORNER)
+}
+set outputs [all_outputs]
+set_output_delay -clock clk -max [expr {$period - [dict get $budget_ns $budget_corner]}] $outputs
+set_output_delay -clock clk -min 0.0 $outputs
+
+# Output loads
+# Every output drives one kit buf_2 in the macro (A pin 1.7 fF at the slow
+# Liberty, 1.8 fF at the fast), and the wire to it at about 0.2 fF/um.
+# AWAKE and ROWSEL buffers sit at their row's rail switch and wordline driver,
+# up to 60 um away along the array's 16 rows.
+set_load 0.014 [get_ports {awake[*] rowsel[*]}]
+
+# D, COLSEL, RDEN and WREN buffers sit in the column periphery and timing
+# block below the array, up to 60 um away across its 8 slices.
+set_load 0.014 [get_ports {d[*] colsel rden wren}]
+
+# STALL's buffer sits at the macro's pin row beside the controller, about 20 um.
+set_load 0.006 [get_ports stall]
