@@ -149,6 +149,46 @@ Unknown band on CLK
    value while CLK crosses, which Icarus takes as two edges. Both thresholds
    are now at half the supply.
 
+Controller flow
+---------------
+
+Figures in this section come from runs of the stock ORFS flow on the
+controller (``flow/``, routed layout), at the slow Liberty unless named.
+
+Derate lost after synthesis
+   ORFS writes a fresh SDC after each step with ``write_sdc``, which drops
+   ``set_timing_derate``, so every step after synthesis timed without the
+   5 % derate. The derate is now in ``flow/derate.tcl``, which the flow
+   sources before each step that times, and the flow script fails when a
+   step's log does not show it.
+
+Delay cell as an input buffer
+   The flow's input port buffers came out as ``clkdlybuf4s15_1`` (0.54 ns on
+   ADDR), and the footprint-matched repair could not swap them for a buffer.
+   The port buffer is now named (``buf_2``), which repair sizes up.
+
+Hold buffers on the request inputs
+   With a min input delay of 0 ns, the hold repair at the slow corner put
+   delay cells in front of the request inputs and the input paths lost about
+   0.3 ns of setup. The SoC launches the requests from its own flops on the
+   same CLK edge, so the min input delay is now 0.5 ns.
+
+Row lookup on the pins' path
+   The first cut needed 3.8 ns from ADDR to a D pin against a 2.5 ns window,
+   because the held request's capture waited for the row lookup and the
+   lookup followed the request mux. The held request's flops now load the
+   pins at every edge with nothing held, and the lookup of the held row runs
+   from its flops beside the pins' lookup. The path is now 3.29 ns and the
+   slow-corner input slack -0.50 ns (``make flow``). Not closed.
+
+Clock-to-output above the contract
+   The outputs settle 1.63 ns after CLK against 1.31 ns (``make flow``),
+   where a two-level tree takes 0.56 to 0.62 ns and a loaded dfrtp_2 0.99
+   ns. A driver on the clock pin added 0.1 ns, and the pin now gets the
+   benches' edge alone. TritonCTS built two clkbuf_16 levels over the 65
+   sinks whatever cluster size, cluster diameter or wire unit it was given.
+   Not closed.
+
 Retention rail generator
 ------------------------
 

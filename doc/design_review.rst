@@ -212,6 +212,18 @@ schematic runs named in each row.
        At the other corners (same bench, ``--corner NAME``): 192.8 mV and
        2.981 ns (tt), 194.5 mV and 2.271 ns (ff_hot), 197.4 mV and 3.755 ns
        (sf_hot), 137.1 mV and 3.721 ns (fs_hot), 0 bit errors at each.
+   * - R13, flow
+     - The flow's output constraints were to come from the contract, and the
+       routed clock-to-output was to replace the estimated ``ctrl_delay``.
+     - The controller runs through the stock ORFS flow with every output
+       held to CKD1 over 1.25 (1.31 ns slow, 0.82 ns fast) and the 5 %
+       derate applied at every step.
+     - ``make flow`` (``doc/runs/flow_ctrl_delay.txt``, routed layout).
+       The clock-to-output is 1.633 ns at the slow Liberty, 0.584 ns at the
+       fast and 0.866 ns at typical, above ``ctrl_delay`` at every corner.
+       Setup slack is -0.503 ns slow and 0.236 ns fast, hold slack 0.389 and
+       0.201 ns, with 0 route violations. Not closed at the slow corner
+       (Controller flow, Results).
    * - R14
      - SLEEP from active mode and DROWSY_EN 0 to 1 drop 15 or 16 rows at
        once and lift VRET about 120 mV by charge sharing alone.

@@ -35,23 +35,32 @@ set_false_path -hold -from [get_ports rst_n]
 # the final timing of each corner alone applies its own (CTRL_CORNER).
 set budget_ns [dict create slow 1.31 fast 0.82 typical 1.03]
 set budget_corner slow
-if {[info exists ::env(CTRL_CORNER)] && [dict exists $budget_ns $::env(CTRL_CORNER)]} {
+if {[info exists ::env(CTRL_CORNER)]} {
     set budget_corner $::env(CTRL_CORNER)
+}
+if {![dict exists $budget_ns $budget_corner]} {
+    error "no output budget for corner $budget_corner"
 }
 set outputs [all_outputs]
 set_output_delay -clock clk -max [expr {$period - [dict get $budget_ns $budget_corner]}] $outputs
 set_output_delay -clock clk -min 0.0 $outputs
 
 # Output loads
-# Every output drives one kit buf_2 in the macro (A pin 1.7 fF at the slow
-# Liberty, 1.8 fF at the fast), and the wire to it at about 0.2 fF/um.
-# AWAKE and ROWSEL buffers sit at their row's rail switch and wordline driver,
-# up to 60 um away along the array's 16 rows.
-set_load 0.014 [get_ports {awake[*] rowsel[*]}]
+# Each load is the array's gates on the net at about 1.5 fF per um of width,
+# and the wire from the controller at about 0.2 fF/um.
 
-# D, COLSEL, RDEN and WREN buffers sit in the column periphery and timing
-# block below the array, up to 60 um away across its 8 slices.
-set_load 0.014 [get_ports {d[*] colsel rden wren}]
+# A rail switch's gates (2.1 um) or a wordline NAND input (1.7 um), and up to
+# 60 um along the array's 16 rows
+set_load 0.015 [get_ports {awake[*] rowsel[*]}]
 
-# STALL's buffer sits at the macro's pin row beside the controller, about 20 um.
-set_load 0.006 [get_ports stall]
+# A write driver's inputs (4.1 um), and up to 60 um across the 8 slices
+set_load 0.018 [get_ports {d[*]}]
+
+# The gates in the timing block (3.4 um) and about 30 um of wire
+set_load 0.011 [get_ports {rden wren}]
+
+# The column select gates in the timing block (1.3 um) and about 30 um of wire
+set_load 0.008 [get_ports colsel]
+
+# The macro's pin, an SoC flop input and about 40 um of wire
+set_load 0.010 [get_ports stall]

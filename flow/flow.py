@@ -39,10 +39,11 @@ STA_PATTERNS = {
     "setup": re.compile(rf"^setup_slack_ns {NUMBER}$"),
     "hold": re.compile(rf"^hold_slack_ns {NUMBER}$"),
     "output": re.compile(rf"^output (\S+) max {NUMBER} min {NUMBER}$"),
+    "group": re.compile(rf"^group (inputs|outputs) setup {NUMBER} hold {NUMBER}$"),
     "derate": re.compile(rf"^derate late {NUMBER} early {NUMBER}$"),
     "done": re.compile(r"^sta done$"),
 }
-STA_KEYWORDS = ("corner", "setup_slack_ns", "hold_slack_ns", "output", "derate", "sta done")
+STA_KEYWORDS = ("corner", "setup_slack_ns", "hold_slack_ns", "group", "output", "derate", "sta done")
 
 
 class ReportError(Exception):
@@ -51,7 +52,7 @@ class ReportError(Exception):
 
 def parse_sta(text):
     """Figures of one corner's timing log written by flow/sta.tcl"""
-    result = {"outputs": {}}
+    result = {"outputs": {}, "groups": {}}
     for line in text.splitlines():
         line = line.strip()
         if not line.startswith(STA_KEYWORDS):
@@ -68,6 +69,11 @@ def parse_sta(text):
             if name in result["outputs"]:
                 raise ReportError(f"output {name} reported twice")
             result["outputs"][name] = (float(latest), float(earliest))
+        elif key == "group":
+            name, setup, hold = match.groups()
+            if name in result["groups"]:
+                raise ReportError(f"group {name} reported twice")
+            result["groups"][name] = (float(setup), float(hold))
         elif key in result:
             raise ReportError(f"{key} reported twice")
         elif key == "corner":
@@ -84,6 +90,8 @@ def parse_sta(text):
             raise ReportError(f"timing log has no {key} line")
     if not result["outputs"]:
         raise ReportError("timing log has no output lines")
+    if sorted(result["groups"]) != ["inputs", "outputs"]:
+        raise ReportError("timing log lacks the inputs or outputs group")
     return result
 
 
@@ -193,6 +201,15 @@ def write_record(path, timing, cpu_minutes, wall_minutes, cores):
         cells = "  ".join(f"{timing[corner]['outputs'][name][0]:12.3f} "
                           f"{timing[corner]['outputs'][name][1]:12.3f}" for corner in timing)
         lines.append(f"{name:<11} {cells}")
+
+    lines += ["", "worst slack (ns)   " + "  ".join(f"{corner:>16}" for corner in timing)]
+    for label, pick in (("setup, all", lambda result: result["setup"]),
+                        ("setup, from inputs", lambda result: result["groups"]["inputs"][0]),
+                        ("setup, to outputs", lambda result: result["groups"]["outputs"][0]),
+                        ("hold, all", lambda result: result["hold"]),
+                        ("hold, from inputs", lambda result: result["groups"]["inputs"][1]),
+                        ("hold, to outputs", lambda result: result["groups"]["outputs"][1])):
+        lines.append(f"{label:<18} " + "  ".join(f"{pick(timing[corner]):16.3f}" for corner in timing))
 
     lines += ["", "corner    Liberty   routed max   routed min   locked ctrl_delay   routed - locked"]
     for corner, delay in locked_delays().items():

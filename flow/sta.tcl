@@ -13,6 +13,26 @@ puts "corner $::env(CTRL_CORNER)"
 puts [format "setup_slack_ns %.4f" [sta::worst_slack -max]]
 puts [format "hold_slack_ns %.4f" [sta::worst_slack -min]]
 
+# Report the worst slack of the pin paths apart
+# One path comes back for each path group, so take the least slack
+proc group_slack {min_max args} {
+    set paths [find_timing_paths -path_delay $min_max {*}$args]
+    if {[llength $paths] == 0} {
+        error "no $min_max path for $args"
+    }
+    set slack [get_property [lindex $paths 0] slack]
+    foreach path $paths {
+        set slack [expr {min($slack, [get_property $path slack])}]
+    }
+    return $slack
+}
+
+foreach {group selection} [list inputs [list -from [all_inputs -no_clocks]] \
+                               outputs [list -to [all_outputs]]] {
+    puts [format "group %s setup %.4f hold %.4f" $group \
+        [group_slack max {*}$selection] [group_slack min {*}$selection]]
+}
+
 # Report clock to output of every output port
 proc port_arrival {port min_max} {
     set path [find_timing_paths -to $port -path_delay $min_max]
@@ -34,7 +54,7 @@ foreach port $output_names {
         [port_arrival $object max] [port_arrival $object min]]
 }
 
-# Measure the applied derate on the slowest output path
+# Measure the applied derate on the first output's paths
 set port [get_ports [lindex $output_names 0]]
 set late [port_arrival $port max]
 set early [port_arrival $port min]

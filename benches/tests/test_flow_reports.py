@@ -15,6 +15,8 @@ drowsy_ctrl derate: early 0.95 late 1.05
 corner slow
 setup_slack_ns 0.1234
 hold_slack_ns 0.0567
+group inputs setup 0.1234 hold 0.3000
+group outputs setup 0.4000 hold 0.0567
 output awake[0] max 1.2500 min 1.1000
 output rowsel[3] max 1.2900 min 1.1200
 output stall max 1.0100 min 0.9300
@@ -48,6 +50,7 @@ def test_sta_log_reads():
     assert timing["hold"] == pytest.approx(0.0567)
     assert timing["outputs"]["rowsel[3]"] == (1.29, 1.12)
     assert len(timing["outputs"]) == 3
+    assert timing["groups"]["outputs"] == (0.4, 0.0567)
     assert flow.derate_pct(*timing["derate"]) == pytest.approx(5.0)
 
 
@@ -58,6 +61,8 @@ def test_sta_log_reads():
     lambda text: text.replace("max 1.2900", "max"),
     lambda text: text.replace("derate late 1.0500 early 0.9500\n", ""),
     lambda text: text + "corner fast\n",
+    lambda text: text.replace("group outputs", "group clocks"),
+    lambda text: text.replace("group inputs setup 0.1234 hold 0.3000\n", ""),
     lambda text: "",
 ])
 def test_sta_log_garbled_fails(garble):

@@ -85,7 +85,7 @@ every part not built yet with its reason.
 Other targets: `make layout` (draws the column slice into `build/layout/`), `make layout-png`
 (its picture), `make level-sweep` (hold SNM against the low tap at every corner),
 `make crossings` (the shortest block benches at the crossings of the supply, temperature and
-passive ranges), `make dumps CORNER=tt` and `make dumps-all` (VRET under row dumps), `make gen-mismatch` (the generator with 30 mismatch samples), `make sa-split` (the sense amplifier's offset split by device group), `make generated` (types the
+passive ranges), `make dumps CORNER=tt` and `make dumps-all` (VRET under row dumps), `make gen-mismatch` (the generator with 30 mismatch samples), `make sa-split` (the sense amplifier's offset split by device group), `make flow` (the controller through the stock ORFS flow, with its routed clock-to-output in `doc/runs/flow_ctrl_delay.txt`), `make generated` (types the
 generated netlists and decks out again).
 
 ## Layout of the project
@@ -95,6 +95,7 @@ generated netlists and decks out again).
 | `netlist/` | one block a file, and the generated levels and divider |
 | `layout/` | the klayout.db script of the column slice and its picture |
 | `rtl/` | the drowsy controller, its d_cosim wrapper and its testbench |
+| `flow/` | the controller's ORFS configuration, SDC, hooks and flow script (`doc/flow.rst`) |
 | `benches/` | the ngspice decks of the signed rows, their post scripts, `dev/` design benches |
 | `measure/` | hold SNM, offset bisection, wake read timing and waveform reading, with tests |
 | `scripts/` | the array and divider writers, the level sweep |
