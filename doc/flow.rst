@@ -246,3 +246,9 @@ layout needs 3.29 ns from ADDR to a D pin, 0.99 ns of clock-to-Q and 0.28 ns
 of setup, 4.56 ns in all. The slow-corner setup row therefore cannot be met by
 the flow's settings alone. It needs a longer setup window at the pins, a
 longer CKD1 hold in the array, or a shorter row lookup in the controller.
+
+A trial run of the flow with a copy of the SDC that settles the requests
+3.0 ns before CLK (max input delay 7.0 ns, not kept) left -0.026 ns of input
+slack and -0.338 ns of output slack at the slow corner. With the routed
+clock-to-output of 1.633 ns, CKD1 would have to hold until 2.04 ns at the slow
+Liberty corners to keep the 1.25 ratio.
