@@ -179,7 +179,10 @@ Row lookup on the pins' path
    lookup followed the request mux. The held request's flops now load the
    pins at every edge with nothing held, and the lookup of the held row runs
    from its flops beside the pins' lookup. The path is now 3.29 ns and the
-   slow-corner input slack -0.50 ns (``make flow``). Not closed.
+   slow-corner input slack -0.50 ns (``make flow``). The outputs are
+   unchanged at every edge. ``make test-rtl`` passes, and a scratch lockstep
+   run against the previous controller over 200,000 random cycles with
+   resets, SLEEP and DROWSY_EN found no difference. Not closed.
 
 Clock-to-output above the contract
    The outputs settle 1.63 ns after CLK against 1.31 ns (``make flow``),
