@@ -247,6 +247,12 @@ of setup, 4.56 ns in all. The slow-corner setup row therefore cannot be met by
 the flow's settings alone. It needs a longer setup window at the pins, a
 longer CKD1 hold in the array, or a shorter row lookup in the controller.
 
+The output flops are the kit's dfrtp, because the controller resets them
+asynchronously. At the slow Liberty a dfrtp_2 takes 0.88 ns from clock to a
+falling Q into 15 fF (0.92 ns with the derate), so even a one-level clock tree
+of about 0.4 ns would leave no output under 1.31 ns. A dfxtp_4 takes 0.68 ns
+into the same load.
+
 A trial run of the flow with a copy of the SDC that settles the requests
 3.0 ns before CLK (max input delay 7.0 ns, not kept) left -0.026 ns of input
 slack and -0.338 ns of output slack at the slow corner. With the routed
