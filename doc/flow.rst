@@ -154,8 +154,8 @@ Results
 -------
 
 The figures below come from ``make flow`` (routed layout with its extracted
-parasitics), recorded in ``doc/runs/flow_ctrl_delay.txt``. The flow took 3.4
-CPU minutes and 2.7 minutes of wall time on 2 cores. The bench
+parasitics), recorded in ``doc/runs/flow_ctrl_delay.txt``. The flow took 3.8
+CPU minutes and 3.0 minutes of wall time on 2 cores. The bench
 (``signoff sim ... flow --corner tt``) printed the same figures in 4.1 CPU
 minutes and 3.2 minutes of wall time.
 

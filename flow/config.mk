@@ -45,10 +45,6 @@ export PLACE_DENSITY    = 0.55
 # delay cell that repair could not swap.
 export BUFFER_PORTS_ARGS = -inputs -buffer_cell sky130_fd_sc_hd__buf_2
 
-# One clock buffer level over about 60 flops keeps the clock-to-output short
-export CTS_CLUSTER_SIZE     = 64
-export CTS_CLUSTER_DIAMETER = 200
-
 # Timing repair
 export SETUP_SLACK_MARGIN     = 0.05
 export HOLD_SLACK_MARGIN      = 0.05

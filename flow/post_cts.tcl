@@ -1,7 +1,6 @@
 # Timing repair after the clock tree
 
 # Read the constraints again with the tree in place
-set ::clock_tree_built 1
 read_sdc $::env(CTRL_SDC_FILE)
 set_propagated_clock [all_clocks]
 estimate_parasitics -placement
