@@ -156,8 +156,8 @@ Results
 The figures below come from ``make flow`` (routed layout with its extracted
 parasitics), recorded in ``doc/runs/flow_ctrl_delay.txt``. The flow took 3.8
 CPU minutes and 3.0 minutes of wall time on 2 cores. The bench
-(``signoff sim ... flow --corner tt``) printed the same figures in 4.1 CPU
-minutes and 3.2 minutes of wall time.
+(``signoff sim ... flow --corner tt``) printed the same figures in 3.8 CPU
+minutes and 2.9 minutes of wall time.
 
 .. list-table::
    :header-rows: 1
