@@ -5,15 +5,16 @@ islandretentionram is a 256-bit synchronous SRAM macro (32 words of 8 bits)
 in SKY130 that keeps its data through the sleep state of a low-power SoC. Each
 of its 16 rows sits either on VDD or on a retention rail VRET, which an
 on-macro generator derives from a 1.2 V reference. A row that is not in use
-stays on VRET, where its leakage power is a small share of that at VDD. A
-request to such a row costs one stall cycle while the row's rail rises.
+stays on VRET, where it leaks a small share of what it leaks at VDD. A request
+to such a row costs you one stall cycle while the macro raises the row's rail.
 
-This is a first cut of the datasheet. Rows that are not met, or not yet
-built, stand in ``signoff/pending``. The drawn column slice is shown below.
-It passes its DRC, LVS and systematic-offset checks, and the macro benches
-simulate its extraction.
-
-.. image:: column_slice.png
+Every figure in this guide names the run that made it and its view:
+*extracted* means the macro with the drawn column slice extracted (C only) and
+the schematic array, timing and generator; *schematic* means every block from
+its hand-written netlist; *model* means the real-number model
+(``model/islandretentionram.sv``) with parameters from block runs at that
+corner. The CI figures come from ``.ci/run`` (``signoff run
+signoff/islandretentionram.toml``) on the commit named in the README.
 
 Pins
 ----
@@ -29,16 +30,20 @@ Pins
      - 1.62 V to 1.98 V, 0 °C to 70 °C
    * - VREF
      - analog input
-     - 1.2 V reference, about 70 nA at tt (divider and bias)
+     - 1.2 V reference for the retention rail's divider and bias, about 70 nA
+       at tt
    * - CLK
      - input
-     - 100 MHz clock; may stop low while the macro sleeps
+     - clock, up to 100 MHz, high for at least 3.5 ns; may stop low while the
+       macro sleeps
    * - RST_N
      - input
-     - asynchronous reset, active low: every row on VRET, no request held
+     - reset, active low, asserted asynchronously and released through two
+       flops
    * - CE, WE, ADDR[4:0], DIN[7:0]
      - input
-     - request, sampled at the rising edge of CLK; ADDR[4:1] is the row
+     - request, sampled at the rising edge of CLK; ADDR[4:1] selects the
+       row, ADDR[0] the word in the row
    * - DOUT[7:0]
      - output
      - read data, held until the next read
@@ -56,28 +61,108 @@ Pins
      - 1 keeps only the row of the last access on VDD; 0 keeps every row on
        VDD
 
-Operation
----------
+Using the macro
+---------------
 
-A request is performed at a rising edge of CLK only if its row was on VDD
-through the whole previous cycle. Otherwise STALL is 1 for that cycle, the
-macro raises the row, holds the request and performs it at the next rising
-edge. You must not issue a new request at that edge.
+Requests
+~~~~~~~~
 
-With DROWSY_EN at 1, only the row of the last access stays on VDD, and a
-request to another row stalls once. With DROWSY_EN at 0, every row is raised
-whenever any row is on VRET (after reset, after SLEEP, and when DROWSY_EN
-falls), with one stall cycle, and no request stalls after that. A request at
-the edge where DROWSY_EN rises, to a row on VDD, is performed and its row is
-the one kept on VDD.
+You present CE, WE, ADDR and DIN before a rising edge of CLK. The macro
+performs the request at that edge if its row has been on VDD through the whole
+previous cycle. A read's data appears on DOUT within the access time and stays
+there until the next read. Writes leave DOUT unchanged.
 
-SLEEP drops every row to VRET at the first rising edge with no held request.
-A request made while SLEEP is 1 is dropped and answered with STALL. Give at
-least two rising edges of CLK with SLEEP at 1 before you stop the clock,
-because one of them can be taken by a held request.
+If the row was on VRET, STALL is 1 for that cycle. The macro raises the row,
+holds the request and performs it at the next rising edge. At that edge you
+either hold CE at 0 or repeat the same request, because the macro ignores the
+pins while it holds one. A held read's data is on DOUT within the access time
+after that second edge.
 
-After power-up, keep every request back until the generator has settled (see
-the start-up time below). Bitlines stay precharged to VDD in sleep.
+Drowsy and active mode
+~~~~~~~~~~~~~~~~~~~~~~
+
+With DROWSY_EN at 1, only the row of the last access stays on VDD. A request
+to another row stalls once: at the stall edge the macro raises the new row and
+drops the old one. With DROWSY_EN at 0, the macro raises every row whenever
+any row is on VRET (after reset, after SLEEP and when DROWSY_EN falls), with
+one stall cycle, and no request stalls after that. When DROWSY_EN rises, every
+row but that of the last access drops at that edge. Until the first access
+after reset, row 0 counts as the last one.
+
+Sleep
+~~~~~
+
+SLEEP at 1 drops every row to VRET at the first rising edge that has no held
+request. A held request completes first. A request made while SLEEP is 1 is
+dropped and answered with STALL, and no row wakes while SLEEP is 1. Give at
+least two rising edges with SLEEP at 1 before you stop the clock, because the
+first of them can be taken by a held request. The clock may then stay low for
+as long as you like. To wake, raise the clock again with SLEEP at 0. The first
+request to each row stalls once.
+
+Retention level
+~~~~~~~~~~~~~~~
+
+LEVEL selects the retention level at any time, asleep or awake. V_L saves the
+most leakage. V_H keeps 100 mV more hold margin, for a part whose pfets have
+aged. After LEVEL falls while the macro sleeps, VRET is back within 20 mV of
+V_L after 4.6 us at tt and 6.9 us at ss_cold (``make dumps``, schematic,
+``doc/runs/dumps_*.txt``).
+
+Reset and power-up
+~~~~~~~~~~~~~~~~~~
+
+RST_N at 0 puts every row on VRET, drops any held request and clears STALL.
+Hold CE at 0 while RST_N is low and at the first two rising edges after it
+rises, because the controller leaves reset through a two-flop synchroniser and
+performs nothing at those edges. A request there would be lost with STALL at 0.
+An access whose cycle RST_N cuts short has an undefined result. DOUT is
+undefined from power-up until the first read, and reset does not change it.
+
+After power-up, keep every request back until the generator has settled: at
+most 140.7 us after the supply ramp (start-up bench, ss_cold, schematic).
+
+Timing
+------
+
+The clock runs at up to 100 MHz. The sense amplifier is enabled only while
+CLK is high, so CLK must stay high for at least 3.5 ns. ``make clk-high`` read
+0x00 and 0xFF on every bit at ss_cold with a high phase of 5.0, 4.0 and 3.5 ns
+(4.485, 4.481 and 4.464 ns access) and failed 16 bits at 3.0 ns
+(``doc/runs/clk_high.txt``, extracted).
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_hot
+     - fs_hot
+     - limit
+   * - read access, CLK to DOUT
+     - 2.98 ns
+     - 4.49 ns
+     - 2.27 ns
+     - 3.76 ns
+     - 3.72 ns
+     - 5 ns
+   * - wake read, request edge to DOUT
+     - 12.9 ns
+     - 14.5 ns
+     - 12.3 ns
+     - @@WAKE_SF@@
+     - @@WAKE_FS@@
+     - 20 ns
+
+Read access comes from the access bench on the extracted slice (ss_cold from
+the CI run, the other corners from ``signoff sim ... access --corner NAME``).
+The wake read is the worst woken row of the retention bench (CI run,
+extracted). The benches present the inputs 2.5 ns before the rising edge of
+CLK through 200 Ω, and load each output with a kit buffer and 10 fF.
+
+@@FLOW@@
 
 Retention levels
 ----------------
@@ -90,22 +175,166 @@ Retention levels
      - how it is set
    * - 0
      - V_L = 0.50 V
-     - divider tap at 50/120 of VREF. ``make level-sweep`` found 0.49 V the
-       lowest tap at which 40 mismatched cells hold 60 mV at every corner
-       (schematic, ``doc/runs/level_sweep.txt``), and 10 mV is added for
-       the rail error
+     - divider tap at 50/120 of VREF
    * - 1
-     - V_H = V_L + 100 mV
-     - divider tap, margin against aging
+     - V_H = 0.60 V
+     - divider tap at 60/120 of VREF
+
+V_L is the lowest tap at which 40 mismatched cells keep 60 mV of hold SNM at
+every corner, plus 10 mV for the rail's error. ``make level-sweep``
+(``doc/runs/level_sweep.txt``, schematic) gave this least hold SNM over 40
+cells against the low level:
+
+.. list-table::
+   :header-rows: 1
+
+   * - level
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_hot
+     - fs_hot
+     - least
+   * - 450 mV
+     - 139.8
+     - 44.9
+     - 130.6
+     - 69.2
+     - 58.8
+     - 44.9 mV
+   * - 470 mV
+     - 149.8
+     - 55.9
+     - 139.7
+     - 79.9
+     - 68.2
+     - 55.9 mV
+   * - 490 mV
+     - 159.7
+     - 83.0
+     - 148.8
+     - 89.3
+     - 77.6
+     - 77.6 mV
+   * - 500 mV
+     - 164.6
+     - 84.2
+     - 153.4
+     - 94.1
+     - 82.3
+     - 82.3 mV
+   * - 510 mV
+     - 169.4
+     - 100.4
+     - 158.0
+     - 98.7
+     - 87.2
+     - 87.2 mV
+
+.. image:: level_sweep.png
+
+On the generated V_L the hold SNM row gave 82.1 mV least at fs_hot (CI run,
+40 cells a corner, schematic). With every pfet's threshold raised by 30 mV,
+the SNM at V_H is still 34.4 mV above the unshifted figure at V_L (aging row,
+sf_hot). Below V_min = @@VMIN@@ a cell's hold SNM vanishes and the model
+marks a row whose rail falls there as lost.
+
+Leakage
+-------
+
+Array leakage power counts every current into the row rails times the voltage
+of the rail that supplies it, headers included. The bitlines stay precharged
+to VDD in sleep, and the current that they carry into the cells is given
+beside the rails. A sleeping cell that holds a 1 takes that current through
+its access device and returns it into VRET, so the rails' figure can be
+negative.
+
+.. list-table::
+   :header-rows: 1
+
+   * - state, 1.8 V
+     - tt 0 °C
+     - tt 27 °C
+     - tt 70 °C
+     - ff_hot (70 °C)
+   * - all rows on VDD, rails
+     - @@A0@@
+     - @@A27@@
+     - @@A70@@
+     - 768.0 nW
+   * - all rows on V_L, rails
+     - @@L0@@
+     - @@L27@@
+     - @@L70@@
+     - 0.55 nW
+   * - all rows on V_H, rails
+     - @@H0@@
+     - @@H27@@
+     - @@H70@@
+     -
+   * - bitlines, rows on V_L
+     - @@B0@@
+     - @@B27@@
+     - @@B70@@
+     - 4.15 nW
+   * - drowsy share, rails only
+     - @@R0@@
+     - @@R27@@
+     - @@R70@@
+     - 0.072 %
+   * - drowsy share with the bitlines in both states
+     - @@RB0@@
+     - @@RB27@@
+     - @@RB70@@
+     - 0.61 %
+
+The ff_hot column is the leakage bench of the CI run (the specification's row,
+at most 30 %). The tt columns come from ``make leakage-temp``
+(``doc/runs/leakage_temp.txt``, extracted). At tt the bitlines dominate the
+drowsy array, while the rails dominate at VDD, so the share with the bitlines
+is far larger there than at ff_hot. The follower draws about 212 nW from VDD
+at tt to hold VRET, which the standby current below includes.
+
+@@LEAKPLOT@@
+
+Standby current
+---------------
+
+With every row on V_L and the clock stopped, the whole macro draws 350.8 nA
+at tt and 27 °C, 69.9 nA of it from VREF (standby bench, CI run, schematic;
+limit 600 nA). At 70 °C it draws 675 nA at tt (``make crossings``, schematic),
+because the array's leakage at VDD-side devices grows, and the specification
+gives no limit there.
+
+Energy
+------
+
+@@ENERGY@@
+
+Under heavy traffic the rail sits above its level. ``make traffic`` ran 201
+edges of random-address requests in drowsy mode at tt, with a row change at
+almost every request (99 stalls): 0 bit errors, VRET from 496.3 to 597.8 mV
+(549.9 mV on average against 500 mV), 7.00 uW into the row rails and 209.9 uW
+for the whole macro from VDD (``doc/runs/traffic.txt``, schematic).
+@@TRAFFICMODEL@@
+
+Layout
+------
+
+.. image:: column_slice.png
+
+The column slice (two columns: precharge and equalize, the 2:1 mux, a
+StrongARM sense amplifier with a common-centroid input pair, and the write
+driver) is drawn by ``layout/column_slice.py``. It measures 107.32 × 21.22 um,
+2277.3 um², and passes the kit's KLayout DRC, Magic's full DRC and Netgen LVS
+(``signoff run signoff/column_slice.toml``). The array, row periphery, timing
+and generator are not drawn.
 
 Characteristics
 ---------------
 
-Every figure below comes from the clean-clone CI run of commit b37818d on
-2026-12-25 (``.ci/run``: ``signoff run signoff/islandretentionram.toml``).
-The macro benches use the extracted column slice with the schematic array,
-timing and generator. Where the row holds several corners, the worst is
-given with its corner.
+Every figure below comes from the CI run. Where the row holds several corners,
+the worst is given with its corner.
 
 .. list-table::
    :header-rows: 1
@@ -116,83 +345,81 @@ given with its corner.
      - specification
    * - bit errors, write and read with a drowsy wake
      - tt, ss_cold, ff_hot, sf_hot, fs_hot
-     - 0
+     - @@FUNC@@
      - 0
    * - bit errors after 40 us asleep at each level
      - all five corners
-     - 0
+     - @@RET@@
      - 0
    * - rail distance from its level at the end of a sleep
-     - worst, sf_hot
-     - 4.13 mV
+     - worst corner
+     - @@RAIL@@
      - at most 20 mV
    * - wake: request to valid data for a row on VRET
-     - all five corners, 12.31 to 14.46 ns; worst ss_cold
-     - 14.46 ns
+     - worst corner
+     - @@WAKE@@
      - at most 20 ns
    * - read access, clock to valid output
      - ss_cold (1.62 V, 0 °C)
-     - 4.49 ns, SAE at a 171 mV bitline split
+     - @@ACCESS@@
      - at most 5 ns
    * - sense-amplifier offset, sigma
      - tt, 30 fixed-seed mismatch samples
-     - 5.80 mV
+     - @@SIGMA@@
      - at most 10 mV
    * - sense-amplifier systematic offset
-     - worst, ff_hot (0.97 mV at ss_cold)
-     - 1.51 mV
+     - worst corner, extracted slice
+     - @@SYST@@
      - at most 2 mV
-   * - hold SNM of a sleeping cell at V_L = 0.50 V
-     - 40 mismatched cells a corner, worst fs_hot (schematic cell)
-     - 82.1 mV
+   * - hold SNM of a sleeping cell at V_L
+     - 40 mismatched cells a corner, worst corner
+     - @@SNM@@
      - at least 60 mV
-   * - hold SNM at V_H with every pfet |Vth| raised 30 mV, less the
-       unshifted figure at V_L
-     - worst, sf_hot
-     - 34.4 mV
+   * - hold SNM at V_H aged, less the unshifted SNM at V_L
+     - worst corner
+     - @@AGING@@
      - at least 0 mV (stretch)
-   * - array leakage at V_L as a share of that at 1.8 V, rails only
+   * - array leakage at V_L as a share of that at 1.8 V
      - ff_hot, 1.8 V
-     - 0.072 % (0.61 % with the bitline current in both states)
+     - @@RATIO@@
      - at most 30 %
    * - bitline leakage at V_L
      - ff_hot, 1.8 V
-     - 4.15 nW
+     - @@BITLINE@@
      - reported
-   * - standby current, all rows on V_L, clock stopped
+   * - standby current
      - tt, 27 °C
-     - 350.8 nA (VREF 69.9 nA of it)
+     - @@STANDBY@@
      - at most 600 nA
-   * - VRET at standby
-     - tt
-     - 495.0 mV
-     -
-   * - generator main loop phase margin, 0 to 16 drowsy rows, both levels
-     - worst, ss_cold
-     - 69.5 degrees
+   * - generator main loop phase margin
+     - 0 to 16 drowsy rows, both levels, worst corner
+     - @@PM@@
      - at least 60 degrees
-   * - overshoot discharger loop margin, 0.5 to 6 uA pushed
-     - worst, ff_hot
-     - 74.0 degrees
+   * - discharger loop phase margin
+     - 0.5 to 6 uA pushed, worst corner
+     - @@DPM@@
      - at least 60 degrees
-   * - generator start-up to within 20 mV of its level
-     - worst, ss_cold
-     - 140.7 us
+   * - generator start-up
+     - worst corner
+     - @@STARTUP@@
      - at most 200 us
-   * - VRET range while running and sleeping
-     - function and retention benches, all corners
-     - 488.9 to 664.0 mV
-     -
-   * - column slice area
-     - drawn slice, bounding box
-     - 2277.3 um2 (107.32 x 21.22 um)
-     - reported
+   * - model against transistors, array leakage at V_L
+     - tt
+     - @@MODELAGREE@@
+     - at most 25 %
+   * - logic bench, failed checks and unknown outputs after reset
+     - Icarus
+     - @@LOGIC@@
+     - 0 and 0
+   * - controller slack, 5 % derate
+     - slow and fast Liberty
+     - @@SLACK@@
+     - at least 0 ns
+   * - controller route violations
+     - final layout
+     - @@ROUTE@@
+     - 0
 
-Rail dumps, the generator under mismatch and the crossings of the supply,
-temperature and passive ranges were run outside CI and are recorded in
-``doc/runs/``. The 16-row burst rises 65.7 to 98.6 mV above the level at
-ss_cold, ff_hot, sf_hot and fs_hot (22.5 mV at tt) against the plan's 60 mV,
-and the standby current exceeds 600 nA at 70 °C (675 nA at tt), where the
-specification gives no limit.
-
-Open items, with their reasons and figures, stand in ``signoff/pending``.
+What is still open stands in ``signoff/pending`` with its figures: the
+generator's behaviour under mismatch and under row bursts at some corners, and
+CI's CPU time.
