@@ -18,7 +18,7 @@ from gen_divider import HIGH_SHARE, LOW_SHARE  # noqa: E402
 PERIOD_NS = 10.0
 HIGH_NS = 5.0
 EDGE_NS = 0.1
-SETUP_NS = 2.5
+SETUP_NS = 4.0
 SAMPLE_NS = 8.0
 STALL_SAMPLE_NS = 5.0
 

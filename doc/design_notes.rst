@@ -499,3 +499,14 @@ Header at minimum length
    array's power. That is inside the specification's 30 %, so the row
    would not catch the slip, and the header length is the design's main
    guard on the drowsy saving at hot corners.
+
+Longer wordline delay for the routed controller
+   The routed controller settles its outputs 1.633 ns after CLK at the slow
+   Liberty, so the wordline delay CKD1 would have to hold until 2.04 ns at
+   ss_cold, sf_hot and fs_hot to keep 1.25 times that. Two more L 0.75 stages
+   after D4B moved CKD1 from 1.64 to 2.44 ns at fs_hot, from 1.69 to 2.56 ns
+   at sf_hot, from 1.87 to 2.78 ns at ss_cold and from 1.29 to 1.93 ns at tt
+   (``signoff sim benches/dev/dev.toml timingcheck``, schematic, on a copy).
+   CKD1 moves by about the same share at every corner, so reaching 2.04 ns at
+   fs_hot alone would move it about 0.45 ns at ss_cold and put the read access
+   there near 4.94 ns against the 5 ns limit. The chain was not changed.
