@@ -258,34 +258,34 @@ negative.
      - tt 70 °C
      - ff_hot (70 °C)
    * - all rows on VDD, rails
-     - @@A0@@
-     - @@A27@@
-     - @@A70@@
+     - 2.36 nW
+     - 7.96 nW
+     - 103.4 nW
      - 768.0 nW
    * - all rows on V_L, rails
-     - @@L0@@
-     - @@L27@@
-     - @@L70@@
+     - -0.32 nW
+     - -0.32 nW
+     - -0.24 nW
      - 0.55 nW
    * - all rows on V_H, rails
-     - @@H0@@
-     - @@H27@@
-     - @@H70@@
+     - -0.29 nW
+     - -0.31 nW
+     - -0.15 nW
      -
    * - bitlines, rows on V_L
-     - @@B0@@
-     - @@B27@@
-     - @@B70@@
+     - 1.66 nW
+     - 1.68 nW
+     - 1.97 nW
      - 4.15 nW
    * - drowsy share, rails only
-     - @@R0@@
-     - @@R27@@
-     - @@R70@@
+     - -13.4 %
+     - -4.0 %
+     - -0.23 %
      - 0.072 %
    * - drowsy share with the bitlines in both states
-     - @@RB0@@
-     - @@RB27@@
-     - @@RB70@@
+     - 33.4 %
+     - 14.1 %
+     - 1.64 %
      - 0.61 %
 
 The ff_hot column is the leakage bench of the CI run (the specification's row,
