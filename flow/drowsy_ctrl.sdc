@@ -10,13 +10,14 @@ create_clock -name clk -period $period [get_ports clk]
 set_input_transition 0.1 [get_ports clk]
 
 # Request inputs
-# The SoC settles them 2.5 ns before CLK rises and launches them from its own
-# flops on the same edge, so they hold for at least 0.5 ns after it. A min of
-# 0 would add hold buffers that the 2.5 ns setup window cannot afford at the
+# The macro's setup time at the pins is 4.0 ns. The SoC launches the requests
+# from its own flops on the same edge, so they hold for at least 0.5 ns after
+# it. A min of 0 would add hold buffers that eat into the setup window at the
 # slow corner.
+set request_setup 4.0
 set request_inputs [get_ports {ce we addr[*] din[*] sleep drowsy_en}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $request_inputs
-set_input_delay -clock clk -max [expr {$period - 2.5}] $request_inputs
+set_input_delay -clock clk -max [expr {$period - $request_setup}] $request_inputs
 set_input_delay -clock clk -min 0.5 $request_inputs
 
 # Reset into the synchroniser
