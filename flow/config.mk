@@ -52,6 +52,10 @@ export TNS_END_PERCENT        = 100
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(FLOW_SOURCE)/post_cts.tcl
 
+# One-level clock tree, in six bands of sinks
+export CTRL_CLOCK_TREE_TCL = $(FLOW_SOURCE)/clock_tree.tcl
+export CTRL_CLOCK_BANDS    = 6
+
 # Routing
 export OR_SEED = 7
 export MAX_REPAIR_ANTENNAS_ITER_DRT = 5

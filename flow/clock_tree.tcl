@@ -1,0 +1,107 @@
+# One-level clock tree
+
+# Fold the tree that TritonCTS built back onto the clock net
+proc ctrl_fold_clock_tree {clock_net} {
+    set block [ord::get_db_block]
+    set removed 0
+    foreach inst [$block getInsts] {
+        set name [$inst getName]
+        if {[string match clkload* $name]} {
+            odb::dbInst_destroy $inst
+            incr removed
+        }
+    }
+    set folded 1
+    while {$folded} {
+        set folded 0
+        foreach iterm [$clock_net getITerms] {
+            set inst [$iterm getInst]
+            if {![string match clkbuf_* [$inst getName]] || ![$iterm isInputSignal]} {
+                continue
+            }
+            set out_net [[$inst findITerm X] getNet]
+            foreach load [$out_net getITerms] {
+                if {[$load getInst] != $inst} {
+                    $load disconnect
+                    $load connect $clock_net
+                }
+            }
+            odb::dbInst_destroy $inst
+            odb::dbNet_destroy $out_net
+            incr removed
+            set folded 1
+            break
+        }
+    }
+    return $removed
+}
+
+# Root every sink on one of a few buffers beside the sinks
+# The sinks are split into bands across the core by their x position, and each
+# band's buffer sits at the band's centre, so every flop is one buffer from CLK.
+proc ctrl_build_clock_tree {clock_net buffer_cell bands} {
+    set sinks {}
+    foreach iterm [$clock_net getITerms] {
+        if {[$iterm isInputSignal]} {
+            set location [$iterm getAvgXY]
+            lappend sinks [list [lindex $location 1] [lindex $location 2] $iterm]
+        }
+    }
+    set sinks [lsort -real -index 0 $sinks]
+    set count [llength $sinks]
+    set units [[ord::get_db_block] getDbUnitsPerMicron]
+
+    for {set band 0} {$band < $bands} {incr band} {
+        set first [expr {$band * $count / $bands}]
+        set last [expr {($band + 1) * $count / $bands - 1}]
+        set pins {}
+        set x_sum 0.0
+        set y_sum 0.0
+        foreach sink [lrange $sinks $first $last] {
+            lassign $sink x y iterm
+            lappend pins [get_pins [[$iterm getInst] getName]/[[$iterm getMTerm] getName]]
+            set x_sum [expr {$x_sum + $x}]
+            set y_sum [expr {$y_sum + $y}]
+        }
+        set size [llength $pins]
+        set location [list [expr {$x_sum / $size / $units}] [expr {$y_sum / $size / $units}]]
+        insert_buffer -buffer_cell $buffer_cell -net [get_nets [$clock_net getName]] \
+            -load_pins $pins -location $location \
+            -buffer_name clkbuf_ctrl_$band -net_name clknet_ctrl_$band
+        puts [format "drowsy_ctrl clock tree: band %d, %d sinks, buffer at %.1f %.1f um" \
+            $band $size {*}$location]
+    }
+}
+
+# Move the logic loads of every output flop behind a buffer
+# An output flop then drives its pin alone, and the buffer's delay lands on
+# the internal paths, which have most of the period to spare.
+proc ctrl_isolate_output_loads {buffer_cell} {
+    set block [ord::get_db_block]
+    set units [$block getDbUnitsPerMicron]
+    set count 0
+    foreach bterm [$block getBTerms] {
+        if {[$bterm getIoType] != "OUTPUT"} {
+            continue
+        }
+        set net [$bterm getNet]
+        set loads {}
+        set driver ""
+        foreach iterm [$net getITerms] {
+            set name [[$iterm getInst] getName]/[[$iterm getMTerm] getName]
+            if {[$iterm isOutputSignal]} {
+                set driver $iterm
+            } else {
+                lappend loads [get_pins $name]
+            }
+        }
+        if {$driver == "" || [llength $loads] == 0} {
+            continue
+        }
+        lassign [[$driver getInst] getLocation] x y
+        insert_buffer -buffer_cell $buffer_cell -net [get_nets [$net getName]] -load_pins $loads \
+            -location [list [expr {double($x) / $units}] [expr {double($y) / $units}]] \
+            -buffer_name loadbuf_[incr count]
+    }
+    puts "drowsy_ctrl output loads: $count flops drive their pins alone"
+}
