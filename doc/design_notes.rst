@@ -189,19 +189,88 @@ Row lookup on the pins' path
    because the held request's capture waited for the row lookup and the
    lookup followed the request mux. The held request's flops now load the
    pins at every edge with nothing held, and the lookup of the held row runs
-   from its flops beside the pins' lookup. The path is now 3.29 ns and the
-   slow-corner input slack -0.50 ns (``make flow``). The outputs are
-   unchanged at every edge. ``make test-rtl`` passes, and a scratch lockstep
-   run against the previous controller over 200,000 random cycles with
-   resets, SLEEP and DROWSY_EN found no difference. Not closed.
+   from its flops beside the pins' lookup. The path came down to 3.29 ns,
+   and the slow-corner input slack to -0.50 ns. The outputs are unchanged at
+   every edge. ``make test-rtl`` passes, and a scratch lockstep run against
+   the previous controller over 200,000 random cycles with resets, SLEEP and
+   DROWSY_EN found no difference. The macro now asks for a setup time of
+   4.0 ns at its request pins, and the slow-corner input slack is 0.25 ns
+   (``make flow``).
 
 Clock-to-output above the contract
-   The outputs settle 1.63 ns after CLK against 1.31 ns (``make flow``),
-   where a two-level tree takes 0.56 to 0.62 ns and a loaded dfrtp_2 0.99
-   ns. A driver on the clock pin added 0.1 ns, and the pin now gets the
-   benches' edge alone. TritonCTS built two clkbuf_16 levels over the 65
-   sinks whatever cluster size, cluster diameter or wire unit it was given.
-   Not closed.
+   The outputs settled 1.63 ns after CLK against 1.31 ns, where a two-level
+   tree took 0.56 to 0.62 ns and a loaded dfrtp_2 0.99 ns. A driver on the
+   clock pin added 0.1 ns, and the pin now gets the benches' edge alone. With
+   the 4.0 ns setup time in the SDC the slack at the slow corner was -0.335
+   ns, all of it on the outputs. The attempts below are runs of
+   ``flow/flow.py`` on the routed layout with its extraction, the rejected
+   ones on a copy of the configuration. Clock-to-output is the largest over
+   the outputs.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 40 10 10 10 10 10 10
+
+      * - attempt
+        - setup slow
+        - hold slow
+        - setup fast
+        - hold fast
+        - output slow
+        - output fast
+      * - stock tree, 4.0 ns setup time
+        - -0.335
+        - 0.373
+        - 0.211
+        - 0.172
+        - 1.645
+        - 0.609
+      * - one-level tree, four bands
+        - -0.015
+        - 0.388
+        - 0.332
+        - 0.175
+        - 1.325
+        - 0.488
+      * - four bands, output flops drive their pins alone
+        - 0.033
+        - 0.386
+        - 0.362
+        - 0.174
+        - 1.277
+        - 0.458
+      * - six bands, output flops alone (kept)
+        - 0.052
+        - 0.383
+        - 0.371
+        - 0.175
+        - 1.258
+        - 0.449
+      * - six bands, utilisation 50 %, density 0.70
+        - 0.061
+        - 0.376
+        - 0.381
+        - 0.167
+        - 1.249
+        - 0.439
+
+   Stronger output flops made things worse. With dfrtp_1 and dfrtp_2 in
+   ``DONT_USE_CELLS`` every flop became a dfrtp_4, the repair after the tree
+   ended at -0.503 ns, and detailed route still had 2 violations after 16
+   passes, so the run was stopped. At the slow Liberty, with a 0.1 ns clock
+   edge and 15 fF, a dfrtp_4 takes 1.04 ns to a falling Q, a dfrtp_2 0.89 ns
+   and a dfrtp_1 0.86 ns.
+
+   TritonCTS would not build one level. On the placed block it made 9
+   clkbuf_16 in two levels (at most 15 sinks a leaf) with any cluster size,
+   cluster diameter, ``-sink_buffer_max_cap_derate 1.0`` or
+   ``-dont_use_dummy_load``, and the slow-corner latency stayed at 0.64 to
+   0.65 ns. The step after the tree now folds that tree back onto CLK and
+   roots the sinks on six clkbuf_16 straight from the pin, 0.24 to 0.28 ns at
+   the slow Liberty. The 25 output flops whose Q also feeds logic (AWAKE, D
+   and COLSEL) hand those loads to a buf_2, which took 0.05 ns off the
+   slowest AWAKE.
+   The denser placement gained 9 ps for a CPU minute more and was not kept.
 
 Retention rail generator
 ------------------------

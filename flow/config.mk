@@ -32,7 +32,7 @@ export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
-# Map for delay, because the request inputs settle only 2.5 ns before CLK
+# Map for delay, because the request inputs settle only 4.0 ns before CLK
 export ABC_CLOCK_PERIOD_IN_PS = 1000
 
 # Floorplan and placement
