@@ -217,13 +217,15 @@ schematic runs named in each row.
        routed clock-to-output was to replace the estimated ``ctrl_delay``.
      - The controller runs through the stock ORFS flow with every output
        held to CKD1 over 1.25 (1.31 ns slow, 0.82 ns fast) and the 5 %
-       derate applied at every step.
+       derate applied at every step. The clock tree is one level of six
+       buffers, every output flop drives its pin alone, and the request pins
+       have a 4.0 ns setup time.
      - ``make flow`` (``doc/runs/flow_ctrl_delay.txt``, routed layout).
-       The clock-to-output is 1.633 ns at the slow Liberty, 0.584 ns at the
-       fast and 0.866 ns at typical, above ``ctrl_delay`` at every corner.
-       Setup slack is -0.503 ns slow and 0.236 ns fast, hold slack 0.389 and
-       0.201 ns, with 0 route violations. Not closed at the slow corner
-       (Controller flow, Results).
+       The clock-to-output is 1.258 ns at the slow Liberty, 0.449 ns at the
+       fast and 0.660 ns at typical. Setup slack is 0.052 ns slow and
+       0.371 ns fast, hold slack 0.383 and 0.175 ns, with 0 route
+       violations. The locked ``ctrl_delay`` is still below the routed
+       figure at tt, ff_hot, sf_hot and fs_hot (Controller flow, Results).
    * - R14
      - SLEEP from active mode and DROWSY_EN 0 to 1 drop 15 or 16 rows at
        once and lift VRET about 120 mV by charge sharing alone.

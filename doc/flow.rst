@@ -4,8 +4,9 @@ Controller flow
 The drowsy controller (``rtl/drowsy_ctrl.sv``, about 60 flops) is placed and
 routed with the stock OpenROAD flow (ORFS) for sky130hd. Synthesis, floorplan,
 placement, clock tree, global and detailed route and the final report are the
-flow's own scripts. The project adds a configuration, one SDC, two short Tcl
-hooks and a final timing script, all in ``flow/``. The routed clock-to-output
+flow's own scripts, except that the clock tree is rebuilt after TritonCTS.
+The project adds a configuration, one SDC, three short Tcl files and a final
+timing script, all in ``flow/``. The routed clock-to-output
 of every output is what the macro benches apply at the d_cosim bridges as the
 corner's ``ctrl_delay``.
 
@@ -34,7 +35,10 @@ detailed router's seed is fixed, so two runs give the same layout.
    * - ``flow/derate.tcl``
      - the 5 % derate, sourced before every step that times
    * - ``flow/post_cts.tcl``
-     - timing repair after the clock tree, with the SDC read again
+     - rebuilds the clock tree, parts the output flops' loads and repairs
+       timing, with the SDC read again
+   * - ``flow/clock_tree.tcl``
+     - the procedures for the one-level tree and the output flops' loads
    * - ``flow/sta.tcl``
      - final timing of the routed block at one Liberty corner
    * - ``flow/flow.py``
@@ -63,6 +67,10 @@ What the flow runs
        ``sky130_fd_sc_hd__ff_n40C_1v95``
    * - repair margins
      - 0.05 ns for setup and for hold, all violating endpoints
+   * - clock tree
+     - TritonCTS, then six ``clkbuf_16`` from CLK (``CTRL_CLOCK_BANDS = 6``)
+   * - output flops
+     - their logic loads behind a ``buf_2``
    * - repair after the tree
      - ``SKIP_CTS_REPAIR_TIMING = 1`` and ``POST_CTS_TCL``
    * - utilisation and density
@@ -87,6 +95,29 @@ applied, and the script checks every one of them. The final timing measures
 the derate it applied by timing the first output with and without it, and
 ``derate_pct`` is the smaller of the late and early figures.
 
+Clock tree and output flops
+---------------------------
+
+Every output is counted from CLK at the pin, so the clock tree's latency
+comes straight out of the output budget. TritonCTS always puts a root buffer
+over its sink buffers, and on this block it builds two levels of
+``clkbuf_16`` whatever its cluster settings, 0.56 to 0.65 ns at the slow
+Liberty. The step after the tree (``flow/post_cts.tcl``) therefore folds that
+tree back onto CLK, sorts the 65 sinks by x position into six bands of about
+11, and drives each band from its own ``clkbuf_16`` at the band's centre.
+Every flop is then one buffer from the pin. The log of the clock tree step
+prints the cells removed and each band's size and buffer location.
+
+Note that CLK then loads the SoC's clock driver with six buffer inputs and
+their wire, 65 to 70 fF at the slow Liberty, where the TritonCTS tree
+presented one buffer.
+
+An output flop whose Q also feeds the controller's logic (AWAKE, D and
+COLSEL, 25 flops) hands those loads to a ``buf_2`` placed beside it, so the
+flop drives its pin alone. The buffer's delay falls on internal paths, which
+have most of the period to spare. The repair after the tree runs on the
+rebuilt tree and the parted loads.
+
 Constraints
 -----------
 
@@ -105,11 +136,11 @@ the array's timing chain starts too. The clock pin therefore gets the benches'
      - 10 ns, input transition 0.1 ns
      - 100 MHz from the SoC
    * - CE, WE, ADDR, DIN, SLEEP, DROWSY_EN
-     - input delay 7.5 ns max, 0.5 ns min, driven by a buf_2
-     - The SoC settles them 2.5 ns before CLK rises. It launches them from its
-       own flops on the same edge, so they hold for 0.5 ns after it. A min
-       of 0 ns gave hold buffers on the inputs that the 2.5 ns window cannot
-       afford at the slow corner.
+     - input delay 6.0 ns max, 0.5 ns min, driven by a buf_2
+     - The macro's setup time at these pins is 4.0 ns. The SoC launches them
+       from its own flops on the same edge, so they hold for 0.5 ns after
+       it. A min of 0 ns gave hold buffers on the inputs that cost setup at
+       the slow corner.
    * - RST_N
      - max delay 5 ns, hold cut
      - It clears both synchroniser flops at once and its release is
@@ -154,10 +185,10 @@ Results
 -------
 
 The figures below come from ``make flow`` (routed layout with its extracted
-parasitics), recorded in ``doc/runs/flow_ctrl_delay.txt``. The flow took 3.8
-CPU minutes and 3.0 minutes of wall time on 2 cores. The bench
-(``signoff sim ... flow --corner tt``) printed the same figures in 3.8 CPU
-minutes and 2.9 minutes of wall time.
+parasitics), recorded in ``doc/runs/flow_ctrl_delay.txt``. The flow took 4.2
+CPU minutes and 3.5 minutes of wall time on 2 cores. The bench
+(``signoff sim ... flow --corner tt``), run beside it, printed the same
+figures in 4.3 CPU minutes and 3.5 minutes of wall time.
 
 .. list-table::
    :header-rows: 1
@@ -168,21 +199,21 @@ minutes and 2.9 minutes of wall time.
      - fast
      - typical
    * - setup
-     - -0.503
-     - 0.236
-     - 0.164
+     - 0.052
+     - 0.371
+     - 0.370
    * - setup, from the request inputs
-     - -0.503
-     - 1.598
-     - 1.038
+     - 0.252
+     - 2.935
+     - 2.174
    * - setup, to the outputs
-     - -0.323
-     - 0.236
-     - 0.164
+     - 0.052
+     - 0.371
+     - 0.370
    * - hold
-     - 0.389
-     - 0.201
-     - 0.278
+     - 0.383
+     - 0.175
+     - 0.244
 
 Detailed route left 0 DRC violations and the last antenna check found 0, so
 ``route_violations`` is 0. The derate applied was 5.00 %.
@@ -199,62 +230,48 @@ Detailed route left 0 DRC violations and the last antenna check found 0, so
      - CKD1 hold (ns)
    * - tt
      - typical
-     - 0.866
-     - 0.702
+     - 0.660
+     - 0.502
      - 0.6
      - 1.29
    * - ss_cold
      - slow
-     - 1.633
-     - 1.278
+     - 1.258
+     - 0.932
      - 1.3
      - 1.87
    * - ff_hot
      - fast
-     - 0.584
-     - 0.473
+     - 0.449
+     - 0.335
      - 0.4
      - 1.02
    * - sf_hot
      - slow
-     - 1.633
-     - 1.278
+     - 1.258
+     - 0.932
      - 1.0
      - 1.69
    * - fs_hot
      - slow
-     - 1.633
-     - 1.278
+     - 1.258
+     - 0.932
      - 1.0
      - 1.64
 
-The routed clock-to-output exceeds the locked ``ctrl_delay`` at every corner,
-by 0.27 ns at tt, 0.33 ns at ss_cold, 0.18 ns at ff_hot and 0.63 ns at sf_hot
-and fs_hot. The slowest outputs are AWAKE, whose flops also feed the row
-lookup. At the slow Liberty the clock tree takes 0.56 to 0.62 ns (two
-clkbuf_16 levels), and a dfrtp_2 with five loads takes 0.99 ns from clock to Q.
+Every output settles within its budget at each Liberty corner. At the slow
+Liberty the tree takes 0.24 to 0.28 ns and the slowest output, D[5], a
+dfrtp_1 into 25 fF, takes 0.97 ns from clock to Q. Against CKD1 the margin is
+1.96 times at tt, 1.49 at ss_cold, 2.27 at ff_hot, 1.34 at sf_hot and 1.30
+at fs_hot, where the contract asks for 1.25.
 
-Against CKD1 the margin is 1.49 times at tt and 1.75 times at ff_hot, but 1.15
-times at ss_cold, 1.03 times at sf_hot and 1.00 times at fs_hot, where the
-contract asks for 1.25. Note that sf_hot and fs_hot follow the slow Liberty
-(ss at 100 C), which is slower than either skewed process at 70 C.
+The routed clock-to-output is under the locked ``ctrl_delay`` at ss_cold
+(by 0.04 ns) but above it at tt (0.06 ns), ff_hot (0.05 ns), sf_hot and
+fs_hot (0.26 ns), so the benches there apply a delay that is too short.
+Note that sf_hot and fs_hot follow the slow Liberty (ss at 100 C), which is
+slower than either skewed process at 70 C.
 
-At the slow corner a flop that takes a request and drives a pin must fit its
-input path, its clock-to-Q and its setup into the 2.5 ns window plus the
-1.31 ns budget, 3.81 ns in all, whatever the clock tree's latency. The routed
-layout needs 3.29 ns from ADDR to a D pin, 0.99 ns of clock-to-Q and 0.28 ns
-of setup, 4.56 ns in all. The slow-corner setup row therefore cannot be met by
-the flow's settings alone. It needs a longer setup window at the pins, a
-longer CKD1 hold in the array, or a shorter row lookup in the controller.
-
-The output flops are the kit's dfrtp, because the controller resets them
-asynchronously. At the slow Liberty a dfrtp_2 takes 0.88 ns from clock to a
-falling Q into 15 fF (0.92 ns with the derate), so even a one-level clock tree
-of about 0.4 ns would leave no output under 1.31 ns. A dfxtp_4 takes 0.68 ns
-into the same load.
-
-A trial run of the flow with a copy of the SDC that settles the requests
-3.0 ns before CLK (max input delay 7.0 ns, not kept) left -0.026 ns of input
-slack and -0.338 ns of output slack at the slow corner. With the routed
-clock-to-output of 1.633 ns, CKD1 would have to hold until 2.04 ns at the slow
-Liberty corners to keep the 1.25 ratio.
+The setup slack at the slow corner is 0.052 ns, on the outputs. The rest of
+the slow output path is the flop itself. A dfrtp_4 is slower than a dfrtp_1
+into these loads, and a dfxtp would drop the asynchronous reset that AWAKE
+and ROWSEL need.
