@@ -1,9 +1,11 @@
-# One-level clock tree
+# Clock tree and output flop loads after CTS
 
 # Fold the tree that TritonCTS built back onto the clock net
 proc ctrl_fold_clock_tree {clock_net} {
     set block [ord::get_db_block]
     set removed 0
+
+    # Drop the dummy loads
     foreach inst [$block getInsts] {
         set name [$inst getName]
         if {[string match clkload* $name]} {
@@ -11,6 +13,8 @@ proc ctrl_fold_clock_tree {clock_net} {
             incr removed
         }
     }
+
+    # Hand each buffer's loads to the clock net, one buffer at a time
     set folded 1
     while {$folded} {
         set folded 0
@@ -40,9 +44,14 @@ proc ctrl_fold_clock_tree {clock_net} {
 # The sinks are split into bands across the core by their x position, and each
 # band's buffer sits at the band's centre, so every flop is one buffer from CLK.
 proc ctrl_build_clock_tree {clock_net buffer_cell bands} {
+
+    # Collect the flops' clock pins by x position
     set sinks {}
     foreach iterm [$clock_net getITerms] {
         if {[$iterm isInputSignal]} {
+            if {[[$iterm getMTerm] getName] != "CLK"} {
+                error "clock net still drives [[$iterm getInst] getName], not a flop"
+            }
             set location [$iterm getAvgXY]
             lappend sinks [list [lindex $location 1] [lindex $location 2] $iterm]
         }
@@ -51,6 +60,7 @@ proc ctrl_build_clock_tree {clock_net buffer_cell bands} {
     set count [llength $sinks]
     set units [[ord::get_db_block] getDbUnitsPerMicron]
 
+    # Buffer each band at its centre
     for {set band 0} {$band < $bands} {incr band} {
         set first [expr {$band * $count / $bands}]
         set last [expr {($band + 1) * $count / $bands - 1}]
@@ -80,6 +90,8 @@ proc ctrl_isolate_output_loads {buffer_cell} {
     set block [ord::get_db_block]
     set units [$block getDbUnitsPerMicron]
     set count 0
+
+    # Split each output net into its pin and the logic behind a buffer
     foreach bterm [$block getBTerms] {
         if {[$bterm getIoType] != "OUTPUT"} {
             continue
