@@ -185,10 +185,10 @@ Results
 -------
 
 The figures below come from ``make flow`` (routed layout with its extracted
-parasitics), recorded in ``doc/runs/flow_ctrl_delay.txt``. The flow took 4.2
-CPU minutes and 3.5 minutes of wall time on 2 cores. The bench
-(``signoff sim ... flow --corner tt``), run beside it, printed the same
-figures in 4.3 CPU minutes and 3.5 minutes of wall time.
+parasitics), recorded in ``doc/runs/flow_ctrl_delay.txt``. The flow took 3.3
+CPU minutes and 2.7 minutes of wall time on 2 cores. The bench
+(``signoff sim ... flow --corner tt``) printed the same figures in 4.3 CPU
+minutes and 3.5 minutes of wall time, with another run of the flow beside it.
 
 .. list-table::
    :header-rows: 1
