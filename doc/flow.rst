@@ -99,7 +99,7 @@ Clock tree and output flops
 ---------------------------
 
 Every output is counted from CLK at the pin, so the clock tree's latency
-comes straight out of the output budget. TritonCTS always puts a root buffer
+comes straight out of the output budget. TritonCTS puts a root buffer
 over its sink buffers, and on this block it builds two levels of
 ``clkbuf_16`` whatever its cluster settings, 0.56 to 0.65 ns at the slow
 Liberty. The step after the tree (``flow/post_cts.tcl``) therefore folds that

@@ -1,7 +1,7 @@
 # Timing repair after the clock tree
 
 # Replace the tree with one level of buffers
-# TritonCTS always builds a root buffer over its sink buffers, and at the slow
+# TritonCTS builds a root buffer over its sink buffers, and at the slow
 # corner the second level costs about 0.3 ns of the outputs' budget.
 source $::env(CTRL_CLOCK_TREE_TCL)
 set clock_net [[ord::get_db_block] findNet clk]
