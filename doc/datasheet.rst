@@ -149,9 +149,9 @@ CLK is high, so CLK must stay high for at least 3.5 ns. ``make clk-high`` read
      - 3.72 ns
      - 5 ns
    * - wake read, request edge to DOUT
-     - 12.9 ns
-     - 14.5 ns
-     - 12.3 ns
+     - @@WAKE_TT@@
+     - @@WAKE_SS@@
+     - @@WAKE_FF@@
      - @@WAKE_SF@@
      - @@WAKE_FS@@
      - 20 ns
@@ -159,10 +159,37 @@ CLK is high, so CLK must stay high for at least 3.5 ns. ``make clk-high`` read
 Read access comes from the access bench on the extracted slice (ss_cold from
 the CI run, the other corners from ``signoff sim ... access --corner NAME``).
 The wake read is the worst woken row of the retention bench (CI run,
-extracted). The benches present the inputs 2.5 ns before the rising edge of
+extracted). The benches present the inputs 4.0 ns before the rising edge of
 CLK through 200 Ω, and load each output with a kit buffer and 10 fF.
 
-@@FLOW@@
+.. list-table:: Interface timing at the pins
+   :header-rows: 1
+
+   * - parameter
+     - value
+     - from
+   * - setup time of CE, WE, ADDR, DIN, SLEEP and DROWSY_EN before CLK rises
+     - 4.0 ns
+     - controller flow, slow Liberty, 5 % derate: 0.252 ns of slack left
+   * - hold time after CLK rises
+     - 0.5 ns
+     - controller flow, both corners
+   * - CLK high time
+     - at least 3.5 ns
+     - ``make clk-high`` at ss_cold, extracted
+   * - CLK pin load
+     - 65 to 70 fF
+     - six clock buffers of the routed controller and their wire
+   * - RST_N release
+     - CE at 0 for two rising edges
+     - two-flop synchroniser
+
+The controller is placed and routed with the kit's OpenROAD flow
+(``make flow``, see the controller flow guide ``doc/flow.rst``). Its outputs
+settle at most 1.258 ns after CLK at the slow Liberty, 0.660 ns at typical and
+0.449 ns at the fast one (``doc/runs/flow_ctrl_delay.txt``, routed with
+extracted parasitics). The array's wordline delay waits for them with at least
+1.30 times that margin at every corner.
 
 Retention levels
 ----------------
