@@ -69,24 +69,37 @@ are in `doc/cpu_time.rst`.
 ## Getting started
 
 The project needs the SKY130 kit under `$PDK_ROOT`, ngspice 45 with d_cosim, Icarus Verilog,
-Magic, Netgen, KLayout, Python 3 with numpy, pytest and the klayout module (matplotlib for the
-plots of `make level-sweep`), and `signoff`, the project's sign-off command (`signoff help`).
-Two commands do all of the work on a fresh machine:
+Magic, Netgen, KLayout, the OpenROAD flow scripts under `$FLOW_HOME` (OpenROAD and Yosys), Python 3
+with numpy, pytest and the klayout module (matplotlib for the plots of the make targets), and
+`signoff`, the project's sign-off command (`signoff help`). Two commands do most of the work on a
+fresh machine:
 
 | command | what it does |
 |---|---|
-| `make demo` | builds the controller and runs the whole macro at typical: writes, drowsy wakes, two sleeps at both retention levels and read-back, printing its figures |
+| `make demo` | builds the controller and runs the whole macro at typical: writes in active mode, drowsy wakes, SLEEP during a stall, sleeps at both levels and read-back; prints a summary (words, sleeps and levels, bit and STALL errors, VRET's range, wake time) and plots VRET and one row rail in `doc/demo.png` |
 | `make test` | what CI runs: generated files against their generators, pytest, the controller testbench, `signoff run` on each configuration in `signoff/`, then `signoff/pending` |
 
 The last line of `signoff run` is its verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that everything that failed stands in `signoff/pending`, which lists every unmet row and
 every part not built yet with its reason.
 
-Other targets: `make layout` (draws the column slice into `build/layout/`), `make layout-png`
-(its picture), `make level-sweep` (hold SNM against the low tap at every corner),
-`make crossings` (the shortest block benches at the crossings of the supply, temperature and
-passive ranges), `make dumps CORNER=tt` and `make dumps-all` (VRET under row dumps), `make gen-mismatch` (the generator with 30 mismatch samples), `make sa-split` (the sense amplifier's offset split by device group), `make flow` (the controller through the stock ORFS flow, with its routed clock-to-output in `doc/runs/flow_ctrl_delay.txt`), `make generated` (types the
-generated netlists and decks out again).
+Other targets:
+
+| target | what it does |
+|---|---|
+| `make logic`, `make logic-mutants` | the logic bench around the model, and the controller mutants it must catch (`doc/runs/logic_mutants.txt`) |
+| `make flow` | the controller through the kit's OpenROAD flow, with its routed clock-to-output (`doc/runs/flow_ctrl_delay.txt`) |
+| `make energy` | energy against access ratio from the model at tt and ff_hot (`doc/runs/energy.txt`, `doc/energy.png`) |
+| `make traffic` | 200 edges of random-address traffic on transistors and on the model (`doc/runs/traffic_*.txt`) |
+| `make leakage-temp` | array leakage at tt against temperature at both levels (`doc/runs/leakage_temp.txt`) |
+| `make clk-high` | read access at ss_cold with a shorter clock high phase (`doc/runs/clk_high.txt`) |
+| `make layout`, `make layout-png` | draws the column slice into `build/layout/`, and its picture |
+| `make level-sweep` | hold SNM against the low tap at every corner |
+| `make crossings` | the shortest block benches at the crossings of the supply, temperature and passive ranges |
+| `make dumps CORNER=tt`, `make dumps-all` | VRET under row dumps |
+| `make gen-mismatch` | the generator with 30 mismatch samples |
+| `make sa-split` | the sense amplifier's offset split by device group |
+| `make generated` | types the generated netlists and decks out again |
 
 ## Layout of the project
 
@@ -95,10 +108,12 @@ generated netlists and decks out again).
 | `netlist/` | one block a file, and the generated levels and divider |
 | `layout/` | the klayout.db script of the column slice and its picture |
 | `rtl/` | the drowsy controller, its d_cosim wrapper and its testbench |
+| `model/` | the macro's real-number model and its Icarus testbenches |
 | `flow/` | the controller's ORFS configuration, SDC, hooks and flow script (`doc/flow.rst`) |
-| `benches/` | the ngspice decks of the signed rows, their post scripts, `dev/` design benches |
+| `benches/` | the ngspice decks of the signed rows, their post scripts, the command benches (model, logic; the flow's is `flow/flow.py`), `logic/` the logic bench's reference and testbench, `dev/` design benches |
 | `measure/` | hold SNM, offset bisection, wake read timing and waveform reading, with tests |
 | `scripts/` | the array and divider writers, the level sweep |
 | `signoff/` | the locked limits, the macro's and the column slice's configurations and the pending list |
 | `tests/faults/` | the planted faults, each a patch applied to a copy |
+| `tests/cases/` | the logic bench's stimulus cases |
 | `doc/` | datasheet, design review, design notes, CPU times and recorded runs |
