@@ -6,7 +6,7 @@ CONFIG = signoff/islandretentionram.toml
 DEV_CONFIG = benches/dev/dev.toml
 GEN_CHECK = build/generated
 
-.PHONY: all rtl test-rtl test demo generated check-generated pytest signoff pending dumps dumps-all dump-record gen-mismatch level-sweep crossings layout layout-png sa-split clean
+.PHONY: all rtl test-rtl test demo generated check-generated pytest signoff pending dumps dumps-all dump-record gen-mismatch level-sweep crossings layout layout-png sa-split energy clean
 
 all: rtl
 
@@ -154,3 +154,17 @@ clean:
 # sense amplifier offset with mismatch on the input pair alone and on the rest (design review R9)
 sa-split:
 	$(PYTHON) scripts/sa_split.py
+
+# energy against access ratio from the model, its parameters from the model bench at each corner;
+# the record goes to doc/runs/energy.txt and the plot to doc/energy.png
+ENERGY_CORNERS = tt ff_hot
+ENERGY_OUT = build/energy
+
+energy: $(ENERGY_CORNERS:%=$(ENERGY_OUT)/%/model_params.txt)
+	$(PYTHON) scripts/energy.py $^
+
+$(ENERGY_OUT)/%/model_params.txt: benches/model.py measure/model_fit.py model/islandretentionram.sv model/tb_model.sv $(wildcard netlist/*.spice)
+	mkdir -p $(@D)
+	$(SIGNOFF) sim $(CONFIG) model --corner $* --out $(ENERGY_OUT)/sim-$* > $(ENERGY_OUT)/$*.txt
+	cat $(ENERGY_OUT)/$*.txt
+	cp $(ENERGY_OUT)/sim-$*/spec/model/$*/model_params.txt $@

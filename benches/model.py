@@ -213,13 +213,14 @@ def generator_deck(header, netlist, supply, vref):
     return "\n".join(lines) + "\n"
 
 
-def array_deck(header, netlist, dump):
-    """The array on the generator: awake, then every row dropped at 3 us, or drowsy throughout.
+def array_deck(header, netlist, mode):
+    """The array on the generator, awake and dropped at 3 us (dump) or drowsy from the start.
 
-    After a drop the cells' high nodes discharge into the rail through their pull-ups for
-    tens of microseconds, so the drowsy leakage is taken from an array that starts drowsy.
+    After a drop the array's VRET current carries a residue that decays over tens of
+    microseconds, so the drowsy leakage is taken from an array that starts drowsy.
     """
-    title = "Array on the generator, awake then dropped" if dump else "Array on the generator, drowsy"
+    dump = mode == "dump"
+    title = "Array on the generator, dropped" if dump else "Array on the generator, drowsy"
     lines = preamble(title, header, netlist, ("row", "array", "precharge", "ret_gen"))
     awake = " ".join(["awake"] * COLUMNS)
     lines += [
@@ -229,7 +230,7 @@ def array_deck(header, netlist, dump):
         "vvdd vdd 0 {vdd}",
         "vvref vref_src 0 {vref}",
         "rvref vref_src vref_pin 10k",
-        "vawake awake_src 0 " + ("pwl(0 {vdd} 3u {vdd} 3.0001u 0)" if dump else "0"),
+        "vawake awake_src 0 " + ("0" if mode == "drowsy" else "pwl(0 {vdd} 3u {vdd} 3.0001u 0)"),
         "rawake awake_src awake 200",
     ]
     lines += precharged_bitlines("a")
@@ -404,8 +405,8 @@ def main():
 
     # The array runs are the longest, so they run beside the block runs
     def array_runs():
-        dump_log = simulate(workdir, "array_dump", array_deck(header, netlist, True))
-        return dump_log, simulate(workdir, "array_drowsy", array_deck(header, netlist, False))
+        dump_log = simulate(workdir, "array_dump", array_deck(header, netlist, "dump"))
+        return dump_log, simulate(workdir, "array_drowsy", array_deck(header, netlist, "drowsy"))
 
     array_thread = Background(array_runs)
     try:

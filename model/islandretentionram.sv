@@ -23,24 +23,24 @@ module islandretentionram (
     localparam int RECOVERY_MAX = 16;
     localparam real TICK_PS = 1000.0;
 
-    // Block figures at tt, 1.8 V, 27 C, so that a logic testbench runs without a
-    // parameter file. A +params=FILE plusarg replaces them with the model bench's figures.
-    real temperature    = 27.0;
+    // Built-in defaults are the model bench's figures at tt (1.8 V, 27 C, schematic), so that
+    // a logic testbench runs without a parameter file. +params=FILE replaces them.
+    real temperature    = 27;
     real supply_v       = 1.8;
     real vref_v         = 1.2;
-    real vret_low_v     = 0.4998;
-    real vret_high_v    = 0.5999;
-    real generator_low_w  = 4.3e-7;
-    real generator_high_w = 4.3e-7;
-    real c_row_f        = 62.0e-15;
-    real c_vret_f       = 10.5e-12;
-    real wake_ns        = 2.0;
-    real drop_tau_ns    = 1.0;
-    real v_min_v        = 0.12;
-    real e_read_j       = 0.3e-12;
-    real e_write_j      = 0.6e-12;
-    real e_wake_j       = 0.15e-12;
-    real e_drop_j       = 0.01e-12;
+    real vret_low_v     = 0.4964;
+    real vret_high_v    = 0.5955;
+    real generator_low_w  = 5.405e-07;
+    real generator_high_w = 8.223e-07;
+    real c_row_f        = 6.396e-14;
+    real c_vret_f       = 9.877e-12;
+    real wake_ns        = 1.345;
+    real drop_tau_ns    = 0.9477;
+    real v_min_v        = 0.2609;
+    real e_read_j       = 5.829e-13;
+    real e_write_j      = 7.464e-13;
+    real e_wake_j       = 1.324e-13;
+    real e_drop_j       = 5.48e-14;
     real access_ns      = 4.49;
     real ctrl_delay_ns  = 0.6;
 
@@ -84,22 +84,69 @@ module islandretentionram (
     real bitline_power_w;
     real supply_power_w;
     real energy_j;
+    real leakage_energy_j;
+    real vret_excess_vs;
     int  reads, writes, wakes, drops;
 
     real last_update;
     real leak_now [0:8];
+    real leak_temperature_now;
+    real tick_ps;
 
-    // Tables at tt, 1.8 V, 27 C
+    // Tables from the model bench at tt
     task automatic typical_tables();
-        leak_rows = 1;
-        leak_temperature[0] = 27.0;
-        for (int column = 0; column < 9; column++)
-            leak_current[0][column] = 0.0;
-        recovery_points = 2;
-        recovery_excess_v[0] = 0.01;
-        recovery_current_a[0] = 0.1e-6;
-        recovery_excess_v[1] = 0.1;
-        recovery_current_a[1] = 2.0e-6;
+        leak_rows = 8;
+        leak_temperature[0] = 0.0;
+        leak_current[0][0] = 8.1862e-11; leak_current[0][1] = 4.9641e-13; leak_current[0][2] = 5.7659e-11;
+        leak_current[0][3] = 8.8217e-17; leak_current[0][4] = -4.6914e-11; leak_current[0][5] = 5.7659e-11;
+        leak_current[0][6] = 8.3936e-17; leak_current[0][7] = -3.8666e-11; leak_current[0][8] = 5.7659e-11;
+        leak_temperature[1] = 10.0;
+        leak_current[1][0] = 1.1440e-10; leak_current[1][1] = 4.9647e-13; leak_current[1][2] = 5.7744e-11;
+        leak_current[1][3] = 3.2048e-16; leak_current[1][4] = -4.6789e-11; leak_current[1][5] = 5.7744e-11;
+        leak_current[1][6] = 3.0524e-16; leak_current[1][7] = -3.8513e-11; leak_current[1][8] = 5.7744e-11;
+        leak_temperature[2] = 20.0;
+        leak_current[2][0] = 1.8538e-10; leak_current[2][1] = 4.9669e-13; leak_current[2][2] = 5.7930e-11;
+        leak_current[2][3] = 1.0673e-15; leak_current[2][4] = -4.6518e-11; leak_current[2][5] = 5.7930e-11;
+        leak_current[2][6] = 1.0176e-15; leak_current[2][7] = -3.8172e-11; leak_current[2][8] = 5.7930e-11;
+        leak_temperature[3] = 27.0;
+        leak_current[3][0] = 2.7636e-10; leak_current[3][1] = 4.9711e-13; leak_current[3][2] = 5.8171e-11;
+        leak_current[3][3] = 2.3637e-15; leak_current[3][4] = -4.6161e-11; leak_current[3][5] = 5.8171e-11;
+        leak_current[3][6] = 2.2550e-15; leak_current[3][7] = -3.7719e-11; leak_current[3][8] = 5.8171e-11;
+        leak_temperature[4] = 35.0;
+        leak_current[4][0] = 4.4970e-10; leak_current[4][1] = 4.9830e-13; leak_current[4][2] = 5.8639e-11;
+        leak_current[4][3] = 5.6134e-15; leak_current[4][4] = -4.5455e-11; leak_current[4][5] = 5.8639e-11;
+        leak_current[4][6] = 5.3592e-15; leak_current[4][7] = -3.6816e-11; leak_current[4][8] = 5.8639e-11;
+        leak_temperature[5] = 45.0;
+        leak_current[5][0] = 8.3501e-10; leak_current[5][1] = 5.0239e-13; leak_current[5][2] = 5.9712e-11;
+        leak_current[5][3] = 1.5579e-14; leak_current[5][4] = -4.3782e-11; leak_current[5][5] = 5.9711e-11;
+        leak_current[5][6] = 1.4887e-14; leak_current[5][7] = -3.4663e-11; leak_current[5][8] = 5.9712e-11;
+        leak_temperature[6] = 55.0;
+        leak_current[6][0] = 1.5282e-09; leak_current[6][1] = 5.1405e-13; leak_current[6][2] = 6.1734e-11;
+        leak_current[6][3] = 4.0660e-14; leak_current[6][4] = -4.0504e-11; leak_current[6][5] = 6.1733e-11;
+        leak_current[6][6] = 3.8885e-14; leak_current[6][7] = -3.0413e-11; leak_current[6][8] = 6.1734e-11;
+        leak_temperature[7] = 70.0;
+        leak_current[7][0] = 3.5883e-09; leak_current[7][1] = 5.7604e-13; leak_current[7][2] = 6.8271e-11;
+        leak_current[7][3] = 1.5455e-13; leak_current[7][4] = -2.9282e-11; leak_current[7][5] = 6.8270e-11;
+        leak_current[7][6] = 1.4798e-13; leak_current[7][7] = -1.5780e-11; leak_current[7][8] = 6.8271e-11;
+        recovery_points = 9;
+        recovery_excess_v[0] = 0.0065;
+        recovery_current_a[0] = 6.0594e-08;
+        recovery_excess_v[1] = 0.01;
+        recovery_current_a[1] = 7.5301e-08;
+        recovery_excess_v[2] = 0.015;
+        recovery_current_a[2] = 9.4850e-08;
+        recovery_excess_v[3] = 0.0215;
+        recovery_current_a[3] = 1.2156e-07;
+        recovery_excess_v[4] = 0.03;
+        recovery_current_a[4] = 1.6400e-07;
+        recovery_excess_v[5] = 0.04;
+        recovery_current_a[5] = 4.1143e-07;
+        recovery_excess_v[6] = 0.0525;
+        recovery_current_a[6] = 6.2651e-06;
+        recovery_excess_v[7] = 0.07;
+        recovery_current_a[7] = 1.1637e-05;
+        recovery_excess_v[8] = 0.09;
+        recovery_current_a[8] = 1.3643e-05;
     endtask
 
     // Read the parameter file
@@ -255,6 +302,8 @@ module islandretentionram (
         now = $realtime;
         step = (now - last_update) * 1e-12;
         energy_j += supply_power_w * step;
+        leakage_energy_j += supply_power_w * step;
+        vret_excess_vs += (vret - level_now()) * step;
         scale = (VDD / supply_v) * (VDD / supply_v);
         level = level_now();
 
@@ -282,13 +331,21 @@ module islandretentionram (
             end
 
         // row rails settle exponentially from their last change
-        moving = vret > level;
+        // A rail is taken as settled 7 time constants after its change (0.1 %); while only
+        // VRET recovers, the tick grows to a twentieth of its time constant, 50 ns at most.
+        moving = 1'b0;
+        tick_ps = 50_000.0;
+        if (vret > level)
+            tick_ps = 0.05 * (c_vret_f + drowsy_rows() * c_row_f) * (vret - level)
+                      / recovery_current(vret - level) * 1e12;
         for (int row = 0; row < ROWS; row++) begin
             tau = awake_seen[row] ? wake_tau_ps() : drop_tau_ns * 1000.0;
-            vddr[row] = (awake_seen[row] ? VDD : vret)
-                        + (rail_start[row] - (awake_seen[row] ? VDD : vret)) * $exp(-(now - rail_since[row]) / tau);
-            if (now - rail_since[row] < 12.0 * tau)
+            if (now - rail_since[row] < 7.0 * tau) begin
+                vddr[row] = (awake_seen[row] ? VDD : vret)
+                            + (rail_start[row] - (awake_seen[row] ? VDD : vret)) * $exp(-(now - rail_since[row]) / tau);
                 moving = 1'b1;
+            end else
+                vddr[row] = awake_seen[row] ? VDD : vret;
             if (vddr[row] < v_min_v) begin
                 bits[2 * row] = 8'bx;
                 bits[2 * row + 1] = 8'bx;
@@ -296,8 +353,11 @@ module islandretentionram (
         end
 
         // leakage of every row at the present temperature
-        for (int column = 0; column < 9; column++)
-            leak_now[column] = table_at(column);
+        if (temperature != leak_temperature_now) begin
+            for (int column = 0; column < 9; column++)
+                leak_now[column] = table_at(column);
+            leak_temperature_now = temperature;
+        end
         array_power_w = 0.0;
         bitline_power_w = 0.0;
         supply_power_w = LEVEL ? generator_high_w : generator_low_w;
@@ -334,7 +394,10 @@ module islandretentionram (
             rail_since[row] = 0.0;
         end
         awake_seen = '0;
+        leak_temperature_now = -1000.0;
         energy_j = 0.0;
+        leakage_energy_j = 0.0;
+        vret_excess_vs = 0.0;
         supply_power_w = 0.0;
         last_update = 0.0;
         reads = 0;
@@ -346,7 +409,13 @@ module islandretentionram (
             update(moving);
             if (moving)
                 #(TICK_PS);
-            else
+            else if (vret > level_now()) begin
+                fork : recovering
+                    #(tick_ps < TICK_PS ? TICK_PS : tick_ps);
+                    @(awake or LEVEL or VREF or VDD or temperature);
+                join_any
+                disable recovering;
+            end else
                 @(awake or LEVEL or VREF or VDD or temperature);
         end
     end
