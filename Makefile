@@ -6,7 +6,7 @@ CONFIG = signoff/islandretentionram.toml
 DEV_CONFIG = benches/dev/dev.toml
 GEN_CHECK = build/generated
 
-.PHONY: all rtl test-rtl test demo generated check-generated pytest signoff pending dumps dumps-all dump-record gen-mismatch level-sweep crossings layout layout-png sa-split energy clean
+.PHONY: all rtl test-rtl test demo generated check-generated pytest signoff pending dumps dumps-all dump-record gen-mismatch level-sweep crossings layout layout-png sa-split energy traffic clean
 
 all: rtl
 
@@ -168,3 +168,8 @@ $(ENERGY_OUT)/%/model_params.txt: benches/model.py measure/model_fit.py model/is
 	$(SIGNOFF) sim $(CONFIG) model --corner $* --out $(ENERGY_OUT)/sim-$* > $(ENERGY_OUT)/$*.txt
 	cat $(ENERGY_OUT)/$*.txt
 	cp $(ENERGY_OUT)/sim-$*/spec/model/$*/model_params.txt $@
+
+# 200 cycles of random requests on the whole macro at tt and the model on the same pins (design
+# review R2), recorded in doc/runs/traffic.txt
+traffic: $(ENERGY_OUT)/tt/model_params.txt
+	$(PYTHON) scripts/traffic.py $<

@@ -2,12 +2,13 @@
 """Macro bench writer
 
 Types out the whole-macro decks benches/function.sp, benches/retention.sp,
-benches/access.sp and benches/standby.sp from the request sequences below. Each request names the
+benches/access.sp, benches/standby.sp and benches/traffic.sp from the request sequences below. Each request names the
 stall that the drowsy policy must give it, so the deck checks STALL, DOUT and
 the row rails against a schedule written here once.
 """
 import argparse
 import pathlib
+import random
 import sys
 
 # the SPICE line wrapper is shared with the netlist generator
@@ -29,6 +30,10 @@ SETTLE_TOLERANCE_V = 0.05
 # Step limit of the long decks. Clock edges and pin changes set their own breakpoints,
 # so the limit only matters in the clock-stopped sleeps, where 10 ns cost most of the run.
 MAX_STEP_NS = 100.0
+
+# row-to-row traffic for the model's comparison (design review R2)
+TRAFFIC_CYCLES = 200
+TRAFFIC_SEED = 11
 
 
 INPUTS = (["RST_N", "CE", "WE"] + [f"A{i}" for i in range(5)] + [f"DI{b}" for b in range(8)]
@@ -237,6 +242,22 @@ def standby_sequence(settle_us=SETTLE_US, sleep_us=30.0):
     s.idle(SLEEP=1)
     s.idle(SLEEP=1)
     s.pause(sleep_us, LOW_SHARE)
+    return s
+
+
+def traffic_sequence(settle_us=SETTLE_US, cycles=TRAFFIC_CYCLES, seed=TRAFFIC_SEED):
+    """Random reads and writes in drowsy mode, a request at every edge that is not held."""
+    s = Schedule(settle_us)
+    reset(s, DROWSY_EN=1)
+    draw = random.Random(seed)
+    awake_row = None
+    start = len(s.edges)
+    while len(s.edges) - start < cycles:
+        row, column = draw.randrange(16), draw.randrange(2)
+        data = draw.randrange(256) if (row, column) not in s.memory or draw.random() < 0.5 else None
+        s.request(row, column, data, stall=(row != awake_row))
+        awake_row = row
+    s.idle()
     return s
 
 
@@ -449,6 +470,46 @@ def standby_deck(schedule):
     return "\n".join(lines) + "\n"
 
 
+def traffic_deck(schedule):
+    lines = deck_header("Row-to-row traffic in drowsy mode", schedule)
+    start = schedule.edges[3] - SETUP_NS
+    stop = schedule.stop() - 1.0
+    headers = [f"@m.xm.xarr.xr{r}.xsw.xhdr.msky130_fd_pr__pfet_01v8[id]" for r in range(16)]
+    lines += ["", ".control", *preamble(), saves([f"xm.awake{r}" for r in range(16)]),
+              wrap("save " + " ".join(headers) + " i(vvdd)"),
+              f"tran 20p {schedule.stop():.3f}n 0 {MAX_STEP_NS:g}n"]
+    lines += check_lines(schedule) + settle_lines(schedule)
+    lines += [wrap("let pheaders = (" + " + ".join(headers) + ")*vdd"),
+              "let psupply = -i(vvdd)*vdd",
+              f"meas tran header_w avg pheaders from={start:.3f}n to={stop:.3f}n",
+              f"meas tran supply_w avg psupply from={start:.3f}n to={stop:.3f}n",
+              f"meas tran vret_mean avg v(xm.vret) from={start:.3f}n to={stop:.3f}n",
+              f"meas tran vret_peak max v(xm.vret) from={start:.3f}n to={stop:.3f}n",
+              "let bit_errors = bit_errors + stall_errors + unsettled",
+              "let header_uw = header_w*1e6", "let supply_uw = supply_w*1e6",
+              "let vret_mean_mv = vret_mean*1000", "let vret_peak_mv = vret_peak*1000",
+              *figures("bit_errors", "stall_errors", "unsettled", "header_uw", "supply_uw",
+                       "vret_mean_mv", "vret_peak_mv"),
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def traffic_stream(schedule):
+    """Pins at every edge of a schedule, for the model to replay."""
+    rows = []
+    for edge in schedule.edges:
+        at = edge - SETUP_NS + EDGE_NS
+        values = []
+        for name in INPUTS:
+            level = 0
+            for time, value in schedule.waves[name]:
+                if time <= at:
+                    level = value
+            values.append(level)
+        rows.append(f"{edge:.3f} " + " ".join(str(v) for v in values))
+    return "# edge_ns " + " ".join(INPUTS) + "\n" + "\n".join(rows) + "\n"
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--out", default=pathlib.Path(__file__).resolve().parent, type=pathlib.Path)
@@ -456,7 +517,8 @@ def main():
     decks = {"function": function_deck(function_sequence()),
              "retention": retention_deck(retention_sequence()),
              "access": access_deck(access_sequence()),
-             "standby": standby_deck(standby_sequence())}
+             "standby": standby_deck(standby_sequence()),
+             "traffic": traffic_deck(traffic_sequence())}
     for name, text in decks.items():
         path = args.out / f"{name}.sp"
         path.write_text(text)

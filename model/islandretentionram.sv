@@ -85,6 +85,8 @@ module islandretentionram (
     real supply_power_w;
     real energy_j;
     real leakage_energy_j;
+    real header_power_w;
+    real header_energy_j;
     real vret_excess_vs;
     int  reads, writes, wakes, drops;
 
@@ -303,6 +305,7 @@ module islandretentionram (
         step = (now - last_update) * 1e-12;
         energy_j += supply_power_w * step;
         leakage_energy_j += supply_power_w * step;
+        header_energy_j += header_power_w * step;
         vret_excess_vs += (vret - level_now()) * step;
         scale = (VDD / supply_v) * (VDD / supply_v);
         level = level_now();
@@ -322,6 +325,7 @@ module islandretentionram (
                 if (awake_seen[row]) begin
                     wakes++;
                     energy_j += e_wake_j * scale * (VDD - vddr[row]) / (supply_v - vret_low_v);
+                    header_energy_j += e_wake_j * scale * (VDD - vddr[row]) / (supply_v - vret_low_v);
                 end else begin
                     drops++;
                     energy_j += e_drop_j * scale;
@@ -359,6 +363,7 @@ module islandretentionram (
             leak_temperature_now = temperature;
         end
         array_power_w = 0.0;
+        header_power_w = 0.0;
         bitline_power_w = 0.0;
         supply_power_w = LEVEL ? generator_high_w : generator_low_w;
         for (int row = 0; row < ROWS; row++) begin
@@ -373,6 +378,7 @@ module islandretentionram (
                 bitline = leak_now[5] + share * (leak_now[8] - leak_now[5]);
             end
             array_power_w += header * VDD + ret * vret;
+            header_power_w += header * VDD;
             bitline_power_w += bitline * VDD;
             supply_power_w += (header + ret + bitline) * VDD;
         end
@@ -397,6 +403,8 @@ module islandretentionram (
         leak_temperature_now = -1000.0;
         energy_j = 0.0;
         leakage_energy_j = 0.0;
+        header_power_w = 0.0;
+        header_energy_j = 0.0;
         vret_excess_vs = 0.0;
         supply_power_w = 0.0;
         last_update = 0.0;
