@@ -425,3 +425,31 @@ Looser tolerances rejected
 Leakage deck on SPARSE
    The leakage deck, written by hand, never got the ``.option klu`` of the
    generated macro decks. It now has it.
+
+Real-number model
+-----------------
+
+Slow residue after a drop
+   The model bench first took the array's drowsy leakage 5 to 9 us after all
+   16 rows dropped, and read -0.84 nW in the rails against -0.37 nW from the
+   row runs. After a drop the array keeps pushing current into VRET, -8.4 nA
+   in the first 1 to 3 us and about half as much every 2 us after that. The
+   bench now takes the drowsy leakage from an array that starts drowsy, and
+   the dump and its recovery from a second run.
+
+Cell held at a 0 V rail
+   A nominal cell at tt kept 73.7 mV of hold SNM with its rail at 0 V, held
+   by junction and bitline leakage from the n-well and bitlines at VDD, so
+   "SNM falls to zero" gave no V_min. The bench takes V_min where the part
+   of the SNM that the rail provides extrapolates to zero (0.261 V at tt).
+
+Icarus and strings
+   A ``case`` on a string in the parameter reader sent every name to the
+   first item, so every figure landed in ``temperature``. The reader now
+   compares names in an ``if`` chain. A ``wait`` on an expression of
+   ``$realtime`` never woke up, so testbenches wait with delays.
+
+Energy of quiet stretches
+   With every row awake nothing moved, the model never updated, and an
+   energy read at the end missed all the leakage since the last event. The
+   model now also updates at every CLK rise.

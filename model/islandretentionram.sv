@@ -386,6 +386,8 @@ module islandretentionram (
     endtask
 
     // Load parameters, then run the rails: every tick while anything moves, else on events
+    // Energy is brought up to date at every CLK rise as well, so a testbench that reads it
+    // at an edge sees the leakage of a long quiet stretch.
     initial begin : dynamics
         string path;
         logic  moving;
@@ -424,7 +426,7 @@ module islandretentionram (
                 join_any
                 disable recovering;
             end else
-                @(awake or LEVEL or VREF or VDD or temperature);
+                @(awake or LEVEL or VREF or VDD or temperature or posedge CLK);
         end
     end
 
