@@ -154,9 +154,14 @@ def dynamics_deck(header, netlist, supply, low):
     drop_target = low + (supply - low) / math.e
     lines += [
         ".option klu", ".control", "set num_threads=1",
-        "save v(awake) v(xd.vddr) i(vvdd) i(vret)",
+        "save v(awake) v(xd.vddr) i(vvdd) i(vret) " + header_id("xd"),
         "tran 0.05n 1500n 0 0.5n",
         "let isupply = -i(vvdd)",
+        f"let iheader = {header_id('xd')}",
+        "meas tran hbase_awake avg iheader from=700n to=800n",
+        "meas tran h_wake integ iheader from=500n to=700n",
+        "meas tran h_read integ iheader from=800n to=1000n",
+        "meas tran h_write integ iheader from=1000n to=1200n",
         "meas tran base_awake avg isupply from=700n to=800n",
         "meas tran base_drowsy avg isupply from=1400n to=1500n",
         "meas tran base_ret avg i(vret) from=1400n to=1500n",
@@ -172,6 +177,12 @@ def dynamics_deck(header, netlist, supply, low):
         "let e_write = {vdd}*(q_write - base_awake*200n)".replace("{vdd}", f"{supply:.6f}"),
         "let e_drop = {vdd}*(q_drop - base_drowsy*200n)".replace("{vdd}", f"{supply:.6f}"),
         "let q_row = q_dump - base_ret*200n",
+        "let eh_wake = {vdd}*(h_wake - hbase_awake*200n)".replace("{vdd}", f"{supply:.6f}"),
+        "let eh_read = {vdd}*(h_read - hbase_awake*200n)".replace("{vdd}", f"{supply:.6f}"),
+        "let eh_write = {vdd}*(h_write - hbase_awake*200n)".replace("{vdd}", f"{supply:.6f}"),
+        'echo "eh_wake = $&eh_wake"',
+        'echo "eh_read = $&eh_read"',
+        'echo "eh_write = $&eh_write"',
         "let wake_ns = wake_s*1e9",
         "let drop_ns = drop_s*1e9",
         'echo "e_wake = $&e_wake"',
@@ -381,7 +392,8 @@ def block_runs(workdir, header, netlist, supply, vref):
 
     leakage = leakage_table(simulate(workdir, "rows", rows_deck(header, netlist, low, high)))
     dynamics = read_figures(simulate(workdir, "dynamics", dynamics_deck(header, netlist, supply, low)),
-                            ("e_wake", "e_read", "e_write", "e_drop", "q_row", "wake_ns", "drop_ns"))
+                            ("e_wake", "e_read", "e_write", "e_drop", "q_row", "wake_ns", "drop_ns",
+                             "eh_wake", "eh_read", "eh_write"))
     row_capacitance = dynamics["q_row"] / (supply - low)
 
     # cell hold SNM at 0 V, a few rails and the two levels
@@ -440,6 +452,9 @@ def main():
         "e_write_j": dynamics["e_write"],
         "e_wake_j": dynamics["e_wake"],
         "e_drop_j": dynamics["e_drop"],
+        "e_wake_header_j": dynamics["eh_wake"],
+        "e_read_header_j": dynamics["eh_read"],
+        "e_write_header_j": dynamics["eh_write"],
         "access_ns": ACCESS_NS,
         "ctrl_delay_ns": ctrl_delay,
     }

@@ -41,6 +41,9 @@ module islandretentionram (
     real e_write_j      = 7.464e-13;
     real e_wake_j       = 1.324e-13;
     real e_drop_j       = 5.48e-14;
+    real e_wake_header_j  = 1.787e-13;
+    real e_read_header_j  = -7.424e-15;
+    real e_write_header_j = 5.517e-14;
     real access_ns      = 4.49;
     real ctrl_delay_ns  = 0.6;
 
@@ -231,6 +234,12 @@ module islandretentionram (
                 e_wake_j = value;
             else if (key == "e_drop_j")
                 e_drop_j = value;
+            else if (key == "e_wake_header_j")
+                e_wake_header_j = value;
+            else if (key == "e_read_header_j")
+                e_read_header_j = value;
+            else if (key == "e_write_header_j")
+                e_write_header_j = value;
             else if (key == "access_ns")
                 access_ns = value;
             else if (key == "ctrl_delay_ns")
@@ -325,7 +334,7 @@ module islandretentionram (
                 if (awake_seen[row]) begin
                     wakes++;
                     energy_j += e_wake_j * scale * (VDD - vddr[row]) / (supply_v - vret_low_v);
-                    header_energy_j += e_wake_j * scale * (VDD - vddr[row]) / (supply_v - vret_low_v);
+                    header_energy_j += e_wake_header_j * scale * (VDD - vddr[row]) / (supply_v - vret_low_v);
                 end else begin
                     drops++;
                     energy_j += e_drop_j * scale;
@@ -439,11 +448,13 @@ module islandretentionram (
                     bits[2 * row + colsel] = d;
                     writes++;
                     energy_j += e_write_j * (VDD / supply_v) * (VDD / supply_v);
+                    header_energy_j += e_write_header_j * (VDD / supply_v) * (VDD / supply_v);
                 end
                 if (rden) begin
                     DOUT <= #((access_ns - ctrl_delay_ns) * 1000.0) bits[2 * row + colsel];
                     reads++;
                     energy_j += e_read_j * (VDD / supply_v) * (VDD / supply_v);
+                    header_energy_j += e_read_header_j * (VDD / supply_v) * (VDD / supply_v);
                 end
             end
     end

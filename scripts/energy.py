@@ -92,22 +92,26 @@ def main(argv=None):
         "# requests (seed 7) with idle cycles between them; drowsy runs set DROWSY_EN and SLEEP between bursts,",
         "# active runs keep every row awake. Parameters from signoff sim signoff/islandretentionram.toml model",
         "# --corner CORNER (schematic block runs), copied to build/energy/CORNER/model_params.txt",
-        f"{'corner':8s} {'target':>7s} {'ratio':>9s} {'drowsy_pj':>10s} {'leak_pj':>9s} {'vret_mv':>8s} "
-        f"{'active_pj':>10s} {'saving_pct':>10s}",
+        f"{'corner':8s} {'target':>7s} {'ratio':>8s} {'drowsy_pj':>10s} {'leak_pj':>8s} {'vret_mv':>8s} "
+        f"{'active_pj':>10s} {'per_access':>10s} {'active_acc':>10s} {'saving_pct':>10s}",
     ]
     for params in arguments.params:
         corner = params.parent.name
         for ratio in RATIOS:
             drowsy = next(r for r in rows if r["corner"] == corner and r["target"] == ratio and r["drowsy"])
             active = next(r for r in rows if r["corner"] == corner and r["target"] == ratio and not r["drowsy"])
-            saving = 100.0 * (1.0 - drowsy["energy_per_cycle_pj"] / active["energy_per_cycle_pj"])
+            drowsy_access = drowsy["energy_per_cycle_pj"] / drowsy["access_ratio"]
+            active_access = active["energy_per_cycle_pj"] / active["access_ratio"]
+            saving = 100.0 * (1.0 - drowsy_access / active_access)
             lines.append(
-                f"{corner:8s} {ratio:7.3f} {drowsy['access_ratio']:9.5f} {drowsy['energy_per_cycle_pj']:10.5f} "
-                f"{drowsy['leakage_per_cycle_pj']:9.5f} {drowsy['vret_excess_mean_mv']:8.2f} "
-                f"{active['energy_per_cycle_pj']:10.5f} {saving:10.2f}")
+                f"{corner:8s} {ratio:7.3f} {drowsy['access_ratio']:8.5f} {drowsy['energy_per_cycle_pj']:10.5f} "
+                f"{drowsy['leakage_per_cycle_pj']:8.5f} {drowsy['vret_excess_mean_mv']:8.2f} "
+                f"{active['energy_per_cycle_pj']:10.5f} {drowsy_access:10.4f} {active_access:10.4f} {saving:10.2f}")
     lines.append("# ratio: accesses per cycle achieved in the drowsy run, where a request to another row stalls a")
-    lines.append("# cycle; drowsy_pj and active_pj: energy per 10 ns cycle; leak_pj: its leakage part (generator")
-    lines.append("# included); vret_mv: mean VRET excess over its level in the drowsy run")
+    lines.append("# cycle (the active run achieves the target); drowsy_pj, active_pj: energy per 10 ns cycle;")
+    lines.append("# leak_pj: the drowsy run's leakage part, generator included; vret_mv: mean VRET excess over")
+    lines.append("# its level in the drowsy run; per_access, active_acc: energy per access (pJ) of each run;")
+    lines.append("# saving_pct: the drowsy run's saving in energy per access")
     text = "\n".join(lines) + "\n"
     arguments.record.parent.mkdir(parents=True, exist_ok=True)
     arguments.record.write_text(text)

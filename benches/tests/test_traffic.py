@@ -53,20 +53,19 @@ def test_stream_holds_the_request_pins():
     assert [int(bit) for bit in fields[9:17]] == [(data >> b) & 1 for b in range(8)]
 
 
-def test_circuit_figures_known_line():
-    text = ("traffic tt: bit_errors=0, stall_errors=0, unsettled=0, header_uw=6.5, supply_uw=120.25, "
-            "vret_mean_mv=541.2, vret_peak_mv=560.5\nNot a sign-off.\n")
-    figures = traffic.circuit_figures(text, "tt")
-    assert figures["header_uw"] == 6.5
-    assert figures["vret_peak_mv"] == 560.5
-    assert figures["supply_uw"] == 120.25
+def test_circuit_figures_known_log():
+    text = ("vret_peak           =  5.925733e-01 at=  5.333251e-06\nbit_errors = 0\nheader_uw = 9.23872\n"
+            "supply_uw = 211.499\nvret_mean_mv = 549.567\nvret_peak_mv = 592.573\n")
+    figures = traffic.circuit_figures(text)
+    assert figures["header_uw"] == 9.23872
+    assert figures["vret_peak_mv"] == 592.573
+    assert figures["bit_errors"] == 0
 
 
 @pytest.mark.parametrize("text", [
-    "traffic ss_cold: bit_errors=0, header_uw=6.5, supply_uw=1, vret_mean_mv=1, vret_peak_mv=2\n",
-    "traffic tt: bit_errors=0, header_uw=abc, supply_uw=1, vret_mean_mv=1, vret_peak_mv=2\n",
-    "traffic tt: bit_errors=0, supply_uw=1, vret_mean_mv=1, vret_peak_mv=2\n",
+    "bit_errors = 0\nheader_uw = abc\nsupply_uw = 1\nvret_mean_mv = 1\nvret_peak_mv = 2\n",
+    "bit_errors = 0\nsupply_uw = 1\nvret_mean_mv = 1\nvret_peak_mv = 2\n",
 ])
 def test_circuit_figures_reject_missing_or_garbled(text):
     with pytest.raises(FitError):
-        traffic.circuit_figures(text, "tt")
+        traffic.circuit_figures(text)
