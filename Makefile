@@ -169,7 +169,11 @@ $(ENERGY_OUT)/%/model_params.txt: benches/model.py measure/model_fit.py model/is
 	cat $(ENERGY_OUT)/$*.txt
 	cp $(ENERGY_OUT)/sim-$*/spec/model/$*/model_params.txt $@
 
-# 200 cycles of random requests on the whole macro at tt and the model on the same pins (design
-# review R2), recorded in doc/runs/traffic.txt
-traffic: $(ENERGY_OUT)/tt/model_params.txt
-	$(PYTHON) scripts/traffic.py $<
+# 200 cycles of random requests on the whole macro and the model on the same pins (design review
+# R2), recorded in doc/runs/traffic_CORNER.txt; about 20 CPU minutes a corner on transistors
+TRAFFIC_CORNERS = tt ff_hot
+
+traffic: $(TRAFFIC_CORNERS:%=$(ENERGY_OUT)/%/model_params.txt)
+	for c in $(TRAFFIC_CORNERS); do \
+	  $(PYTHON) scripts/traffic.py $(ENERGY_OUT)/$$c/model_params.txt --corner $$c --out build/traffic/$$c \
+	    --record doc/runs/traffic_$$c.txt || exit 1; done

@@ -113,6 +113,10 @@ Energy. ``energy_j`` integrates ``supply_power_w`` and adds, at each event,
 the energy drawn from VDD in the row run: ``e_wake_j`` for a wake (scaled by
 the rail's distance from VDD), ``e_drop_j`` for a drop, ``e_read_j`` and
 ``e_write_j`` for an access. Dynamic terms scale with (VDD / supply_v)².
+``header_energy_j`` counts the same events with their header parts. A wake
+draws more through the header (0.179 pJ at tt) than from the VDD pin as a
+whole (0.132 pJ), because the rising rail returns charge to VDD through the
+junctions of the pull-ups in the n-well.
 The sense amplifiers, timing chain, controller and output drivers are not in
 the model.
 
@@ -166,6 +170,10 @@ build/energy/sim-CORNER``), on the schematic.
        precharge off, the write pulls eight BLB lines low through 1 um nfets
      - 0.132, 0.055, 0.583, 0.746 pJ
      - 0.169, 0.072, 0.718, 0.960 pJ
+   * - ``e_wake_header_j``, ``e_read_header_j``, ``e_write_header_j``
+     - same run, the part through the row's header alone
+     - 0.179, -0.007, 0.055 pJ
+     - 0.219, 0.012, 0.115 pJ
    * - ``c_vret_f``
      - array on the generator, 16 rows dropped at once; charge sharing from
        the rail's rise (122.4 mV at tt, 154.8 mV at ff_hot)
@@ -262,17 +270,62 @@ bursts. The record is ``doc/runs/energy.txt`` and the plot ``doc/energy.png``.
 
 .. image:: energy.png
 
+.. list-table::
+   :header-rows: 1
+
+   * - accesses per cycle (target)
+     - tt, drowsy against every row awake, energy per access
+     - ff_hot, the same
+   * - 0.001
+     - 6.24 against 6.15 pJ, 1.5 % more
+     - 12.3 against 22.0 pJ, 44 % less
+   * - 0.01
+     - 1.38 against 1.21 pJ, 14 % more
+     - 2.19 against 2.95 pJ, 26 % less
+   * - 0.1
+     - 0.898 against 0.722 pJ, 24 % more
+     - 1.19 against 1.06 pJ, 13 % more
+   * - 1
+     - 0.848 against 0.671 pJ, 26 % more
+     - 1.09 against 0.862 pJ, 26 % more
+
 At tt the generator's own 540 nW is far above the array's leakage (9.6 nW
-awake, 1.3 nW drowsy), so drowsy mode saves little leakage and pays a wake and
-a drop for each row change. At ff_hot the awake array leaks about 1 uW, and
-drowsy mode saves most of it at low access ratios. Read the record for the
-figures of this build.
+awake, 1.3 nW drowsy), so drowsy mode saves almost nothing and pays a wake
+and a drop for each row change. At ff_hot the awake array leaks about 1 uW,
+and drowsy mode saves energy below about 0.04 accesses a cycle. Above that
+the wakes cost more than the leakage saved. A request to another row also
+stalls a cycle in drowsy mode, so a stream that asks for an access at every
+edge gets about half of them (0.52 a cycle in this stimulus).
 
 Row-to-row traffic
 ------------------
 
 ``make traffic`` (design review R2) runs ``benches/traffic.sp``, 200 cycles of
-random requests in drowsy mode on the whole macro at tt (``signoff sim
-benches/dev/dev.toml traffic``, schematic), and the model on the same pins
-(``model/tb_traffic.sv``), and records VRET and the header power of both in
-``doc/runs/traffic.txt``.
+random requests in drowsy mode on the whole macro (``signoff sim
+benches/dev/dev.toml traffic``, schematic), then the model on the same pins
+(``model/tb_traffic.sv``), at tt and ff_hot. It records VRET and the power
+through the row headers of both in ``doc/runs/traffic_CORNER.txt``. The
+whole macro takes about 20 CPU minutes a corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure, tt
+     - transistors
+     - model
+   * - VRET mean above the level
+     - 53.2 mV
+     - 45.3 mV
+   * - VRET peak above the level
+     - 96.2 mV
+     - 51.1 mV
+   * - power through the row headers
+     - 9.24 uW
+     - 9.94 uW
+
+The model places the rail's mean within 8 mV, but its peak 45 mV low. The
+recovery table holds the discharger's current as it was while the rail fell
+after the 16-row dump, with the discharger already engaged. In the traffic
+run the transistor rail peaks 0.3 us into the stream, while the discharger
+engages from off. The model has no engagement delay, so
+read its VRET peak in traffic as a lower bound.
