@@ -59,7 +59,11 @@ def bitline_nodes(prefix):
 
 
 def precharged_bitlines(prefix):
-    """Precharge on every column, with an ammeter between it and the array."""
+    """Precharge on every column, with an ammeter between it and the array.
+
+    An idle column slice holds its bitlines through the precharge devices alone, so the
+    schematic precharge cell stands in for the slice here and its netlist is included directly.
+    """
     lines = []
     for column in range(COLUMNS):
         lines.append(f"X{prefix}P{column} 0 {prefix}pbl{column} {prefix}pblb{column} vdd 0 precharge")
