@@ -447,9 +447,17 @@ Icarus and strings
    A ``case`` on a string in the parameter reader sent every name to the
    first item, so every figure landed in ``temperature``. The reader now
    compares names in an ``if`` chain. A ``wait`` on an expression of
-   ``$realtime`` never woke up, so testbenches wait with delays.
+   ``$realtime`` never woke up, so testbenches wait with delays. ``$countones``
+   of an 8-bit XOR returned 11, so the model counts flipped bits in a loop.
 
 Energy of quiet stretches
    With every row awake nothing moved, the model never updated, and an
    energy read at the end missed all the leakage since the last event. The
    model now also updates at every CLK rise.
+
+Write energy in traffic
+   The model first charged every write with the row run's header energy,
+   in which all eight cells of the word flip, and read 14.36 uW through the
+   headers at ff_hot in the traffic run against 11.99 uW on transistors.
+   Random data flips about half of the bits, so the header part of a write
+   now follows the bits that change (13.14 uW).

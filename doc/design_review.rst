@@ -38,11 +38,12 @@ exist yet or has only run at the typical corner.
        dropped row's charge with VRET, recovers it through the current table
        of the generator's dump run, and takes each drowsy row's leakage at
        its own rail voltage.
-     - ``make traffic`` at tt (``doc/runs/traffic_tt.txt``, schematic): over
-       200 random requests VRET sits 53.2 mV above the level on average on
-       transistors and 45.3 mV in the model, with peaks of 96.2 and 51.1 mV.
-       The model has no discharger engagement delay, so its peak is low
-       (``doc/model.rst``). ``make energy`` records energy against access
+     - ``make traffic`` at tt and ff_hot (``doc/runs/traffic_tt.txt``,
+       ``doc/runs/traffic_ff_hot.txt``, schematic): over 200 random requests
+       VRET sits 53.2 and 39.0 mV above the level on average on transistors
+       and 45.3 and 35.5 mV in the model, with peaks of 96.2 and 78.2 mV
+       against 51.1 and 42.1 mV. The model has no discharger engagement
+       delay, so its peak is low (``doc/model.rst``). ``make energy`` records energy against access
        ratio with the model at tt and ff_hot. The 50 us traffic dumps of ``make dumps`` at
        tt rise 62.4 mV (low level) and 63.3 mV (high level) above the level,
        over the plan's 60 mV burst budget: a listed miss

@@ -277,17 +277,17 @@ bursts. The record is ``doc/runs/energy.txt`` and the plot ``doc/energy.png``.
      - tt, drowsy against every row awake, energy per access
      - ff_hot, the same
    * - 0.001
-     - 6.24 against 6.15 pJ, 1.5 % more
+     - 6.23 against 6.14 pJ, 1.5 % more
      - 12.3 against 22.0 pJ, 44 % less
    * - 0.01
-     - 1.38 against 1.21 pJ, 14 % more
-     - 2.19 against 2.95 pJ, 26 % less
+     - 1.37 against 1.19 pJ, 14.5 % more
+     - 2.17 against 2.93 pJ, 26 % less
    * - 0.1
-     - 0.898 against 0.722 pJ, 24 % more
-     - 1.19 against 1.06 pJ, 13 % more
+     - 0.885 against 0.708 pJ, 25 % more
+     - 1.16 against 1.03 pJ, 13 % more
    * - 1
-     - 0.848 against 0.671 pJ, 26 % more
-     - 1.09 against 0.862 pJ, 26 % more
+     - 0.834 against 0.657 pJ, 27 % more
+     - 1.06 against 0.833 pJ, 27 % more
 
 At tt the generator's own 540 nW is far above the array's leakage (9.6 nW
 awake, 1.3 nW drowsy), so drowsy mode saves almost nothing and pays a wake
@@ -305,27 +305,42 @@ random requests in drowsy mode on the whole macro (``signoff sim
 benches/dev/dev.toml traffic``, schematic), then the model on the same pins
 (``model/tb_traffic.sv``), at tt and ff_hot. It records VRET and the power
 through the row headers of both in ``doc/runs/traffic_CORNER.txt``. The
-whole macro takes about 20 CPU minutes a corner.
+whole macro takes about 20 CPU minutes a corner. In this stream 95 of 105
+requests go to another row than the last one, so a row drops about every
+21 ns.
 
 .. list-table::
    :header-rows: 1
 
-   * - figure, tt
-     - transistors
-     - model
+   * - figure
+     - tt, transistors
+     - tt, model
+     - ff_hot, transistors
+     - ff_hot, model
    * - VRET mean above the level
      - 53.2 mV
      - 45.3 mV
+     - 39.0 mV
+     - 35.5 mV
    * - VRET peak above the level
      - 96.2 mV
      - 51.1 mV
+     - 78.2 mV
+     - 42.1 mV
    * - power through the row headers
      - 9.24 uW
-     - 9.94 uW
+     - 9.35 uW
+     - 11.99 uW
+     - 13.14 uW
 
-The model places the rail's mean within 8 mV, but its peak 45 mV low. The
-recovery table holds the discharger's current as it was while the rail fell
-after the 16-row dump, with the discharger already engaged. In the traffic
-run the transistor rail peaks 0.3 us into the stream, while the discharger
-engages from off. The model has no engagement delay, so
-read its VRET peak in traffic as a lower bound.
+The model places the rail's mean within 8 mV and the header power within
+10 %, but its VRET peak is 36 to 45 mV low. The recovery table holds the
+discharger's current as it was while the rail fell after the 16-row dump,
+with the discharger already engaged. In the traffic runs the transistor rail
+peaks in the first 0.3 us of the stream, while the discharger engages from
+off. The model has no engagement delay, so read its VRET peak in traffic as a
+lower bound.
+
+The row run's write flips all eight cells of a word, so the model scales the
+header part of a write with the number of bits that change (a word never
+written counts as eight).

@@ -440,15 +440,22 @@ module islandretentionram (
     end
 
     // Perform the access that the controller decoded at this edge
-    always @(posedge CLK) begin
+    always @(posedge CLK) begin : access
+        int flipped;
         #(ctrl_delay_ns * 1000.0);
         for (int row = 0; row < ROWS; row++)
             if (rowsel[row]) begin
                 if (wren) begin
+                    // The row run's write flips all eight cells; the header part follows the
+                    // cells that flip, and an unknown bit counts as flipped. Icarus 13 gave
+                    // $countones of an 8-bit XOR as 11, so the bits are counted in a loop.
+                    flipped = 0;
+                    for (int bit_index = 0; bit_index < 8; bit_index++)
+                        flipped += bits[2 * row + colsel][bit_index] !== d[bit_index];
                     bits[2 * row + colsel] = d;
                     writes++;
-                    energy_j += e_write_j * (VDD / supply_v) * (VDD / supply_v);
-                    header_energy_j += e_write_header_j * (VDD / supply_v) * (VDD / supply_v);
+                    energy_j += (e_write_j - e_write_header_j * (8 - flipped) / 8.0) * (VDD / supply_v) * (VDD / supply_v);
+                    header_energy_j += e_write_header_j * flipped / 8.0 * (VDD / supply_v) * (VDD / supply_v);
                 end
                 if (rden) begin
                     DOUT <= #((access_ns - ctrl_delay_ns) * 1000.0) bits[2 * row + colsel];
