@@ -219,7 +219,8 @@ rails plus bitlines. The specification's array power (rails alone, headers
 included) is printed beside it but not judged, because at tt it is a
 difference of nearly equal terms (the cells' leakage to ground against the
 bitline and n-well current pushed into the rail), so a relative error of it
-means little.
+means little. The figures below come from the ``make energy`` runs of the
+bench, on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -252,12 +253,15 @@ the model departs from the circuit:
   30 us after all rows drop, at VRET 495.1 mV. The model's 1.3088 nW is 3.6 %
   under that sum (1.357 nW).
 - After a drop, the array's VRET current carries a residue that decays over
-  tens of microseconds: 16 rows dropped at 3 us pushed -8.4 nA (4 to 6 us),
-  -4.3, -2.2 and -1.2 nA in the following 2 us windows into the generator.
-  The model leaves it out, so the bench's array starts drowsy.
+  tens of microseconds. In a run of the array deck extended to 12 us at tt,
+  the 16 rows dropped at 3 us returned 8.4 nA into the generator between 4
+  and 6 us, then 4.3, 2.2 and 1.2 nA in the following 2 us windows. The
+  model leaves it out, so the bench's array starts drowsy.
 
-The bench takes about 3 CPU minutes at tt with two ngspice runs at once
-(172 s of user time measured with ``/usr/bin/time``).
+The bench takes about 2.5 CPU minutes at tt with two ngspice runs at once
+(149 s of user time, ``/usr/bin/time signoff sim
+signoff/islandretentionram.toml model --corner tt``, which gave the same
+figures as the ``make energy`` run in the table above).
 
 Energy against access ratio
 ---------------------------
