@@ -173,7 +173,7 @@ $(ENERGY_OUT)/%/model_params.txt: benches/model.py measure/model_fit.py model/is
 # R2), recorded in doc/runs/traffic_CORNER.txt; about 20 CPU minutes a corner on transistors
 TRAFFIC_CORNERS = tt ff_hot
 
-traffic: $(TRAFFIC_CORNERS:%=$(ENERGY_OUT)/%/model_params.txt)
+traffic: rtl $(TRAFFIC_CORNERS:%=$(ENERGY_OUT)/%/model_params.txt)
 	for c in $(TRAFFIC_CORNERS); do \
 	  $(PYTHON) scripts/traffic.py $(ENERGY_OUT)/$$c/model_params.txt --corner $$c --out build/traffic/$$c \
 	    --record doc/runs/traffic_$$c.txt || exit 1; done
