@@ -350,7 +350,10 @@ schematic runs named in each row.
        generator_discharger_stability): on a patched copy the discharger
        loop prints -90.0 degrees at tt, because its phase near DC is
        180 degrees from the expected one (``signoff sim
-       signoff/islandretentionram.toml stability --corner tt``).
+       signoff/islandretentionram.toml stability --corner tt``). The same
+       fault moves the model's generator figures: the model bench at tt on
+       the patched copy read a standby power of 35,361 nW against 540.9 nW
+       and a 16-row dump peak of 112.6 mV against 122.4 mV.
    * - lesser
      - The access bench took a bit's first crossing. A wake read past the
        20 ns window stopped with an error. The bench writer's expected words,
