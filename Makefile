@@ -6,7 +6,7 @@ CONFIG = signoff/islandretentionram.toml
 DEV_CONFIG = benches/dev/dev.toml
 GEN_CHECK = build/generated
 
-.PHONY: all rtl test-rtl test demo generated check-generated pytest signoff pending dumps dumps-all dump-record gen-mismatch level-sweep crossings layout layout-png sa-split clk-high traffic leakage-temp logic logic-mutants flow energy clean
+.PHONY: all rtl test-rtl test demo generated check-generated pytest signoff pending dumps dumps-all dump-record gen-mismatch level-sweep crossings layout layout-png sa-split clk-high traffic leakage-temp leakage-plot logic logic-mutants flow energy clean
 
 all: rtl
 
@@ -208,6 +208,10 @@ $(ENERGY_OUT)/%/model_params.txt: benches/model.py measure/model_fit.py model/is
 	$(SIGNOFF) sim $(CONFIG) model --corner $* --out $(ENERGY_OUT)/sim-$* > $(ENERGY_OUT)/$*.txt
 	cat $(ENERGY_OUT)/$*.txt
 	cp $(ENERGY_OUT)/sim-$*/spec/model/$*/model_params.txt $@
+
+# the model's leakage tables at tt beside the transistor points of make leakage-temp
+leakage-plot: $(ENERGY_OUT)/tt/model_params.txt doc/runs/leakage_temp.txt
+	$(PYTHON) scripts/leakage_plot.py $< doc/runs/leakage_temp.txt --png doc/leakage_temp.png
 
 # 200 cycles of random requests on the whole macro and the model on the same pins (design review
 # R2), recorded in doc/runs/traffic_CORNER.txt; about 20 CPU minutes a corner on transistors

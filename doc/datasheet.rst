@@ -263,8 +263,11 @@ cells against the low level:
 On the generated V_L the hold SNM row gave 82.1 mV least at fs_hot (CI run,
 40 cells a corner, schematic). With every pfet's threshold raised by 30 mV,
 the SNM at V_H is still 34.4 mV above the unshifted figure at V_L (aging row,
-sf_hot). Below V_min = @@VMIN@@ a cell's hold SNM vanishes and the model
-marks a row whose rail falls there as lost.
+sf_hot). The model marks a row whose rail falls below V_min as lost. V_min is
+0.261 V at tt and 0.083 V at ff_hot (model bench), taken where the part of a
+nominal cell's hold SNM that its rail provides extrapolates to zero, because
+at tt the cell keeps 73.7 mV even on a 0 V rail through junction and bitline
+leakage.
 
 Leakage
 -------
@@ -322,7 +325,11 @@ drowsy array, while the rails dominate at VDD, so the share with the bitlines
 is far larger there than at ff_hot. The follower draws about 212 nW from VDD
 at tt to hold VRET, which the standby current below includes.
 
-@@LEAKPLOT@@
+The model's leakage tables at tt (one row at eight temperatures, scaled to
+the array) lie beside the transistor runs (``make leakage-plot``, model
+against extracted):
+
+.. image:: leakage_temp.png
 
 Standby current
 ---------------
@@ -336,14 +343,93 @@ gives no limit there.
 Energy
 ------
 
-@@ENERGY@@
+The model gives the macro's energy against the access ratio (``make energy``,
+``doc/runs/energy.txt``, model). Requests come in bursts of eight with the
+macro asleep between bursts in drowsy mode, and every row stays awake in the
+comparison run. The generator's own power (541 nW at tt) is part of both.
 
-Under heavy traffic the rail sits above its level. ``make traffic`` ran 201
-edges of random-address requests in drowsy mode at tt, with a row change at
-almost every request (99 stalls): 0 bit errors, VRET from 496.3 to 597.8 mV
-(549.9 mV on average against 500 mV), 7.00 uW into the row rails and 209.9 uW
-for the whole macro from VDD (``doc/runs/traffic.txt``, schematic).
-@@TRAFFICMODEL@@
+.. image:: energy.png
+
+.. list-table:: Energy per access (pJ)
+   :header-rows: 1
+
+   * - accesses a cycle
+     - tt, drowsy
+     - tt, every row awake
+     - ff_hot, drowsy
+     - ff_hot, every row awake
+   * - 0.001
+     - 6.23
+     - 6.14
+     - 12.29
+     - 22.02
+   * - 0.01
+     - 1.37
+     - 1.19
+     - 2.17
+     - 2.93
+   * - 0.1
+     - 0.88
+     - 0.71
+     - 1.16
+     - 1.03
+   * - 1 (0.52 achieved in drowsy mode)
+     - 0.83
+     - 0.66
+     - 1.06
+     - 0.83
+
+At ff_hot the drowsy mode saves 44 % of the energy per access at 0.001
+accesses a cycle and breaks even near 0.04. At tt the array leaks so little
+(9.6 nW with every row awake) that the wake charge of each row change costs
+more than the drowsy rows save, by 1.5 % at 0.001 accesses a cycle and 27 % at
+full rate. At full rate a drowsy macro also performs only about half of the
+requests, because a request to another row stalls a cycle. The model holds
+the array, its rails and the generator; the sense amplifiers, timing,
+controller and output drivers carry no energy in it.
+
+Under heavy traffic the rail sits above its level. ``make traffic`` runs 200
+cycles of random requests in drowsy mode, with a row change at almost every
+request (95 wakes), on the whole macro and on the model with the same pins
+(``doc/runs/traffic_tt.txt`` and ``traffic_ff_hot.txt``, schematic against
+model).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt, transistors
+     - tt, model
+     - ff_hot, transistors
+     - ff_hot, model
+   * - bit errors
+     - 0
+     -
+     - 0
+     -
+   * - VRET mean above its level
+     - 53.2 mV
+     - 45.3 mV
+     - 39.0 mV
+     - 35.5 mV
+   * - VRET peak
+     - 592.6 mV
+     - 547.5 mV
+     - 574.7 mV
+     - 538.5 mV
+   * - header power from VDD
+     - 9.24 uW
+     - 9.35 uW
+     - 11.99 uW
+     - 13.14 uW
+   * - whole macro from VDD
+     - 211.5 uW
+     -
+     - 278.6 uW
+     -
+
+The model follows the rail's mean and the header power, but its peak is 36 to
+45 mV low, because it has no engagement delay for the discharger.
 
 Layout
 ------
