@@ -216,8 +216,27 @@ Whole run
      - 0.5 min
      - 3 min
 
-The sum is about 244 CPU minutes (runs timed beside other work, so on the high side) before the column slice's own
-configuration, against the budget of 200. The clean-clone CI run of
+   * - model
+     - 1
+     - about 2.5 min
+     - 2.5 min
+   * - flow
+     - 1
+     - 3.3 to 4.3 min on 2 threads
+     - 4 min
+   * - logic
+     - 1
+     - under 1 min
+     - 1 min
+
+The sum is about 250 CPU minutes (runs timed beside other work, so on the high side) before the column slice's own
+configuration and the faults, against the budget of 200. The clean-clone
+CI run of ``.ci/run`` on commit b0b3aeb (2026-12-25), with the model, logic
+and flow benches and four faults, took 31 min 0 s on 8 cores and 210.5
+CPU minutes of user and system time, measured with bash's ``time`` around
+the whole run, which counts every process that its parent waits for. That
+is over the budget, so the row ``ci_time`` stays in ``signoff/pending``.
+The clean-clone CI run of
 ``.ci/run`` on commit b37818d (2026-12-25) took 31 min 40 s on 8 cores and
 about 199 CPU minutes, sampled from ``ps`` every 3 s; the samples miss the
 last seconds of each short run, so the whole is at or a little over the

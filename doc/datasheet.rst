@@ -149,11 +149,11 @@ CLK is high, so CLK must stay high for at least 3.5 ns. ``make clk-high`` read
      - 3.72 ns
      - 5 ns
    * - wake read, request edge to DOUT
-     - @@WAKE_TT@@
-     - @@WAKE_SS@@
-     - @@WAKE_FF@@
-     - @@WAKE_SF@@
-     - @@WAKE_FS@@
+     - 13.0 ns
+     - 14.5 ns
+     - 12.3 ns
+     - 13.8 ns
+     - 13.8 ns
      - 20 ns
 
 Read access comes from the access bench on the extracted slice (ss_cold from
@@ -335,7 +335,7 @@ Standby current
 ---------------
 
 With every row on V_L and the clock stopped, the whole macro draws 350.8 nA
-at tt and 27 °C, 69.9 nA of it from VREF (standby bench, CI run, schematic;
+at tt and 27 °C, 69.9 nA of it from VREF (standby bench, CI run, extracted;
 limit 600 nA). At 70 °C it draws 675 nA at tt (``make crossings``, schematic),
 because the array's leakage at VDD-side devices grows, and the specification
 gives no limit there.
@@ -446,8 +446,11 @@ and generator are not drawn.
 Characteristics
 ---------------
 
-Every figure below comes from the CI run. Where the row holds several corners,
-the worst is given with its corner.
+Every figure below comes from the clean-clone CI run (``.ci/run``,
+``signoff run signoff/islandretentionram.toml``). The macro benches use the
+extracted column slice with the schematic array, timing and generator, the
+logic and flow rows the RTL and the routed controller. Where the row holds
+several corners, the worst is given with its corner.
 
 .. list-table::
    :header-rows: 1
@@ -458,81 +461,94 @@ the worst is given with its corner.
      - specification
    * - bit errors, write and read with a drowsy wake
      - tt, ss_cold, ff_hot, sf_hot, fs_hot
-     - @@FUNC@@
+     - 0 at every corner
      - 0
    * - bit errors after 40 us asleep at each level
      - all five corners
-     - @@RET@@
+     - 0 at every corner
      - 0
    * - rail distance from its level at the end of a sleep
      - worst corner
-     - @@RAIL@@
+     - 4.13 mV (sf_hot; 3.21 to 4.13 mV)
      - at most 20 mV
    * - wake: request to valid data for a row on VRET
      - worst corner
-     - @@WAKE@@
+     - 14.45 ns (ss_cold; 12.31 to 14.45 ns)
      - at most 20 ns
    * - read access, clock to valid output
      - ss_cold (1.62 V, 0 °C)
-     - @@ACCESS@@
+     - 4.485 ns, SAE at a 171 mV split
      - at most 5 ns
    * - sense-amplifier offset, sigma
      - tt, 30 fixed-seed mismatch samples
-     - @@SIGMA@@
+     - 5.80 mV
      - at most 10 mV
    * - sense-amplifier systematic offset
      - worst corner, extracted slice
-     - @@SYST@@
+     - 1.51 mV (ff_hot; 0.97 mV at ss_cold)
      - at most 2 mV
    * - hold SNM of a sleeping cell at V_L
      - 40 mismatched cells a corner, worst corner
-     - @@SNM@@
+     - 82.1 mV (fs_hot, schematic cell)
      - at least 60 mV
    * - hold SNM at V_H aged, less the unshifted SNM at V_L
      - worst corner
-     - @@AGING@@
+     - 34.4 mV (sf_hot)
      - at least 0 mV (stretch)
    * - array leakage at V_L as a share of that at 1.8 V
      - ff_hot, 1.8 V
-     - @@RATIO@@
+     - 0.072 % (767.9 nW at VDD, 0.55 nW at V_L; 0.61 % with the bitlines)
      - at most 30 %
    * - bitline leakage at V_L
      - ff_hot, 1.8 V
-     - @@BITLINE@@
+     - 4.15 nW
      - reported
    * - standby current
      - tt, 27 °C
-     - @@STANDBY@@
+     - 350.7 nA, 69.9 nA of it from VREF, VRET at 496.4 mV
      - at most 600 nA
+   * - VRET range while running and sleeping
+     - function and retention benches, every corner
+     - 488.9 to 664.0 mV
+     -
    * - generator main loop phase margin
      - 0 to 16 drowsy rows, both levels, worst corner
-     - @@PM@@
+     - 69.5 degrees (ss_cold)
      - at least 60 degrees
    * - discharger loop phase margin
      - 0.5 to 6 uA pushed, worst corner
-     - @@DPM@@
+     - 74.0 degrees (ff_hot)
      - at least 60 degrees
    * - generator start-up
      - worst corner
-     - @@STARTUP@@
+     - 140.7 us (ss_cold)
      - at most 200 us
    * - model against transistors, array leakage at V_L
      - tt
-     - @@MODELAGREE@@
+     - 0.000 % (1.309 nW both), see below
      - at most 25 %
    * - logic bench, failed checks and unknown outputs after reset
      - Icarus
-     - @@LOGIC@@
+     - 0 and 0, 12,163 edges
      - 0 and 0
    * - controller slack, 5 % derate
      - slow and fast Liberty
-     - @@SLACK@@
+     - setup 0.052 and 0.371 ns, hold 0.383 and 0.175 ns (slow, fast)
      - at least 0 ns
    * - controller route violations
      - final layout
-     - @@ROUTE@@
+     - 0
      - 0
 
+The model's agreement is judged on the whole drowsy array at V_L, rails and
+bitlines together, because the rails alone are a difference of nearly equal
+currents at tt (-0.37 nW). The transistor array of that comparison is 16
+copies of the row whose runs give the model its tables, at the same VRET, so
+the 0.000 % says little. Against the leakage bench's array on the generator
+the model reads 1.309 nW where the transistors give 1.357 nW at tt, 3.6 % low
+(``doc/model.rst``).
+
 What is still open stands in ``signoff/pending`` with its figures: the
-generator's behaviour under mismatch and under row bursts at some corners, and
-CI's CPU time.
+generator's behaviour under mismatch and under row bursts at some corners, the
+model's VRET peak in traffic, the routed controller delays against the delays
+the benches apply, and CI's CPU time.
