@@ -6,7 +6,7 @@ CONFIG = signoff/islandretentionram.toml
 DEV_CONFIG = benches/dev/dev.toml
 GEN_CHECK = build/generated
 
-.PHONY: all rtl test-rtl test demo generated check-generated pytest signoff pending dumps dumps-all dump-record gen-mismatch level-sweep crossings layout layout-png sa-split clk-high traffic leakage-temp leakage-plot logic logic-mutants flow energy clean
+.PHONY: all rtl test-rtl test demo generated check-generated pytest signoff pending dumps dumps-all dump-record gen-mismatch level-sweep crossings layout layout-png sa-split clk-high traffic leakage-temp leakage-plot routed-delay logic logic-mutants flow energy clean
 
 all: rtl
 
@@ -159,6 +159,11 @@ leakage-temp: rtl layout
 	  grep "^leakage" $(LEAK_OUT)/low.txt | sed 's/^/low  /'; \
 	  grep "^leakage_high" $(LEAK_OUT)/high.txt | sed 's/^/high /'; } > doc/runs/leakage_temp.txt
 	cat doc/runs/leakage_temp.txt
+
+# the function bench with the routed controller delays at the bridges, in copies of the project,
+# recorded in doc/runs/routed_delay.txt
+routed-delay: rtl layout
+	$(PYTHON) scripts/routed_delay.py
 
 # read access at ss_cold with a shorter clock high phase, recorded in doc/runs/clk_high.txt
 CLK_HIGH_NS ?= 4.5 4.0 3.5

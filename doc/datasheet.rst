@@ -189,7 +189,9 @@ The controller is placed and routed with the kit's OpenROAD flow
 settle at most 1.258 ns after CLK at the slow Liberty, 0.660 ns at typical and
 0.449 ns at the fast one (``doc/runs/flow_ctrl_delay.txt``, routed with
 extracted parasitics). The array's wordline delay waits for them with at least
-1.30 times that margin at every corner.
+1.30 times that margin at every corner. With those routed delays at the
+controller's outputs the function bench reads 0 bit errors at every corner
+(``make routed-delay``, ``doc/runs/routed_delay.txt``, extracted).
 
 Retention levels
 ----------------

@@ -234,6 +234,11 @@ schematic runs named in each row.
        0.371 ns fast, hold slack 0.383 and 0.175 ns, with 0 route
        violations. The locked ``ctrl_delay`` is still below the routed
        figure at tt, ff_hot, sf_hot and fs_hot (Controller flow, Results).
+       ``make routed-delay`` ran the function bench with the routed delays
+       at the bridges instead (0.660, 1.258, 0.449, 1.258 and 1.258 ns at
+       tt, ss_cold, ff_hot, sf_hot and fs_hot): 0 bit errors and 0 STALL
+       errors at every corner (``doc/runs/routed_delay.txt``, extracted
+       slice).
    * - R14
      - SLEEP from active mode and DROWSY_EN 0 to 1 drop 15 or 16 rows at
        once and lift VRET about 120 mV by charge sharing alone.

@@ -110,6 +110,8 @@ Other targets:
 | `make traffic` | 200 edges of random-address traffic on transistors and on the model (`doc/runs/traffic_*.txt`) |
 | `make leakage-temp` | array leakage at tt against temperature at both levels (`doc/runs/leakage_temp.txt`) |
 | `make clk-high` | read access at ss_cold with a shorter clock high phase (`doc/runs/clk_high.txt`) |
+| `make routed-delay` | the function bench with the routed controller delays at the bridges (`doc/runs/routed_delay.txt`) |
+| `make leakage-plot` | the model's leakage tables beside the transistor runs (`doc/leakage_temp.png`) |
 | `make layout`, `make layout-png` | draws the column slice into `build/layout/`, and its picture |
 | `make level-sweep` | hold SNM against the low tap at every corner |
 | `make crossings` | the shortest block benches at the crossings of the supply, temperature and passive ranges |
