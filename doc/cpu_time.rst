@@ -236,8 +236,10 @@ and flow benches and four faults, took 31 min 0 s on 8 cores and 210.5
 CPU minutes of user and system time, measured with bash's ``time`` around
 the whole run, which counts every process that its parent waits for. A
 second run, of commit 60ee1ff with other simulations beside it, took 33 min
-43 s and 203.5 CPU minutes. Both are over the budget, so the row
-``ci_time`` stays in ``signoff/pending``.
+43 s and 203.5 CPU minutes. A third, of commit 4ca42b1 with nothing else
+running, took 28 min 12 s and 187.6 CPU minutes, 6 % inside the budget.
+Shared caches make the CPU time of the same runs 8 to 12 % longer on a
+loaded machine, so the row ``ci_time`` stays in ``signoff/pending``.
 The clean-clone CI run of
 ``.ci/run`` on commit b37818d (2026-12-25) took 31 min 40 s on 8 cores and
 about 199 CPU minutes, sampled from ``ps`` every 3 s; the samples miss the

@@ -81,7 +81,9 @@ datasheet (`doc/datasheet.rst`) is the user guide. What is still open stands in
 `signoff/pending`: the generator under mismatch and under row bursts at some corners
 (`discharger_design`, `dumps_corners`, `dumps_traffic_burst`), the model's VRET peak in traffic,
 the routed controller delays against the delays that the benches apply, standby at 70 °C and
-CI's CPU time. CPU times are in `doc/cpu_time.rst`.
+CI's CPU time, which was 187.6 CPU minutes (28 min 12 s on 8 cores) in the clean-clone run of
+commit 4ca42b1 with nothing else running, and 203.5 to 210.5 with other simulations beside it.
+CPU times are in `doc/cpu_time.rst`.
 
 ## Getting started
 
