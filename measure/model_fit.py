@@ -1,11 +1,10 @@
 """Model parameters from block runs."""
 
 import math
-import re
 
 import numpy as np
 
-FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+from measure.offset import OffsetError, read_figure
 
 # column order of a leakage row in the parameter file: rail header, VRET switch and bitline
 # current of one row, awake, then drowsy at the low and at the high level
@@ -22,23 +21,10 @@ class FitError(ValueError):
 
 def read_figures(text, names):
     """Last 'name = number' of each name in a simulator log, as floats."""
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE_LINE.match(line)
-        if match and match.group(1) in names:
-            found[match.group(1)] = match.group(2)
-    values = {}
-    for name in names:
-        if name not in found:
-            raise FitError(f"'{name}' is missing from the simulator output")
-        try:
-            number = float(found[name])
-        except ValueError:
-            raise FitError(f"'{name}' reads '{found[name]}', which is not a number") from None
-        if not math.isfinite(number):
-            raise FitError(f"'{name}' is {found[name]}")
-        values[name] = number
-    return values
+    try:
+        return {name: read_figure(text, name) for name in names}
+    except OffsetError as error:
+        raise FitError(str(error)) from None
 
 
 def generator_capacitance(rows, row_capacitance, vdd, before, peak):

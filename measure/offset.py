@@ -90,6 +90,17 @@ def read_figure(text, name):
     return number
 
 
+def read_printed(text, names):
+    """The named figures a log printed, as text; a missing or garbled one is left out."""
+    figures = {}
+    for name in names:
+        try:
+            figures[name] = f"{read_figure(text, name):g}"
+        except OffsetError:
+            pass
+    return figures
+
+
 def logic_level(voltage, supply):
     """True or False for a settled output, an error for anything between the rails."""
     if not supply > 0:

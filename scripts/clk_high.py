@@ -2,15 +2,14 @@
 """Read access against the clock's high time at ss_cold"""
 import argparse
 import pathlib
-import re
 import subprocess
 import sys
 
 root = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(root))
 sys.path.insert(0, str(root / "benches"))
+from measure.offset import read_printed  # noqa: E402
 import stimulus  # noqa: E402
-
-FIGURE = re.compile(r"^(read_access_ns|bit_errors|split_at_sae_mv) = ([-+0-9.eE]+)$", re.MULTILINE)
 
 
 def run(high_ns, corner, out):
@@ -24,7 +23,8 @@ def run(high_ns, corner, out):
     print(f"high time {high_ns:g} ns: " + " ".join(command), flush=True)
     result = subprocess.run(command, cwd=root, capture_output=True, text=True)
     log = out / "spec" / "access_clk_high" / corner / "run.log"
-    figures = dict(FIGURE.findall(log.read_text())) if log.exists() else {}
+    names = ("read_access_ns", "bit_errors", "split_at_sae_mv")
+    figures = read_printed(log.read_text(), names) if log.exists() else {}
     return result.returncode, figures, result.stdout
 
 

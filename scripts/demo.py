@@ -2,7 +2,6 @@
 """Whole-macro demonstration at typical"""
 import argparse
 import pathlib
-import re
 import subprocess
 import sys
 
@@ -13,9 +12,9 @@ sys.path.insert(0, str(root))
 sys.path.insert(0, str(root / "benches"))
 import stimulus  # noqa: E402
 from measure.edges import crossings  # noqa: E402
+from measure.offset import OffsetError, read_figure  # noqa: E402
 from measure.waveform import WaveformError, read_wrdata  # noqa: E402
 
-FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$")
 NEEDED = ("bit_errors", "stall_errors", "awake_in_sleep", "unsettled", "vret_min_mv", "vret_max_mv")
 BITS = 8
 WINDOW_S = 20e-9
@@ -40,15 +39,10 @@ def run_bench(config, corner, out):
 
 
 def parse_figures(text):
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    missing = [name for name in NEEDED if name not in figures]
-    if missing:
-        raise DemoError("the bench printed no " + ", ".join(missing))
-    return figures
+    try:
+        return {name: read_figure(text, name) for name in NEEDED}
+    except OffsetError as error:
+        raise DemoError(str(error)) from None
 
 
 def wake_times(data, schedule, vdd):

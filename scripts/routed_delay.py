@@ -2,18 +2,19 @@
 """Function bench with the routed controller's clock-to-output at the d_cosim bridges"""
 import argparse
 import pathlib
-import re
 import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
 root = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(root))
+from measure.offset import read_printed  # noqa: E402
+
 DELAY_LINE = "+ delay={ctrl_delay*1e-9}"
 
 # Liberty corner of the flow's record that stands for each corner of the specification
 LIBERTY = {"tt": "typical", "ss_cold": "slow", "ff_hot": "fast", "sf_hot": "slow", "fs_hot": "slow"}
-FIGURE = re.compile(r"^(bit_errors|stall_errors|vret_min_mv|vret_max_mv) = ([-+0-9.eE]+)$", re.MULTILINE)
 
 
 def routed_delays(record):
@@ -74,7 +75,8 @@ def run_corner(corner, delay_ns, work):
     print(f"{corner}: bridges at {delay_ns:.3f} ns: " + " ".join(command), flush=True)
     result = subprocess.run(command, cwd=tree, capture_output=True, text=True)
     log = tree / "build" / "sim" / "spec" / "function" / corner / "run.log"
-    figures = dict(FIGURE.findall(log.read_text())) if log.exists() else {}
+    names = ("bit_errors", "stall_errors", "vret_min_mv", "vret_max_mv")
+    figures = read_printed(log.read_text(), names) if log.exists() else {}
     return corner, delay_ns, result.returncode, figures
 
 

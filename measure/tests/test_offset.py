@@ -10,7 +10,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "measure"))
 
-from offset import OffsetError, Unresolved, bisect_offset, check_log, logic_level, read_figure  # noqa: E402
+from offset import OffsetError, Unresolved, bisect_offset, check_log, logic_level, read_figure, read_printed  # noqa: E402
 
 TOLERANCE_MV = 0.05
 
@@ -81,6 +81,12 @@ def test_figure_is_read():
 def test_garbled_figure_fails(log):
     with pytest.raises(OffsetError):
         read_figure(log, "dout_v")
+
+
+def test_printed_figures_leave_out_missing_and_garbled():
+    log = "bit_errors = 16\nread_access_ns = 0\nsplit_at_sae_mv = 179.786\nbit_errors = 0\nvret_mv = nan\n"
+    assert read_printed(log, ("read_access_ns", "bit_errors", "split_at_sae_mv", "vret_mv", "absent")) == {
+        "read_access_ns": "0", "bit_errors": "0", "split_at_sae_mv": "179.786"}
 
 
 def test_unresolved_output_fails():
