@@ -156,8 +156,10 @@ CLK is high, so CLK must stay high for at least 3.5 ns. ``make clk-high`` read
      - 13.8 ns
      - 20 ns
 
-Read access comes from the access bench on the extracted slice (ss_cold from
-the CI run, the other corners from ``signoff sim ... access --corner NAME``).
+Read access comes from the access bench on the extracted slice: ss_cold from
+the CI run, the other corners from ``signoff sim ... access --corner NAME`` on
+the build before the reset synchroniser and the 4.0 ns input setup (design
+review, R13 SAE), which were not run again on this build.
 The wake read is the worst woken row of the retention bench (CI run,
 extracted). The benches present the inputs 4.0 ns before the rising edge of
 CLK through 200 Ω, and load each output with a kit buffer and 10 fF.
