@@ -63,8 +63,10 @@ pending:
 
 test: check-generated pytest test-rtl signoff pending
 
-# the function bench at tt, summarised, with doc/demo.png of VRET and one row rail
+# the function bench at tt, summarised, with doc/demo.png of VRET and one row rail; the Python
+# packages it imports are installed first, since CI does not need matplotlib
 demo: rtl layout
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy matplotlib
 	$(PYTHON) scripts/demo.py
 
 # rail dumps (design review R1, R14 and R19) at one corner, CORNER=tt by default, recorded in

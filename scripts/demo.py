@@ -4,6 +4,7 @@ import argparse
 import pathlib
 import subprocess
 import sys
+import time
 
 import numpy as np
 
@@ -18,6 +19,7 @@ from measure.waveform import WaveformError, read_wrdata  # noqa: E402
 NEEDED = ("bit_errors", "stall_errors", "awake_in_sleep", "unsettled", "vret_min_mv", "vret_max_mv")
 BITS = 8
 WINDOW_S = 20e-9
+PROGRESS_S = 30
 
 
 class DemoError(Exception):
@@ -28,10 +30,21 @@ def run_bench(config, corner, out):
     """Run the function bench through signoff and return its printed figures."""
     command = ["signoff", "sim", config, "function", "--corner", corner, "--out", str(out)]
     print("running: " + " ".join(command), flush=True)
-    result = subprocess.run(command, cwd=root, capture_output=True, text=True)
-    (out.parent / f"{out.name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise DemoError(f"signoff sim exited {result.returncode}; see {out.name}.log")
+    log_path = out.parent / f"{out.name}.log"
+    start = time.monotonic()
+    with open(log_path, "w") as log_file:
+        process = subprocess.Popen(command, cwd=root, stdout=log_file, stderr=subprocess.STDOUT, text=True)
+
+        # report progress while the bench runs, about six minutes at tt
+        while True:
+            try:
+                returncode = process.wait(timeout=PROGRESS_S)
+                break
+            except subprocess.TimeoutExpired:
+                print(f"  still simulating, {time.monotonic() - start:.0f} s so far", flush=True)
+    print(f"  bench finished in {time.monotonic() - start:.0f} s", flush=True)
+    if returncode != 0:
+        raise DemoError(f"signoff sim exited {returncode}; see {log_path.name}")
 
     # signoff sim shortens its summary, so read the run's own log
     log = out / "spec" / "function" / corner / "run.log"
