@@ -13,7 +13,7 @@ import sys
 
 # the SPICE line wrapper is shared with the netlist generator
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "scripts"))
-from gen_array import wrap  # noqa: E402
+from gen_array import SUPPLY_GROUPS, macro_netlist, wrap  # noqa: E402
 from gen_divider import HIGH_SHARE, LOW_SHARE  # noqa: E402
 
 PERIOD_NS = 10.0
@@ -23,9 +23,17 @@ SETUP_NS = 4.0
 SAMPLE_NS = 8.0
 STALL_SAMPLE_NS = 5.0
 
-# generator settle before the first edge; the operating point already settles it
-SETTLE_US = 5.0
+# RST_N powers the generator down, so every deck waits out its start-up from GEN_ON with the
+# clock stopped; the controller image of the benches counts START_EDGES edges after it
+SETTLE_US = 0.02
+GEN_START_US = 150.0
+START_EDGES = 2
 SETTLE_TOLERANCE_V = 0.05
+
+# VDDP must be off before each wake, and the bitlines precharged through every sleep
+VDDP_OFF_V = 0.05
+BITLINE_SAG_V = 0.05
+DOUT_HOLD_V = 0.05
 
 # Step limit of the long decks. Clock edges and pin changes set their own breakpoints,
 # so the limit only matters in the clock-stopped sleeps, where 10 ns cost most of the run.
@@ -37,12 +45,13 @@ TRAFFIC_SEED = 11
 
 
 INPUTS = (["RST_N", "CE", "WE"] + [f"A{i}" for i in range(5)] + [f"DI{b}" for b in range(8)]
-          + ["SLEEP", "LEVEL", "DROWSY_EN"])
+          + ["SLEEP", "LEVEL", "DROWSY_EN", "RET_EN"])
 
 # row whose rail make demo plots beside VRET
 DEMO_ROW = 5
 
 INCLUDES = ["macro", "array", "row", "column_slice", "ret_gen", "ctrl"]
+LEVEL_INCLUDES = [name for name in INCLUDES if name != "macro"]
 
 
 class Schedule:
@@ -52,7 +61,8 @@ class Schedule:
         self.time = settle_us * 1000.0
         self.start = self.time
         self.levels = {name: 0 for name in INPUTS}
-        self.waves = {name: [(0.0, 0)] for name in INPUTS}
+        self.levels["RET_EN"] = 1
+        self.waves = {name: [(0.0, self.levels[name])] for name in INPUTS}
         # RST_N falls just after t=0 so the controller sees a reset edge
         self.waves["RST_N"] = [(0.0, 1), (1.0, 1), (1.0 + EDGE_NS, 0)]
         self.clock = [(0.0, 0)]
@@ -60,6 +70,7 @@ class Schedule:
         self.reads = []
         self.stalls = []
         self.pauses = []
+        self.starts = []
         self.memory = {}
         self.first_writes = {}
         self.writes = {}
@@ -110,12 +121,34 @@ class Schedule:
         self.memory[(row, column)] = data
         self.first_writes.setdefault((row, column), data)
 
-    def pause(self, us, level_share):
-        """Clock stopped low; every row must sit on the retention rail."""
+    def pause(self, us, level_share, retained=True):
+        """Clock stopped low in SLEEP; every row on the retention rail, or on VDD with RET_EN low."""
         start = self.time - PERIOD_NS + HIGH_NS + 1.0
         self.time += us * 1000.0
+        last = [read for read in self.reads if read["performed"] < start]
         self.pauses.append(dict(start=start, end=self.time - SETUP_NS - 1.0,
-                                share=level_share))
+                                share=level_share if retained else None,
+                                dout=last[-1]["expected"] if last else None))
+
+    def start_up(self, us=GEN_START_US, **values):
+        """Raise GEN_ON, wait out the generator's start-up with the clock stopped, then count."""
+        self.idle(**values)
+        self.time += us * 1000.0
+        share = HIGH_SHARE if self.levels["LEVEL"] else LOW_SHARE
+        self.starts.append((self.time - SETUP_NS - 1.0, share))
+
+        # one edge more than the count, so the rows have dropped where the policy drops them
+        for _ in range(START_EDGES + 2):
+            self.idle(**values)
+
+    def retained_windows(self):
+        """Spans from each start-up's end to the next fall of RET_EN, where VRET is driven."""
+        falls = [time for time, value in self.waves["RET_EN"][1:] if value == 0]
+        windows = []
+        for start, _ in self.starts:
+            ends = [fall for fall in falls if fall > start] + [self.stop() - 1.0]
+            windows.append((start, min(ends)))
+        return windows
 
     def stop(self):
         return self.time + PERIOD_NS
@@ -137,11 +170,11 @@ def function_sequence(settle_us=SETTLE_US, sleep_us=5.0):
     """Active mode from reset, drowsy wakes, SLEEP in a stall, both levels."""
     s = Schedule(settle_us)
     reset(s)
+    s.start_up()
     words = {(0, 0): 0xA5, (5, 1): 0x3C, (10, 0): 0x96, (15, 1): 0x0F, (0, 1): 0xC3}
 
-    # write in active mode at the first edge out of reset: it stalls and wakes every row
-    s.request(0, 0, words[(0, 0)], stall=True)
-    for row, column in [(5, 1), (10, 0), (15, 1), (0, 1)]:
+    # write in active mode: every row has been on VDD since reset
+    for row, column in [(0, 0), (5, 1), (10, 0), (15, 1), (0, 1)]:
         s.request(row, column, words[(row, column)])
 
     # a read right after a write to another row of its column
@@ -187,6 +220,48 @@ def function_sequence(settle_us=SETTLE_US, sleep_us=5.0):
     s.request(15, 1, stall=True, DROWSY_EN=0)
     for row, column in [(0, 0), (5, 1), (10, 0), (0, 1)]:
         s.request(row, column)
+
+    # words of all ones and all zeros for DOUT to hold through a sleep
+    s.request(7, 1, 0xFF)
+    s.request(12, 0, 0x00)
+
+    # retention off with rows drowsy: every row wakes, then GEN_ON falls
+    s.request(7, 1, DROWSY_EN=1)
+    s.idle(RET_EN=0)
+    s.idle()
+    s.request(0, 0)
+
+    # SLEEP with RET_EN low: rows stay on VDD, VDDP goes off, DOUT holds all ones
+    s.request(7, 1)
+    s.idle(SLEEP=1)
+    s.idle(SLEEP=1)
+    s.pause(sleep_us, LOW_SHARE, retained=False)
+    s.request(5, 1, stall=True, SLEEP=0)
+
+    # reset with RET_EN low keeps every row on VDD; VDDP wakes with one stall
+    reset(s)
+    s.request(10, 0, stall=True)
+    for row, column in [(15, 1), (0, 1)]:
+        s.request(row, column)
+
+    # retention on while asleep: rows drop once the generator has started, DOUT holds all zeros
+    s.request(12, 0)
+    s.idle(SLEEP=1)
+    s.idle(SLEEP=1)
+    s.start_up(RET_EN=1, SLEEP=1)
+    s.pause(sleep_us, LOW_SHARE)
+    s.idle(SLEEP=0)
+    for row, column in [(7, 1), (12, 0), (0, 0)]:
+        s.request(row, column, stall=True)
+
+    # retention off while asleep: rows return to VDD before the wake
+    s.idle(SLEEP=1)
+    s.idle(SLEEP=1)
+    s.idle(SLEEP=1, RET_EN=0)
+    s.idle(SLEEP=1)
+    s.request(5, 1, stall=True, SLEEP=0)
+    for row, column in [(10, 0), (15, 1), (0, 1), (7, 1)]:
+        s.request(row, column)
     s.idle()
     return s
 
@@ -206,11 +281,14 @@ def retention_sequence(settle_us=SETTLE_US, sleep_us=40.0):
     """Checkerboard at the low level, its inverse at the high level."""
     s = Schedule(settle_us)
     reset(s, DROWSY_EN=1)
+    s.start_up()
     for inverse, share, level in ((False, LOW_SHARE, 0), (True, HIGH_SHARE, 1)):
         s.idle(LEVEL=level)
         for row in range(16):
             for column in (0, 1):
-                s.request(row, column, checkerboard(row, column, inverse), stall=(column == 0))
+                # row 0 is the last row of reset and stays awake after the start-up count
+                waking = column == 0 and (inverse or row != 0)
+                s.request(row, column, checkerboard(row, column, inverse), stall=waking)
 
         # the word read before SLEEP is the complement of the first word after it
         s.request(15, 0)
@@ -230,7 +308,8 @@ def access_sequence(settle_us=SETTLE_US):
     """Reads of 0x00 and 0xFF from one awake row, each after the other."""
     s = Schedule(settle_us)
     reset(s)
-    s.request(3, 0, 0x00, stall=True)
+    s.start_up()
+    s.request(3, 0, 0x00)
     s.request(3, 1, 0xFF)
     for column in (0, 1, 0, 1):
         s.request(3, column)
@@ -242,6 +321,7 @@ def standby_sequence(settle_us=SETTLE_US, sleep_us=30.0):
     """Reset, SLEEP for two edges, then the clock stopped."""
     s = Schedule(settle_us)
     reset(s)
+    s.start_up()
     s.idle(SLEEP=1)
     s.idle(SLEEP=1)
     s.pause(sleep_us, LOW_SHARE)
@@ -252,8 +332,9 @@ def traffic_sequence(settle_us=SETTLE_US, cycles=TRAFFIC_CYCLES, seed=TRAFFIC_SE
     """Random reads and writes in drowsy mode, a request at every edge that is not held."""
     s = Schedule(settle_us)
     reset(s, DROWSY_EN=1)
+    s.start_up()
     draw = random.Random(seed)
-    awake_row = None
+    awake_row = 0
     start = len(s.edges)
     while len(s.edges) - start < cycles:
         row, column = draw.randrange(16), draw.randrange(2)
@@ -275,12 +356,17 @@ def power_up(schedule):
     return words
 
 
-def deck_header(title, schedule):
+def deck_header(title, schedule, split=False):
     lines = [f"* {title}", "* Generated by benches/stimulus.py; edit the script, not this file"]
-    lines += [f".include $ROOT/netlist/{name}.spice" for name in INCLUDES]
+    if split:
+        lines += [f".include $ROOT/netlist/{name}.spice" for name in LEVEL_INCLUDES]
+        lines += ["", macro_netlist(ammeters=True).rstrip(), ""]
+    else:
+        lines += [f".include $ROOT/netlist/{name}.spice" for name in INCLUDES]
     pins = " ".join(["vdd", "0", "vref_pin", "clk", "rst_n", "ce", "we"]
                     + [f"a{i}" for i in range(5)] + [f"di{b}" for b in range(8)]
-                    + ["sleep", "level", "drowsy_en"] + [f"do{b}" for b in range(8)] + ["stall"])
+                    + ["sleep", "level", "drowsy_en", "ret_en"] + [f"do{b}" for b in range(8)]
+                    + ["stall"])
     lines.append(wrap(f"XM {pins} macro"))
     lines += [
         "",
@@ -317,6 +403,10 @@ def deck_header(title, schedule):
             side = "q" if (words[(row, column)] >> bit) & 1 == 0 else "qb"
             nodes.append(f"v(xm.xarr.xr{row}.xc{cell}.{side})=0")
         lines += [".ic " + " ".join(nodes[:8]), ".ic " + " ".join(nodes[8:])]
+
+    # The output latches would start metastable and hold their pin drivers in crossbar for
+    # microseconds; DOUT is the one latch node that the extracted slice names.
+    lines += ["* output latches start holding 0", ".ic " + " ".join(f"v(do{b})=0" for b in range(8))]
     lines += ["", "* KLU is four times faster than SPARSE on the whole macro",
               ".option klu"]
     return lines
@@ -335,10 +425,43 @@ def check_lines(schedule):
         lines.append(f"meas tran s{number} find v(stall) at={edge + STALL_SAMPLE_NS:.3f}n")
         lines.append(f"let stall_errors = stall_errors + ((s{number} gt vdd/2) ne {stall})")
     for number, pause in enumerate(schedule.pauses):
+        window = f"from={pause['start']:.3f}n to={pause['end']:.3f}n"
+
+        # every row on VRET, or every row on VDD while retention is off
         for row in range(16):
-            lines.append(f"meas tran p{number}w{row} max v(xm.awake{row})"
-                         f" from={pause['start']:.3f}n to={pause['end']:.3f}n")
-            lines.append(f"let awake_in_sleep = awake_in_sleep + (p{number}w{row} gt vdd/2)")
+            if pause["share"] is None:
+                lines.append(f"meas tran p{number}w{row} min v(xm.awake{row}) {window}")
+                lines.append(f"let awake_in_sleep = awake_in_sleep + (p{number}w{row} lt vdd/2)")
+            else:
+                lines.append(f"meas tran p{number}w{row} max v(xm.awake{row}) {window}")
+                lines.append(f"let awake_in_sleep = awake_in_sleep + (p{number}w{row} gt vdd/2)")
+    return lines
+
+
+def sleep_lines(schedule):
+    """VDDP off before each wake, bitlines precharged and DOUT held through each sleep."""
+    lines = ["let vddp_on_at_wake = 0", "let dout_changed = 0", "let bitline_low = 10"]
+    for number, pause in enumerate(schedule.pauses):
+        window = f"from={pause['start']:.3f}n to={pause['end']:.3f}n"
+        lines.append(f"meas tran q{number}vddp find v(xm.vddp) at={pause['end']:.3f}n")
+        lines.append(f"let vddp_on_at_wake = vddp_on_at_wake + (q{number}vddp gt {VDDP_OFF_V:g})")
+        for column in range(16):
+            for line in (f"bl{column}", f"blb{column}"):
+                lines.append(f"meas tran q{number}{line} min v(xm.{line}) {window}")
+                lines.append(f"if q{number}{line} lt bitline_low")
+                lines.append(f"let bitline_low = q{number}{line}")
+                lines.append("end")
+        if pause["dout"] is None:
+            continue
+        for b in range(8):
+            if (pause["dout"] >> b) & 1:
+                lines.append(f"meas tran q{number}d{b} min v(do{b}) {window}")
+                lines.append(f"let dout_changed = dout_changed + (q{number}d{b} lt vdd - {DOUT_HOLD_V:g})")
+            else:
+                lines.append(f"meas tran q{number}d{b} max v(do{b}) {window}")
+                lines.append(f"let dout_changed = dout_changed + (q{number}d{b} gt {DOUT_HOLD_V:g})")
+    lines += ["let bitline_sag_mv = (vdd - bitline_low)*1000",
+              f"let bitline_sagged = bitline_sag_mv gt {BITLINE_SAG_V * 1000:g}"]
     return lines
 
 
@@ -358,18 +481,27 @@ def rail_lines(schedule):
 
 
 def settle_lines(schedule):
-    """VRET on the low level before the first edge."""
-    # A failed operating point lets ngspice go on from a transient one with the generator
-    # off, and the reads can still pass, so a rail far from its level counts as an error.
-    at = schedule.edges[0] - SETUP_NS - 1.0
-    return [f"meas tran vret_settled find v(xm.vret) at={at:.3f}n",
-            f"let unsettled = abs(vret_settled - vref*{LOW_SHARE:.9f}) gt {SETTLE_TOLERANCE_V:g}"]
+    """VRET on its level at the end of every start-up wait."""
+    # A start-up wait too short for the generator would let rows drop onto a rail still
+    # moving, and the reads could still pass, so a rail far from its level counts as an error.
+    lines = ["let unsettled = 0"]
+    for number, (at, share) in enumerate(schedule.starts):
+        lines.append(f"meas tran vret_settled{number} find v(xm.vret) at={at:.3f}n")
+        lines.append(f"let unsettled = unsettled + "
+                     f"(abs(vret_settled{number} - vref*{share:.9f}) gt {SETTLE_TOLERANCE_V:g})")
+    return lines
 
 
 def vret_lines(schedule):
-    start = schedule.edges[2]
-    return [f"meas tran vret_min_v min v(xm.vret) from={start:.3f}n to={schedule.stop() - 1:.3f}n",
-            f"meas tran vret_max_v max v(xm.vret) from={start:.3f}n to={schedule.stop() - 1:.3f}n"]
+    """VRET's least and greatest values wherever the generator drives it."""
+    lines = ["let vret_min_v = 10", "let vret_max_v = 0"]
+    for number, (start, stop) in enumerate(schedule.retained_windows()):
+        window = f"from={start:.3f}n to={stop:.3f}n"
+        lines += [f"meas tran vret_low{number} min v(xm.vret) {window}",
+                  f"meas tran vret_high{number} max v(xm.vret) {window}",
+                  f"if vret_low{number} lt vret_min_v", f"let vret_min_v = vret_low{number}", "end",
+                  f"if vret_high{number} gt vret_max_v", f"let vret_max_v = vret_high{number}", "end"]
+    return lines
 
 
 def figures(*names):
@@ -383,6 +515,10 @@ def preamble():
     return ["set num_threads=1", "set xtrtol=7"]
 
 
+def sleep_nodes():
+    return ["xm.vddp"] + [f"xm.{line}{c}" for c in range(16) for line in ("bl", "blb")]
+
+
 def saves(extra=()):
     nodes = ["clk", "stall", "xm.vret"] + [f"do{b}" for b in range(8)] + list(extra)
     return wrap("save " + " ".join(f"v({n})" for n in nodes))
@@ -391,12 +527,15 @@ def saves(extra=()):
 def function_deck(schedule):
     lines = deck_header("Whole macro function, two patterns and two sleeps", schedule)
     awake = [f"xm.awake{r}" for r in range(16)] + [f"xm.xarr.xr{DEMO_ROW}.vddr"]
-    lines += ["", ".control", *preamble(), saves(awake),
+    lines += ["", ".control", *preamble(), saves(awake + sleep_nodes()),
               f"tran 20p {schedule.stop():.3f}n 0 {MAX_STEP_NS:g}n"]
-    lines += check_lines(schedule) + settle_lines(schedule) + vret_lines(schedule)
-    lines += ["let bit_errors = bit_errors + stall_errors + awake_in_sleep + unsettled",
+    lines += (check_lines(schedule) + settle_lines(schedule) + vret_lines(schedule)
+              + sleep_lines(schedule))
+    lines += ["let bit_errors = bit_errors + stall_errors + awake_in_sleep + unsettled"
+              " + vddp_on_at_wake + dout_changed + bitline_sagged",
               "let vret_min_mv = vret_min_v*1000", "let vret_max_mv = vret_max_v*1000",
               *figures("bit_errors", "stall_errors", "awake_in_sleep", "unsettled",
+                       "vddp_on_at_wake", "dout_changed", "bitline_sag_mv",
                        "vret_min_mv", "vret_max_mv"),
               wrap(f"wrdata function_demo.txt v(clk) v(xm.vret) v(xm.xarr.xr{DEMO_ROW}.vddr) "
                    + " ".join(f"v(do{b})" for b in range(8))),
@@ -407,13 +546,15 @@ def function_deck(schedule):
 def retention_deck(schedule):
     lines = deck_header("Retention at both levels, 40 us asleep each", schedule)
     rails = [f"xm.xarr.xr{r}.vddr" for r in range(16)] + [f"xm.awake{r}" for r in range(16)]
-    lines += ["", ".control", *preamble(), saves(rails),
+    lines += ["", ".control", *preamble(), saves(rails + sleep_nodes()),
               f"tran 20p {schedule.stop():.3f}n 0 {MAX_STEP_NS:g}n"]
     lines += (check_lines(schedule) + settle_lines(schedule) + rail_lines(schedule)
-              + vret_lines(schedule))
-    lines += ["let bit_errors = bit_errors + stall_errors + awake_in_sleep + unsettled",
+              + vret_lines(schedule) + sleep_lines(schedule))
+    lines += ["let bit_errors = bit_errors + stall_errors + awake_in_sleep + unsettled"
+              " + vddp_on_at_wake + dout_changed + bitline_sagged",
               "let vret_min_mv = vret_min_v*1000", "let vret_max_mv = vret_max_v*1000",
               *figures("bit_errors", "stall_errors", "awake_in_sleep", "unsettled",
+                       "vddp_on_at_wake", "dout_changed", "bitline_sag_mv",
                        "rail_error_mv", "vret_min_mv", "vret_max_mv"),
               wrap("wrdata retention_dout.txt v(clk) " + " ".join(f"v(do{b})" for b in range(8))),
               ".endc", ".end"]
@@ -423,7 +564,7 @@ def retention_deck(schedule):
 def access_deck(schedule):
     lines = deck_header("Read access, clock to output", schedule)
     lines += ["", ".control", *preamble(), saves(["xm.sae", "xm.xcol0.sbl", "xm.xcol0.sblb"]),
-              f"tran 10p {schedule.stop():.3f}n 0 10n"]
+              f"tran 10p {schedule.stop():.3f}n 0 {MAX_STEP_NS:g}n"]
     lines += check_lines(schedule)
     lines += ["let read_access = 0", "let split_at_sae = 1"]
     for number, read in enumerate(schedule.reads):
@@ -461,17 +602,41 @@ def access_deck(schedule):
 
 
 def standby_deck(schedule):
-    lines = deck_header("Macro standby current at the low level", schedule)
+    lines = deck_header("Macro standby current at the low level, by block", schedule, split=True)
     pause = schedule.pauses[-1]
-    lines += ["", ".control", *preamble(), "save v(xm.vret) i(vvdd) i(vvref)",
-              f"tran 1n {pause['end']:.3f}n 0 20n",
+    window = f"from={pause['end'] - 10000:.3f}n to={pause['end']:.3f}n"
+    ammeters = [f"v.xm.vam_{group}" for group in SUPPLY_GROUPS]
+    lines += ["", ".control", *preamble(),
+              wrap("save v(xm.vret) v(xm.vddp) i(vvdd) i(vvref) i(vvload) "
+                   + " ".join(f"i({name})" for name in ammeters) + " "
+                   + " ".join(f"v(do{b})" for b in range(8))),
+              f"tran 1n {pause['end']:.3f}n 0 {MAX_STEP_NS:g}n",
               "let itotal = -(i(vvdd) + i(vvref))",
-              f"meas tran i_total avg itotal from={pause['end'] - 10000:.3f}n to={pause['end']:.3f}n",
-              f"meas tran i_ref avg i(vvref) from={pause['end'] - 10000:.3f}n to={pause['end']:.3f}n",
-              f"meas tran vret_v avg v(xm.vret) from={pause['end'] - 10000:.3f}n to={pause['end']:.3f}n",
+              f"meas tran i_total avg itotal {window}",
+              f"meas tran i_ref avg i(vvref) {window}",
+              f"meas tran i_load avg i(vvload) {window}",
+              f"meas tran vret_v avg v(xm.vret) {window}",
+              f"meas tran vddp_v max v(xm.vddp) {window}",
               "let total_na = i_total*1e9", "let reference_na = -i_ref*1e9",
-              "let vret_mv = vret_v*1000",
-              *figures("total_na", "reference_na", "vret_mv"), ".endc", ".end"]
+              "let load_na = -i_load*1e9", "let vret_mv = vret_v*1000", "let vddp_mv = vddp_v*1000"]
+
+    # current of each block, in at its supply
+    names = []
+    for group in SUPPLY_GROUPS:
+        lines += [f"meas tran i_{group} avg i(v.xm.vam_{group}) {window}",
+                  f"let {group}_na = i_{group}*1e9"]
+        names.append(f"{group}_na")
+    lines += [f"meas tran i_timing_peak max i(v.xm.vam_timing_vdd) {window}",
+              "let pre_n_driver_peak_na = i_timing_peak*1e9"]
+
+    # DOUT held at its power-up 0 through the sleep
+    lines.append("let dout_drift = 0")
+    for b in range(8):
+        lines += [f"meas tran dout{b} max v(do{b}) {window}",
+                  f"if dout{b} gt dout_drift", f"let dout_drift = dout{b}", "end"]
+    lines += ["let dout_drift_mv = dout_drift*1000",
+              *figures("total_na", "reference_na", *names, "pre_n_driver_peak_na", "load_na",
+                       "vret_mv", "vddp_mv", "dout_drift_mv"), ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 

@@ -47,8 +47,8 @@ def row_netlist():
     lines = [
         "* Array row",
         HEADER.rstrip(),
-        wrap(f".subckt row ROWSEL WLEN AWAKE VRET {bitlines} VDD VSS"),
-        "XDRV ROWSEL WLEN WL VDD VSS wl_driver",
+        wrap(f".subckt row ROWSEL WLEN AWAKE ISO VRET {bitlines} VDDP VDD VSS"),
+        "XDRV ROWSEL WLEN ISO WL VDDP VSS wl_driver",
         "XSW AWAKE VRET VDDR VDD VSS rail_switch",
     ]
     for c in range(COLUMNS):
@@ -70,22 +70,33 @@ def array_netlist():
     lines = [
         "* Cell array",
         HEADER.rstrip(),
-        wrap(f".subckt array {rowsel} WLEN {awake} VRET {bitlines} VDD VSS"),
+        wrap(f".subckt array {rowsel} WLEN {awake} ISO VRET {bitlines} VDDP VDD VSS"),
     ]
     for r in range(ROWS):
-        lines.append(wrap(f"XR{r} ROWSEL{r} WLEN AWAKE{r} VRET {bitlines} VDD VSS row"))
+        lines.append(wrap(f"XR{r} ROWSEL{r} WLEN AWAKE{r} ISO VRET {bitlines} VDDP VDD VSS row"))
     length = ROWS * CELL_HEIGHT
     lines.append("* estimated wire loads of bitlines and the VRET spine")
     for c in range(COLUMNS):
         lines.append(f"CBL{c} BL{c} VSS {wire_ff(length)}")
         lines.append(f"CBLB{c} BLB{c} VSS {wire_ff(length)}")
     lines.append(f"CVRET VRET VSS {wire_ff(length)}")
+    lines.append(f"CISO ISO VSS {wire_ff(length)}")
+    lines.append(f"CVDDP VDDP VSS {wire_ff(length)}")
     lines.append(".ends array")
     return "\n".join(lines) + "\n"
 
 
-def macro_netlist():
-    """Top level: controller, timing, array, column slices and generator."""
+# Supplies of each block group. The standby bench's copy of the top level feeds each group
+# through its own ammeter, so its current in sleep can be read by block.
+SUPPLY_GROUPS = {
+    "controller": "VDD", "timing_vdd": "VDD", "timing": "VDDP", "rail_switches": "VDD",
+    "wordline_drivers": "VDDP", "slices_vdd": "VDD", "slices_vddp": "VDDP", "header": "VDD",
+    "generator": "VDD",
+}
+
+
+def macro_netlist(ammeters=False):
+    """Top level: controller, timing, array, column slices, VDDP switch and generator."""
     address = " ".join(f"A{i}" for i in range(5))
     data_in = " ".join(f"DI{b}" for b in range(8))
     data_out = " ".join(f"DO{b}" for b in range(8))
@@ -93,24 +104,40 @@ def macro_netlist():
     awake = " ".join(f"AWAKE{r}" for r in range(ROWS))
     data = " ".join(f"D{b}" for b in range(8))
     bitlines = " ".join(f"BL{c} BLB{c}" for c in range(COLUMNS))
-    lines = [
-        "* Macro top level",
+
+    # name each group's supply node, or its own node behind an ammeter
+    def supply(group):
+        return f"{SUPPLY_GROUPS[group]}_{group.upper()}" if ammeters else SUPPLY_GROUPS[group]
+
+    if ammeters:
+        title = ["* Macro top level with an ammeter in each block's supply, for the standby bench"]
+    else:
+        title = ["* Macro top level"]
+    lines = title + [
         HEADER.rstrip(),
         wrap(f".subckt macro VDD VSS VREF CLK RST_N CE WE {address} {data_in} SLEEP LEVEL"
-             f" DROWSY_EN {data_out} STALL"),
-        wrap(f"XCTRL VDD VSS CLK RST_N CE WE {address} {data_in} SLEEP DROWSY_EN {awake}"
-             f" {rowsel} COLSEL RDEN WREN {data} STALL ctrl"),
-        "XTIM CLK RDEN WREN COLSEL PRE_N WLEN SAE WEN RSEL_N0 RSEL_N1 WSEL0 WSEL1 VDD VSS timing",
-        wrap(f"XARR {rowsel} WLEN {awake} VRET {bitlines} VDD VSS array"),
+             f" DROWSY_EN RET_EN {data_out} STALL"),
+        wrap(f"XCTRL {supply('controller')} VSS CLK RST_N CE WE {address} {data_in} SLEEP DROWSY_EN"
+             f" RET_EN {awake} {rowsel} COLSEL RDEN WREN {data} STALL GEN_ON VDDP_EN ISO ctrl"),
+        wrap("XTIM CLK RDEN WREN COLSEL ISO PRE_N WLEN SAE WEN RSEL_N0 RSEL_N1 WSEL0 WSEL1"
+             f" {supply('timing')} {supply('timing_vdd')} VSS timing"),
+        wrap(f"XARR {rowsel} WLEN {awake} ISO VRET {bitlines} {supply('wordline_drivers')}"
+             f" {supply('rail_switches')} VSS array"),
     ]
     for b in range(8):
-        lines.append(wrap(f"XCOL{b} PRE_N RSEL_N0 RSEL_N1 WSEL0 WSEL1 SAE WEN D{b} DO{b}"
-                          f" BL{2 * b} BLB{2 * b} BL{2 * b + 1} BLB{2 * b + 1} VDD VSS column_slice"))
-    lines.append("XGEN VREF LEVEL VRET VDD VSS ret_gen")
+        lines.append(wrap(f"XCOL{b} PRE_N RSEL_N0 RSEL_N1 WSEL0 WSEL1 SAE WEN ISO D{b} DO{b}"
+                          f" BL{2 * b} BLB{2 * b} BL{2 * b + 1} BLB{2 * b + 1}"
+                          f" {supply('slices_vddp')} {supply('slices_vdd')} VSS column_slice"))
+    lines.append(f"XPSW VDDP_EN ISO VDDP {supply('header')} VSS vddp_switch")
+    lines.append(f"XGEN VREF LEVEL GEN_ON VRET {supply('generator')} VSS ret_gen")
+    if ammeters:
+        lines.append("* ammeters, bench only")
+        for group, rail in SUPPLY_GROUPS.items():
+            lines.append(f"VAM_{group.upper()} {rail} {rail}_{group.upper()} 0")
     slices_um = COLUMNS * CELL_WIDTH
     spine_um = ROWS * CELL_HEIGHT
     lines.append("* estimated wire loads of the control lines across the slices")
-    for net in ("PRE_N", "SAE", "WEN", "RSEL_N0", "RSEL_N1", "WSEL0", "WSEL1"):
+    for net in ("PRE_N", "SAE", "WEN", "RSEL_N0", "RSEL_N1", "WSEL0", "WSEL1", "ISO"):
         lines.append(f"C{net} {net} VSS {wire_ff(slices_um)}")
     lines.append("* estimated wire loads from the controller and timing to the array")
     for net in [f"ROWSEL{r}" for r in range(ROWS)] + [f"AWAKE{r}" for r in range(ROWS)]:
@@ -118,8 +145,11 @@ def macro_netlist():
     lines.append(f"CWLEN WLEN VSS {wire_ff(spine_um + CONTROL_ROUTE_UM)}")
     for b in range(8):
         lines.append(f"CD{b} D{b} VSS {wire_ff(CONTROL_ROUTE_UM)}")
-    lines.append("* estimated wire load of VRET from the generator to the array")
+    for net in ("VDDP_EN", "GEN_ON"):
+        lines.append(f"C{net} {net} VSS {wire_ff(CONTROL_ROUTE_UM)}")
+    lines.append("* estimated wire loads of VRET and VDDP from the generator and header to the array")
     lines.append(f"CVRETW VRET VSS {wire_ff(CONTROL_ROUTE_UM)}")
+    lines.append(f"CVDDPW VDDP VSS {wire_ff(slices_um + CONTROL_ROUTE_UM)}")
     lines.append(".ends macro")
     return "\n".join(lines) + "\n"
 

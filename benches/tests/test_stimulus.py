@@ -66,7 +66,19 @@ def test_function_words():
     schedule = stimulus.function_sequence()
     assert schedule.memory[(0, 0)] == 0xA5 ^ 0xFF
     assert schedule.memory[(15, 1)] == 0x0F ^ 0xFF
-    assert len(schedule.edges) <= 60
+    # 60 edges for the access modes, and about 40 more for retention off, reset and DOUT holds
+    assert len(schedule.edges) <= 100
+
+
+def test_function_covers_the_modes():
+    print("function sequence: sleeps with retention off and on, DOUT holds of both words")
+    schedule = stimulus.function_sequence()
+    assert [pause["share"] is None for pause in schedule.pauses] == [False, False, True, False]
+    assert {pause["dout"] for pause in schedule.pauses} >= {0x00, 0xFF}
+    assert len(schedule.starts) == 2
+    falls = [time for time, value in schedule.waves["RET_EN"] if value == 0]
+    rises = [time for time, value in schedule.waves["RET_EN"][1:] if value == 1]
+    assert len(falls) >= 2 and len(rises) >= 1
 
 
 def test_read_after_write_in_one_column():
@@ -100,7 +112,7 @@ def test_power_up_is_the_complement_of_the_first_write(name):
     for address, word in schedule.first_writes.items():
         assert words[address] == word ^ 0xFF
     cells = [node for line in stimulus.deck_header(name, schedule)
-             if line.startswith(".ic") for node in line.split()[1:]]
+             if line.startswith(".ic") for node in line.split()[1:] if "xm.xarr" in node]
     assert len(cells) == 256
     side = "q" if words[(0, 0)] & 1 == 0 else "qb"
     assert f"v(xm.xarr.xr0.xc0.{side})=0" in cells
@@ -133,8 +145,36 @@ def deck_with_right_values(name, vret_settled):
     right = {f"r{n}b{b}": 1.8 * ((read["expected"] >> b) & 1)
              for n, read in enumerate(schedule.reads) for b in range(8)}
     right.update({f"s{n}": 1.8 * stall for n, (_, stall) in enumerate(schedule.stalls)})
-    right["vret_settled"] = vret_settled
+    right.update({f"vret_settled{n}": vret_settled * share / stimulus.LOW_SHARE
+                  for n, (_, share) in enumerate(schedule.starts)})
+    for n, pause in enumerate(schedule.pauses):
+        right.update({f"p{n}w{row}": 1.8 if pause["share"] is None else 0.0 for row in range(16)})
+        right.update({f"q{n}{line}{c}": 1.8 for c in range(16) for line in ("bl", "blb")})
+        if pause["dout"] is not None:
+            right.update({f"q{n}d{b}": 1.8 * ((pause["dout"] >> b) & 1) for b in range(8)})
     return deck, right
+
+
+@pytest.mark.parametrize("name", ["function", "retention"])
+@pytest.mark.parametrize("fault", ["vddp", "bitline", "dout", "awake"])
+def test_sleep_faults_count_as_bit_errors(name, fault):
+    print(f"{fault} fault in the last sleep of {name}")
+    deck, right = deck_with_right_values(name, 1.2 * stimulus.LOW_SHARE)
+    assert run_control(control(deck), right)["bit_errors"] == 0
+    last = len(SEQUENCES[name]().pauses) - 1
+    wrong = dict(right)
+    if fault == "vddp":
+        wrong[f"q{last}vddp"] = 0.08
+    elif fault == "bitline":
+        wrong[f"q{last}blb9"] = 1.8 - 0.06
+    elif fault == "dout":
+        wrong[f"q{last}d3"] = 0.9
+    else:
+        wrong[f"p{last}w4"] = 1.8 - wrong[f"p{last}w4"]
+    names = run_control(control(deck), wrong)
+    assert names["bit_errors"] == 1
+    if fault == "bitline":
+        assert names["bitline_sag_mv"] == pytest.approx(60.0)
 
 
 @pytest.mark.parametrize("name", ["function", "retention"])
@@ -196,5 +236,5 @@ def test_unsettled_rail_counts_as_a_bit_error(name):
     print(f"generator off after the operating point in {name}")
     deck, right = deck_with_right_values(name, 1.2 * stimulus.LOW_SHARE + 0.004)
     assert run_control(control(deck), right)["bit_errors"] == 0
-    off = dict(right, vret_settled=-0.015)
+    off = dict(right, vret_settled0=-0.015)
     assert run_control(control(deck), off)["bit_errors"] == 1
