@@ -21,8 +21,11 @@ $(RTL_BUILD):
 	mkdir -p $@
 
 # Icarus image for d_cosim; the wrapper must come first so it is the top module
+# A short start-up count lets a macro bench wait out the generator with CLK stopped.
+COSIM_START_EDGES ?= 2
+
 $(RTL_BUILD)/drowsy_ctrl_cosim.vvp: rtl/drowsy_ctrl_cosim.sv $(CTRL_SOURCES) | $(RTL_BUILD)
-	$(IVERILOG) -g2012 -Wall -o $@ $^
+	$(IVERILOG) -g2012 -Wall -Pdrowsy_ctrl_cosim.START_EDGES=$(COSIM_START_EDGES) -o $@ $^
 
 $(RTL_BUILD)/tb_drowsy_ctrl.vvp: rtl/tb_drowsy_ctrl.sv $(CTRL_SOURCES) | $(RTL_BUILD)
 	$(IVERILOG) -g2012 -Wall -o $@ $^

@@ -2,7 +2,9 @@
 
 `timescale 1ps / 1ps
 
-module drowsy_ctrl (
+module drowsy_ctrl #(
+    parameter int START_EDGES = 20000
+) (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        ce,
@@ -11,20 +13,28 @@ module drowsy_ctrl (
     input  logic [7:0]  din,
     input  logic        sleep,
     input  logic        drowsy_en,
+    input  logic        ret_en,
     output logic [15:0] awake,
     output logic [15:0] rowsel,
     output logic        colsel,
     output logic        rden,
     output logic        wren,
     output logic [7:0]  d,
-    output logic        stall
+    output logic        stall,
+    output logic        gen_on,
+    output logic        vddp_en,
+    output logic        iso
 );
+
+    localparam int COUNT_BITS = START_EDGES > 1 ? $clog2(START_EDGES + 1) : 1;
+    localparam logic [COUNT_BITS-1:0] COUNT_DONE = COUNT_BITS'(START_EDGES);
 
     logic       held;
     logic       held_we;
     logic [4:0] held_addr;
     logic [7:0] held_din;
     logic [3:0] last_row;
+    logic [COUNT_BITS-1:0] start_count;
 
     logic        request;
     logic        request_we;
@@ -34,10 +44,16 @@ module drowsy_ctrl (
     logic [15:0] request_onehot;
     logic [15:0] last_onehot;
     logic        row_ready;
+    logic        sleep_edge;
+    logic        rows_on_vdd;
     logic        perform;
     logic        hold_next;
     logic        stall_next;
     logic [15:0] awake_next;
+    logic        gen_on_next;
+    logic [COUNT_BITS-1:0] start_count_next;
+    logic        vddp_en_next;
+    logic        iso_next;
     logic [1:0]  reset_sync;
     logic        rst_n_sync;
 
@@ -74,8 +90,15 @@ module drowsy_ctrl (
 
     // Look up the row's rail before the request mux
     // The pins settle late, so the held row's lookup runs from its flops in
-    // parallel and the pins pass one mux less.
-    assign row_ready = held ? awake[held_addr[4:1]] : awake[addr[4:1]];
+    // parallel and the pins pass one mux less. VDDP counts like the row's rail.
+    assign row_ready = vddp_en & (held ? awake[held_addr[4:1]] : awake[addr[4:1]]);
+
+    // Keep every row on VDD without a settled generator
+    // RET_EN low, GEN_ON low or a start-up count still running all pin the
+    // rows to VDD, whatever SLEEP and DROWSY_EN ask for.
+    assign rows_on_vdd = !ret_en || !gen_on || start_count != COUNT_DONE;
+
+    assign sleep_edge = sleep && !held;
 
     // Decide perform, stall and the next rails
     // A request made while SLEEP is high is dropped, but a held one still
@@ -87,7 +110,7 @@ module drowsy_ctrl (
         stall_next = 1'b0;
         awake_next = awake;
 
-        if (sleep && !held) begin
+        if (sleep_edge) begin
             stall_next = ce;
             awake_next = 16'b0;
         end else if (sleep) begin
@@ -105,22 +128,54 @@ module drowsy_ctrl (
             else
                 awake_next = 16'hffff;
         end
+
+        if (rows_on_vdd)
+            awake_next = 16'hffff;
     end
 
-    // Register rails, held request and STALL
+    // Run the generator and its start-up count
+    // GEN_ON falls only at an edge where every row has already been on VDD
+    // through the whole cycle before it. The count holds the edges seen with
+    // GEN_ON already high and stops at START_EDGES.
+    always_comb begin
+        gen_on_next = ret_en || (gen_on && awake != 16'hffff);
+
+        if (!gen_on || !gen_on_next)
+            start_count_next = '0;
+        else if (start_count != COUNT_DONE)
+            start_count_next = start_count + 1'b1;
+        else
+            start_count_next = start_count;
+    end
+
+    // Gate the periphery rail at the SLEEP edge
+    // ISO is released only at an edge after which VDDP_EN has been on through
+    // a whole cycle, which is the first edge that can perform a request.
+    assign vddp_en_next = !sleep_edge;
+    assign iso_next     = !(vddp_en && vddp_en_next);
+
+    // Register rails, held request, supplies and STALL
     always_ff @(posedge clk or negedge rst_n_sync) begin
         if (!rst_n_sync) begin
-            awake     <= 16'b0;
-            stall     <= 1'b0;
-            held      <= 1'b0;
-            held_we   <= 1'b0;
-            held_addr <= 5'b0;
-            held_din  <= 8'b0;
-            last_row  <= 4'b0;
+            awake       <= 16'hffff;
+            stall       <= 1'b0;
+            held        <= 1'b0;
+            held_we     <= 1'b0;
+            held_addr   <= 5'b0;
+            held_din    <= 8'b0;
+            last_row    <= 4'b0;
+            gen_on      <= 1'b0;
+            start_count <= '0;
+            vddp_en     <= 1'b0;
+            iso         <= 1'b1;
         end else begin
-            awake <= awake_next;
-            stall <= stall_next;
-            held  <= hold_next;
+            awake       <= awake_next;
+            stall       <= stall_next;
+            held        <= hold_next;
+            gen_on      <= gen_on_next;
+            start_count <= start_count_next;
+            vddp_en     <= vddp_en_next;
+            iso         <= iso_next;
 
             // Load the pins at every edge with nothing held
             // Only a held request reads these flops, so loading them also at

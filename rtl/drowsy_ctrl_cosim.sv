@@ -2,13 +2,15 @@
 
 `timescale 1ps / 1ps
 
-// The Icarus shim passes each port as one 32-bit word, so the 44 outputs
+// The Icarus shim passes each port as one 32-bit word, so the 47 outputs
 // leave through two ports. Ascending ranges keep the order of the SPICE
 // vector (its first bit is a port's leftmost bit).
-module drowsy_ctrl_cosim (
-    input  wire [0:18] pins,
+module drowsy_ctrl_cosim #(
+    parameter int START_EDGES = 20000
+) (
+    input  wire [0:19] pins,
     output wire [0:31] rows,
-    output wire [0:11] access
+    output wire [0:14] access
 );
 
     wire [15:0] awake;
@@ -18,8 +20,13 @@ module drowsy_ctrl_cosim (
     wire        wren;
     wire [7:0]  d;
     wire        stall;
+    wire        gen_on;
+    wire        vddp_en;
+    wire        iso;
 
-    drowsy_ctrl controller (
+    drowsy_ctrl #(
+        .START_EDGES (START_EDGES)
+    ) controller (
         .clk       (pins[0]),
         .rst_n     (pins[1]),
         .ce        (pins[2]),
@@ -29,13 +36,17 @@ module drowsy_ctrl_cosim (
                      pins[12], pins[11], pins[10], pins[9]}),
         .sleep     (pins[17]),
         .drowsy_en (pins[18]),
+        .ret_en    (pins[19]),
         .awake     (awake),
         .rowsel    (rowsel),
         .colsel    (colsel),
         .rden      (rden),
         .wren      (wren),
         .d         (d),
-        .stall     (stall)
+        .stall     (stall),
+        .gen_on    (gen_on),
+        .vddp_en   (vddp_en),
+        .iso       (iso)
     );
 
     // Map bit i of each bus to SPICE position i
@@ -54,5 +65,8 @@ module drowsy_ctrl_cosim (
     assign access[1]  = rden;
     assign access[2]  = wren;
     assign access[11] = stall;
+    assign access[12] = gen_on;
+    assign access[13] = vddp_en;
+    assign access[14] = iso;
 
 endmodule
