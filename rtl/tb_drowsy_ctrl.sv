@@ -4,6 +4,8 @@
 
 module tb_drowsy_ctrl;
 
+    localparam int START_EDGES = 4;
+
     logic        clk = 1'b0;
     logic        clock_run = 1'b1;
     logic        rst_n = 1'b1;
@@ -13,6 +15,7 @@ module tb_drowsy_ctrl;
     logic [7:0]  din = 8'b0;
     logic        sleep = 1'b0;
     logic        drowsy_en = 1'b0;
+    logic        ret_en = 1'b1;
     logic [15:0] awake;
     logic [15:0] rowsel;
     logic        colsel;
@@ -20,11 +23,15 @@ module tb_drowsy_ctrl;
     logic        wren;
     logic [7:0]  d;
     logic        stall;
+    logic        gen_on;
+    logic        vddp_en;
+    logic        iso;
 
-    drowsy_ctrl dut (
+    drowsy_ctrl #(.START_EDGES (START_EDGES)) dut (
         .clk (clk), .rst_n (rst_n), .ce (ce), .we (we), .addr (addr), .din (din),
-        .sleep (sleep), .drowsy_en (drowsy_en), .awake (awake), .rowsel (rowsel),
-        .colsel (colsel), .rden (rden), .wren (wren), .d (d), .stall (stall)
+        .sleep (sleep), .drowsy_en (drowsy_en), .ret_en (ret_en), .awake (awake),
+        .rowsel (rowsel), .colsel (colsel), .rden (rden), .wren (wren), .d (d), .stall (stall),
+        .gen_on (gen_on), .vddp_en (vddp_en), .iso (iso)
     );
 
     integer failures = 0;
@@ -45,6 +52,10 @@ module tb_drowsy_ctrl;
     logic        drowsy_before = 1'b0;
     logic [15:0] awake_before;
     logic        awake_steady = 1'b0;
+    logic        vddp_steady = 1'b0;
+    logic        gen_on_before = 1'b0;
+    integer      gen_on_edges = 0;
+    integer      guard_edges = 0;
 
     // 100 MHz clock that can stop low
     always begin
@@ -55,16 +66,33 @@ module tb_drowsy_ctrl;
             clk = 1'b0;
     end
 
-    // Clear the steady flag on any rail change
+    // Clear the steady flags on any rail change
     always @(awake)
         awake_steady = 1'b0;
+
+    always @(vddp_en)
+        vddp_steady = 1'b0;
+
+    // Count the edges seen with GEN_ON already high
+    // Sampled before the controller's registers move, like awake_before.
+    always @(posedge clk) begin
+        gen_on_before = gen_on === 1'b1;
+        if (gen_on_before)
+            gen_on_edges = gen_on_edges + 1;
+        else
+            gen_on_edges = 0;
+    end
+
+    always @(negedge rst_n)
+        gen_on_edges = 0;
 
     task automatic check(input logic condition, input string message);
         checks = checks + 1;
         if (!condition) begin
             failures = failures + 1;
-            $display("FAIL %t: %s (awake=%h rowsel=%h colsel=%b rden=%b wren=%b d=%h stall=%b)",
-                     $realtime, message, awake, rowsel, colsel, rden, wren, d, stall);
+            $display("FAIL %t: %s (awake=%h rowsel=%h colsel=%b rden=%b wren=%b d=%h stall=%b gen_on=%b vddp_en=%b iso=%b)",
+                     $realtime, message, awake, rowsel, colsel, rden, wren, d, stall, gen_on,
+                     vddp_en, iso);
         end
     endtask
 
@@ -78,7 +106,7 @@ module tb_drowsy_ctrl;
     // Icarus 13 gets $isunknown wrong on operands wider than 32 bits, so test
     // the XOR reduction instead.
     function automatic logic outputs_known();
-        return (^{awake, rowsel, colsel, rden, wren, d, stall}) !== 1'bx;
+        return (^{awake, rowsel, colsel, rden, wren, d, stall, gen_on, vddp_en, iso}) !== 1'bx;
     endfunction
 
     // Check the access a cycle performed
@@ -102,6 +130,12 @@ module tb_drowsy_ctrl;
                          input logic [7:0] data);
         logic        request_held;
         logic        steady_at_edge;
+        logic        vddp_ready;
+        logic        vddp_before;
+        logic        gen_on_at_edge;
+        logic        ret_en_at_edge;
+        logic        retention;
+        logic        sleep_edge;
         logic [3:0]  row;
         ce = request;
         we = write;
@@ -111,9 +145,18 @@ module tb_drowsy_ctrl;
         @(posedge clk);
         awake_before = awake;
         steady_at_edge = awake_steady;
+        vddp_before = vddp_en;
+        vddp_ready = vddp_en && vddp_steady;
+        gen_on_at_edge = gen_on;
+        ret_en_at_edge = ret_en;
+        retention = ret_en && gen_on && guard_edges >= START_EDGES;
         request_held = soc_held;
+        sleep_edge = sleep && !request_held;
         #1;
         edges = edges + 1;
+        guard_edges = gen_on_edges;
+        if (!retention)
+            check(awake == 16'hffff, "every row on VDD while RET_EN, GEN_ON or the count holds them");
 
         // Properties at every edge
         check(outputs_known(), "outputs known");
@@ -124,8 +167,19 @@ module tb_drowsy_ctrl;
         if (stall)
             check_idle("stall cycle");
         check(ones(rowsel) <= 1, "ROWSEL one-hot or zero");
-        if (drowsy_en && drowsy_before)
+        if (drowsy_en && drowsy_before && retention)
             check(ones(awake) <= 1, "at most one row awake in drowsy mode");
+
+        // Generator and periphery rail
+        if (ret_en_at_edge)
+            check(gen_on, "GEN_ON high after an edge with RET_EN high");
+        else if (gen_on_at_edge && !gen_on)
+            check(awake_before == 16'hffff && steady_at_edge,
+                  "GEN_ON falls only after every row has been on VDD for a whole cycle");
+        else if (!gen_on_at_edge)
+            check(!gen_on, "GEN_ON rises only with RET_EN");
+        check(vddp_en == !sleep_edge, "VDDP_EN falls exactly at the SLEEP edge");
+        check(iso == !(vddp_before && vddp_en), "ISO held until VDDP_EN has been on a whole cycle");
 
         // Scoreboard of the request
         if (request_held) begin
@@ -138,7 +192,7 @@ module tb_drowsy_ctrl;
             dropped = dropped + 1;
         end else if (request) begin
             row = address[4:1];
-            if (awake_before[row] && steady_at_edge) begin
+            if (awake_before[row] && steady_at_edge && vddp_ready) begin
                 check_access(write, address, data, "request to an awake row");
             end else begin
                 check(stall, "request to a waking row stalls");
@@ -154,11 +208,12 @@ module tb_drowsy_ctrl;
             check(!stall, "no STALL without a request");
             check_idle("no request");
         end
-        if (sleep && !request_held)
+        if (sleep_edge && retention)
             check(awake == 16'b0, "SLEEP drops every row at an edge with nothing held");
 
         drowsy_before = drowsy_en;
         awake_steady = 1'b1;
+        vddp_steady = 1'b1;
         ce = 1'b0;
     endtask
 
@@ -186,13 +241,15 @@ module tb_drowsy_ctrl;
         for (int i = 0; i < 8; i++)
             reset_unknowns = reset_unknowns + $isunknown(d[i]);
         reset_unknowns = reset_unknowns + $isunknown(colsel) + $isunknown(rden)
-                         + $isunknown(wren) + $isunknown(stall);
+                         + $isunknown(wren) + $isunknown(stall) + $isunknown(gen_on)
+                         + $isunknown(vddp_en) + $isunknown(iso);
         check(reset_unknowns == 0, "no unknown output after reset");
-        check(awake == 16'b0 && !stall && rowsel == 16'b0 && !rden && !wren,
-              "reset puts every row on VRET with no access and no STALL");
+        check(awake == 16'hffff && !stall && rowsel == 16'b0 && !rden && !wren,
+              "reset puts every row on VDD with no access and no STALL");
+        check(!gen_on && !vddp_en && iso, "reset lowers GEN_ON and VDDP_EN and raises ISO");
         @(posedge clk);
         #1;
-        check(awake == 16'b0 && !stall, "reset holds through a clock edge");
+        check(awake == 16'hffff && !stall && !gen_on, "reset holds through a clock edge");
         @(negedge clk);
         rst_n = 1'b1;
 
@@ -201,17 +258,19 @@ module tb_drowsy_ctrl;
         repeat (2) begin
             @(posedge clk);
             #1;
-            check(awake == 16'b0 && !stall && rowsel == 16'b0 && !rden && !wren,
+            check(awake == 16'hffff && !stall && rowsel == 16'b0 && !rden && !wren && !gen_on,
                   "no access while the reset synchroniser releases");
         end
         @(negedge clk);
         soc_held = 1'b0;
         awake_steady = 1'b0;
+        vddp_steady = 1'b0;
+        guard_edges = 0;
         drowsy_before = 1'b0;
     endtask
 
     // Watch for unknown outputs at every time step after reset
-    always @(awake or rowsel or colsel or rden or wren or d or stall)
+    always @(awake or rowsel or colsel or rden or wren or d or stall or gen_on or vddp_en or iso)
         if (reset_seen && !outputs_known()) begin
             #0;
             if (!outputs_known()) begin
@@ -328,16 +387,69 @@ module tb_drowsy_ctrl;
         $display("reset in drowsy mode");
         drowsy_en = 1'b1;
         reset();
-        check(awake == 16'b0, "drowsy mode wakes no row without a request");
+        check(awake == 16'hffff, "reset leaves every row on VDD");
         read(5'd3);
-        check(stall && awake == 16'h0002, "first drowsy request stalls");
+        check(stall && awake == 16'hffff && gen_on && vddp_en && iso,
+              "first request stalls on VDDP while the count holds every row on VDD");
         idle(1);
+        check(rden && !iso, "held read performed once VDDP has been on a cycle");
+        idle(START_EDGES - 1);
+        check(awake == 16'hffff, "rows stay on VDD through the start-up count");
+        idle(1);
+        check(awake == 16'h0002, "drowsy mode keeps the last row once the count ends");
+
+        // Retention off in drowsy mode, then SLEEP with every row on VDD
+        $display("RET_EN low, SLEEP and a request as SLEEP falls");
+        ret_en = 1'b0;
+        idle(1);
+        check(awake == 16'hffff && gen_on, "RET_EN low wakes every row before GEN_ON falls");
+        idle(1);
+        check(!gen_on, "GEN_ON falls after a whole cycle with every row on VDD");
+        sleep = 1'b1;
+        idle(1);
+        check(awake == 16'hffff && !vddp_en && iso, "SLEEP gates VDDP and keeps the rows on VDD");
+        clock_run = 1'b0;
+        #200;
+        clock_run = 1'b1;
+        sleep = 1'b0;
+        write(5'd9, 8'h66);
+        check(stall && vddp_en && iso, "first request after SLEEP stalls with every row on VDD");
+        idle(1);
+        check(wren && !iso, "held write performed, ISO released");
+
+        // Retention back on, count with a stopped clock
+        $display("RET_EN high, start-up count across a clock stop");
+        ret_en = 1'b1;
+        idle(1);
+        check(gen_on && awake == 16'hffff, "GEN_ON rises with every row on VDD");
+        clock_run = 1'b0;
+        #300;
+        clock_run = 1'b1;
+        check(awake == 16'hffff, "a stopped clock keeps the rows on VDD");
+        idle(START_EDGES);
+        check(awake == 16'hffff, "rows on VDD until GEN_ON has been high at START_EDGES edges");
+        idle(1);
+        check(awake == 16'h0010, "drowsy mode keeps the last row once the count ends");
+
+        // Reset in SLEEP, request as SLEEP falls
+        $display("reset in SLEEP");
+        sleep = 1'b1;
+        idle(1);
+        check(awake == 16'b0 && !vddp_en, "every row on VRET and VDDP off in SLEEP");
+        reset();
+        sleep = 1'b0;
+        read(5'd9);
+        check(stall && awake == 16'hffff, "request after a reset in SLEEP stalls on VDDP");
+        idle(1);
+        check(rden, "held read performed after the wake cycle");
 
         // Random traffic under the edge checks
         $display("random traffic");
         for (int n = 0; n < 4000; n++) begin
             if ($urandom(seed) % 100 < 3)
                 drowsy_en = ~drowsy_en;
+            if ($urandom(seed) % 100 < 2)
+                ret_en = ~ret_en;
             if (!soc_held && $urandom(seed) % 100 < 4)
                 sleep = ~sleep;
             else if (sleep && $urandom(seed) % 100 < 30)
