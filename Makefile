@@ -147,9 +147,9 @@ LEAK_TEMPS = 0,27,70
 
 leakage-temp: rtl layout
 	mkdir -p $(LEAK_OUT) doc/runs
-	sed 's/^XGEN vref_pin 0 vret_gen vdd 0 ret_gen/XGEN vref_pin vdd vret_gen vdd 0 ret_gen/' \
+	sed 's/^XGEN vref_pin 0 vdd vret_gen vdd 0 ret_gen/XGEN vref_pin vdd vdd vret_gen vdd 0 ret_gen/' \
 	  benches/leakage.sp > $(LEAK_OUT)/leakage_high.sp
-	grep -q "^XGEN vref_pin vdd vret_gen" $(LEAK_OUT)/leakage_high.sp
+	grep -q "^XGEN vref_pin vdd vdd vret_gen" $(LEAK_OUT)/leakage_high.sp
 	$(SIGNOFF) sim $(CONFIG) leakage --corner tt --at temp=$(LEAK_TEMPS) --out $(LEAK_OUT)/low > $(LEAK_OUT)/low.txt
 	$(SIGNOFF) sim benches/dev/extracted.toml leakage_high --corner tt --at temp=$(LEAK_TEMPS) \
 	  --out $(LEAK_OUT)/high > $(LEAK_OUT)/high.txt

@@ -36,7 +36,7 @@ VAW12 aw12_src 0 0
 VAW13 aw13_src 0 0
 VAW14 aw14_src 0 0
 VAW15 aw15_src 0 0
-XGEN vref level vret vdd 0 ret_gen
+XGEN vref level vdd vret vdd 0 ret_gen
 RAW0 aw0_src aw0 1k
 XR0 vret aw0 vdd 0 drowsy_row
 RAW1 aw1_src aw1 1k

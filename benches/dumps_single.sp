@@ -37,7 +37,7 @@ VAW12 aw12_src 0 pwl(0 0 9.22u 0 9.2201u {vdd} 9.24u {vdd} 9.2401u 0)
 VAW13 aw13_src 0 pwl(0 0 9.24u 0 9.2401u {vdd} 9.26u {vdd} 9.2601u 0)
 VAW14 aw14_src 0 pwl(0 0 9.26u 0 9.2601u {vdd} 9.28u {vdd} 9.2801u 0)
 VAW15 aw15_src 0 pwl(0 0 9.28u 0 9.2801u {vdd} 9.3u {vdd} 9.3001u 0)
-XGEN vref level vret vdd 0 ret_gen
+XGEN vref level vdd vret vdd 0 ret_gen
 RAW0 aw0_src aw0 1k
 XR0 vret aw0 vdd 0 drowsy_row
 RAW1 aw1_src aw1 1k

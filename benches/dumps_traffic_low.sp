@@ -38,7 +38,7 @@ VAW12 aw12_src 0 pulse(0 {vdd} 2.22u 100p 100p 19.9n 320n 156)
 VAW13 aw13_src 0 pulse(0 {vdd} 2.24u 100p 100p 19.9n 320n 156)
 VAW14 aw14_src 0 pulse(0 {vdd} 2.26u 100p 100p 19.9n 320n 156)
 VAW15 aw15_src 0 pulse(0 {vdd} 2.28u 100p 100p 19.9n 320n 156)
-XGEN vref level vret vdd 0 ret_gen
+XGEN vref level vdd vret vdd 0 ret_gen
 RAW0 aw0_src aw0 1k
 XR0 vret aw0 vdd 0 drowsy_row
 RAW1 aw1_src aw1 1k

@@ -65,7 +65,7 @@ XCOL7 0 vdd vdd 0 0 0 0 0 dout7 bl14 blb14 bl15 blb15 vdd 0 column_slice
 XLD7 dout7 0 0 vdd vdd load7 sky130_fd_sc_hd__buf_2
 
 * generator on the low level, reference behind 10 kohm
-XGEN vref_pin 0 vret_gen vdd 0 ret_gen
+XGEN vref_pin 0 vdd vret_gen vdd 0 ret_gen
 * zero-volt ammeter between the generator and the array (a bench probe only)
 vmeter vret_gen vret 0
 vvdd vdd 0 {vdd}

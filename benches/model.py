@@ -210,7 +210,7 @@ def generator_deck(header, netlist, supply, vref):
             f"vvref{level} vref_src{level} 0 {{vref}}",
             f"rvref{level} vref_src{level} vref{level} 10k",
             f"rlevel{level} level{level} {pin} 200",
-            f"XG{level} vref{level} level{level} vret{level} vdd{level} 0 ret_gen",
+            f"XG{level} vref{level} level{level} vdd{level} vret{level} vdd{level} 0 ret_gen",
         ]
     lines += [".option klu", ".control", "set num_threads=1",
               "save v(vret0) v(vret1) i(vvdd0) i(vvdd1) i(vvref0) i(vvref1)",
@@ -240,7 +240,7 @@ def array_deck(header, netlist, mode):
     awake = " ".join(["awake"] * COLUMNS)
     lines += [
         f"XA {' '.join(['0'] * COLUMNS)} 0 {awake} vret " + " ".join(bitline_nodes("a")) + " vdd 0 array",
-        "XGEN vref_pin 0 vret_gen vdd 0 ret_gen",
+        "XGEN vref_pin 0 vdd vret_gen vdd 0 ret_gen",
         "vmeter vret_gen vret 0",
         "vvdd vdd 0 {vdd}",
         "vvref vref_src 0 {vref}",

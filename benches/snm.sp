@@ -9,7 +9,7 @@ XR 0 0 0 vret
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + vdd 0 row
-XGEN vref_pin level vret vdd 0 ret_gen
+XGEN vref_pin level vdd vret vdd 0 ret_gen
 vvdd vdd 0 {vdd}
 vvref vref_src 0 {vref}
 rvref vref_src vref_pin 10k

@@ -26,7 +26,7 @@ RLEVEL level_src level 1k
 RLOW level 0 1
 
 * the generator; FB is the main amplifier's input, SENSE the discharger amplifier's input
-XG vref level vret fb sd vdd 0 ret_gen_core
+XG vref level vdd vret fb sd vdd 0 ret_gen_core
 
 * loop breaks by series voltage injection: each source sits between VRET and an amplifier's
 * gate, so the driven side is a gate and the loop stays closed at DC for every operating point

@@ -22,7 +22,7 @@ RLEVEL level_src level 1k
 VAWAKE awake_src 0 0
 RAWAKE awake_src awake 1k
 
-XGEN vref level vret vdd 0 ret_gen
+XGEN vref level vdd vret vdd 0 ret_gen
 XR0 vret awake vdd 0 drowsy_row
 XR1 vret awake vdd 0 drowsy_row
 XR2 vret awake vdd 0 drowsy_row

@@ -1,5 +1,5 @@
 * Overshoot discharger
-.subckt ret_discharger REF30 SENSE VRET VBP VDD VSS
+.subckt ret_discharger REF30 SENSE VRET VBP EN ENB VDD VSS
 * tail: five pfet units, about 50 nA
 XT0 TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XT1 TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -27,8 +27,13 @@ XNS2 VSM VSM VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 
 * through a 1:10 mirror, zero at the level and at balance, growing about e-fold for every 45 mV
 * above the tap. The output is two short pfets in series, because a single one leaks about
 * 50 nA into the gate at ff_hot through drain-induced barrier lowering
-XMR RD REF30 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMS C SENSE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMR RD REF30 SRC VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMS C SENSE SRC VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* enable switch in the comparing pair's common source: when powered down the tap floats up
+* to VREF and would otherwise pull microamps through the reference diode. The pair shares
+* its drop, under a millivolt at a microamp of boost, so the comparison does not move
+XBSW SRC EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRD RD RD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XRM C RD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCD C C VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -70,4 +75,7 @@ XCR REF30 VSS sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
 * 2 Mohm in series puts a zero near the rail pole at 0.5 uA, where the loop is slowest
 XRZ DG CZ VSS sky130_fd_pr__res_xhigh_po_0p35 l=270
 XCZ CZ VRET sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+
+* power-down: discharger gate held at VSS
+XOFF DG ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends ret_discharger

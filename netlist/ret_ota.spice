@@ -1,5 +1,5 @@
 * Main rail amplifier
-.subckt ret_ota REF FB FG LVLB VBP VDD VSS
+.subckt ret_ota REF FB FG LVLB VBP ENB VDD VSS
 * tail: two pfet units, about 20 nA
 XT0 TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XT1 TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -20,4 +20,7 @@ XCC FG VSS sky130_fd_pr__cap_mim_m3_1 w=29.8 l=29.8
 * level kick: a LEVEL edge moves the follower gate by about the 130 mV its new level needs,
 * because the amplifier alone would take about 8 us to slew it
 XCK FG LVLB sky130_fd_pr__cap_mim_m3_1 w=8.12 l=8.12
+
+* power-down: follower gate to VSS
+XOFF FG ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends ret_ota

@@ -39,14 +39,18 @@ def divider_netlist(low_units=LOW_UNITS):
     lines = [
         "* Retention level divider",
         HEADER,
-        ".subckt ret_divider VREF TAPL TAPL30 TAPH TAPH30 VSS",
+        ".subckt ret_divider VREF TAPL TAPL30 TAPH TAPH30 EN VSS",
         f"* V_L = {low_units}/{TOTAL_UNITS} VREF, V_H = V_L + {HIGH_STEP_UNITS} units, and each"
         f" discharger tap {DISCHARGE_STEP_UNITS} units above its level",
-        segment("XR0", "TAPL", "VSS", low_units),
+        segment("XR0", "TAPL", "RTN", low_units),
         segment("XR1", "TAPL30", "TAPL", DISCHARGE_STEP_UNITS),
         segment("XR2", "TAPH", "TAPL30", HIGH_STEP_UNITS - DISCHARGE_STEP_UNITS),
         segment("XR3", "TAPH30", "TAPH", DISCHARGE_STEP_UNITS),
         segment("XR4", "VREF", "TAPH30", top_units),
+        "",
+        "* return switch: off, the taps float up to VREF and the string draws no current. On, its",
+        "* 2 kohm or so moves the low tap by about 0.1 mV at the string's 60 nA",
+        "XSW RTN EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58",
         ".ends ret_divider",
     ]
     return "\n".join(lines) + "\n"

@@ -7,7 +7,7 @@ VVREF vref_src 0 {vref}
 RVREF vref_src vref 10k
 VLEVEL level 0 0
 
-XGEN vref level vret vdd 0 ret_gen
+XGEN vref level vdd vret vdd 0 ret_gen
 
 * the 16 drowsy rows' share of the rail capacitance
 CROWS vret 0 0.7p
