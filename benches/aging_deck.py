@@ -26,10 +26,8 @@ BENCH = """\
 
 * a drowsy row on the generator, wordline low, bitlines and n-well at VDD; the other
 * fifteen rows only add leakage to VRET, which is left out to keep the sweeps short
-XR 0 0 0 vret
-+ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
-+ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
-+ vdd 0 row
+XR 0 0 0 0 vret vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 row
 XGEN vref_pin level vdd vret vdd 0 ret_gen
 vvdd vdd 0 {{vdd}}
 vvref vref_src 0 {{vref}}

@@ -8,9 +8,9 @@
 
 * array with every row driven by the bench as the controller would
 XA 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 awake awake awake awake awake awake awake awake awake awake
-+ awake awake awake awake awake awake vret abl0 ablb0 abl1 ablb1 abl2 ablb2 abl3 ablb3 abl4 ablb4 abl5 ablb5 abl6
++ awake awake awake awake awake awake 0 vret abl0 ablb0 abl1 ablb1 abl2 ablb2 abl3 ablb3 abl4 ablb4 abl5 ablb5 abl6
 + ablb6 abl7 ablb7 abl8 ablb8 abl9 ablb9 abl10 ablb10 abl11 ablb11 abl12 ablb12 abl13 ablb13 abl14 ablb14 abl15 ablb15
-+ vdd 0 array
++ vdd vdd 0 array
 
 * zero-volt ammeters in every bitline between the slices and the array (bench probes only)
 vbl0 bl0 abl0 0
@@ -47,21 +47,21 @@ vbl15 bl15 abl15 0
 vblb15 blb15 ablb15 0
 
 * column slices idle: precharge on, no sense, no write
-XCOL0 0 vdd vdd 0 0 0 0 0 dout0 bl0 blb0 bl1 blb1 vdd 0 column_slice
+XCOL0 0 vdd vdd 0 0 0 0 0 0 dout0 bl0 blb0 bl1 blb1 vdd vdd 0 column_slice
 XLD0 dout0 0 0 vdd vdd load0 sky130_fd_sc_hd__buf_2
-XCOL1 0 vdd vdd 0 0 0 0 0 dout1 bl2 blb2 bl3 blb3 vdd 0 column_slice
+XCOL1 0 vdd vdd 0 0 0 0 0 0 dout1 bl2 blb2 bl3 blb3 vdd vdd 0 column_slice
 XLD1 dout1 0 0 vdd vdd load1 sky130_fd_sc_hd__buf_2
-XCOL2 0 vdd vdd 0 0 0 0 0 dout2 bl4 blb4 bl5 blb5 vdd 0 column_slice
+XCOL2 0 vdd vdd 0 0 0 0 0 0 dout2 bl4 blb4 bl5 blb5 vdd vdd 0 column_slice
 XLD2 dout2 0 0 vdd vdd load2 sky130_fd_sc_hd__buf_2
-XCOL3 0 vdd vdd 0 0 0 0 0 dout3 bl6 blb6 bl7 blb7 vdd 0 column_slice
+XCOL3 0 vdd vdd 0 0 0 0 0 0 dout3 bl6 blb6 bl7 blb7 vdd vdd 0 column_slice
 XLD3 dout3 0 0 vdd vdd load3 sky130_fd_sc_hd__buf_2
-XCOL4 0 vdd vdd 0 0 0 0 0 dout4 bl8 blb8 bl9 blb9 vdd 0 column_slice
+XCOL4 0 vdd vdd 0 0 0 0 0 0 dout4 bl8 blb8 bl9 blb9 vdd vdd 0 column_slice
 XLD4 dout4 0 0 vdd vdd load4 sky130_fd_sc_hd__buf_2
-XCOL5 0 vdd vdd 0 0 0 0 0 dout5 bl10 blb10 bl11 blb11 vdd 0 column_slice
+XCOL5 0 vdd vdd 0 0 0 0 0 0 dout5 bl10 blb10 bl11 blb11 vdd vdd 0 column_slice
 XLD5 dout5 0 0 vdd vdd load5 sky130_fd_sc_hd__buf_2
-XCOL6 0 vdd vdd 0 0 0 0 0 dout6 bl12 blb12 bl13 blb13 vdd 0 column_slice
+XCOL6 0 vdd vdd 0 0 0 0 0 0 dout6 bl12 blb12 bl13 blb13 vdd vdd 0 column_slice
 XLD6 dout6 0 0 vdd vdd load6 sky130_fd_sc_hd__buf_2
-XCOL7 0 vdd vdd 0 0 0 0 0 dout7 bl14 blb14 bl15 blb15 vdd 0 column_slice
+XCOL7 0 vdd vdd 0 0 0 0 0 0 dout7 bl14 blb14 bl15 blb15 vdd vdd 0 column_slice
 XLD7 dout7 0 0 vdd vdd load7 sky130_fd_sc_hd__buf_2
 
 * generator on the low level, reference behind 10 kohm
@@ -76,6 +76,9 @@ rvref vref_src vref_pin 10k
 vawake awake_src 0 pwl(0 {vdd} 10u {vdd} 10.0001u 0)
 rawake awake_src awake 200
 
+
+* output latches start holding 0, so no pin driver sits in crossbar
+.ic v(dout0)=0 v(dout1)=0 v(dout2)=0 v(dout3)=0 v(dout4)=0 v(dout5)=0 v(dout6)=0 v(dout7)=0
 
 * power-up state: a checkerboard, so no cell starts metastable
 .ic v(xa.xr0.xc0.q)=0 v(xa.xr0.xc1.qb)=0 v(xa.xr0.xc2.q)=0 v(xa.xr0.xc3.qb)=0 v(xa.xr0.xc4.q)=0 v(xa.xr0.xc5.qb)=0 v(xa.xr0.xc6.q)=0 v(xa.xr0.xc7.qb)=0

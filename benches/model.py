@@ -95,7 +95,8 @@ def rows_deck(header, netlist, low, high):
     for prefix, awake, level in modes:
         lines.append(f"vret_{prefix} vret_{prefix} 0 {level:.6f}")
         lines.append(f"rawake_{prefix} awake_{prefix} {awake} 200")
-        lines.append(f"XR{prefix.upper()} 0 0 awake_{prefix} vret_{prefix} " + " ".join(bitline_nodes(prefix)) + " vdd 0 row")
+        lines.append(f"XR{prefix.upper()} 0 0 awake_{prefix} 0 vret_{prefix} " + " ".join(bitline_nodes(prefix))
+                     + " vdd vdd 0 row")
         lines += precharged_bitlines(prefix)
         lines.append(checkerboard(f"xr{prefix}", 0))
     lines += [".option klu", ".control", "set num_threads=1"]
@@ -130,7 +131,7 @@ def dynamics_deck(header, netlist, supply, low):
     lines += [
         "vvdd vdd 0 {vdd}",
         f"vret vret 0 {low:.6f}",
-        f"XD rowsel wlen awake vret {nodes} vdd 0 row",
+        f"XD rowsel wlen awake 0 vret {nodes} vdd vdd 0 row",
         "vawake awake_src 0 pwl(0 0 500n 0 500.1n {vdd} 1200n {vdd} 1200.1n 0)",
         "rawake awake_src awake 200",
         "vpre pre_src 0 pwl(0 0 800n 0 800.1n {vdd} 803.5n {vdd} 803.6n 0"
@@ -239,7 +240,7 @@ def array_deck(header, netlist, mode):
     lines = preamble(title, header, netlist, ("row", "array", "precharge", "ret_gen"))
     awake = " ".join(["awake"] * COLUMNS)
     lines += [
-        f"XA {' '.join(['0'] * COLUMNS)} 0 {awake} vret " + " ".join(bitline_nodes("a")) + " vdd 0 array",
+        f"XA {' '.join(['0'] * COLUMNS)} 0 {awake} 0 vret " + " ".join(bitline_nodes("a")) + " vdd vdd 0 array",
         "XGEN vref_pin 0 vdd vret_gen vdd 0 ret_gen",
         "vmeter vret_gen vret 0",
         "vvdd vdd 0 {vdd}",

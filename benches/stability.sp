@@ -9,7 +9,8 @@
 
 * drowsy row: bitlines precharged to VDD, wordline off, rail on VRET
 .subckt drowsy_row VRET AWAKE VDD VSS
-XR VSS VSS AWAKE VRET VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VSS row
+XR VSS VSS AWAKE VSS VRET VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
++ VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VSS row
 .ends drowsy_row
 
 * supplies, the reference behind 10 kohm, row controls

@@ -4,8 +4,8 @@
 
 * drowsy row: bitlines on VDD, wordline off, rail on VRET
 .subckt drowsy_row VRET AWAKE VDD VSS
-XR VSS VSS AWAKE VRET VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
-+ VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VSS row
+XR VSS VSS AWAKE VSS VRET VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
++ VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VSS row
 .ends drowsy_row
 
 * the level in force, read from the tap that the generator follows

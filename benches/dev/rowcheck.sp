@@ -1,10 +1,8 @@
 * Row wake and drop check
 .include $ROOT/netlist/row.spice
 .param bl = {vdd}
-xr 0 0 awake vret
-+ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
-+ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
-+ vdd 0 row
+xr 0 0 awake 0 vret vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 row
 vdd vdd 0 {vdd}
 vret vret 0 0.45
 vaw awake_s 0 pulse(0 {vdd} 20n 100p 100p 40n 10u)
