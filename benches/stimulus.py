@@ -57,11 +57,11 @@ LEVEL_INCLUDES = [name for name in INCLUDES if name != "macro"]
 class Schedule:
     """Clock edges, pin values and the checks that go with them."""
 
-    def __init__(self, settle_us):
+    def __init__(self, settle_us, retention_enabled=True):
         self.time = settle_us * 1000.0
         self.start = self.time
         self.levels = {name: 0 for name in INPUTS}
-        self.levels["RET_EN"] = 1
+        self.levels["RET_EN"] = 1 if retention_enabled else 0
         self.waves = {name: [(0.0, self.levels[name])] for name in INPUTS}
         # RST_N falls just after t=0 so the controller sees a reset edge
         self.waves["RST_N"] = [(0.0, 1), (1.0, 1), (1.0 + EDGE_NS, 0)]
@@ -317,14 +317,17 @@ def access_sequence(settle_us=SETTLE_US):
     return s
 
 
-def standby_sequence(settle_us=SETTLE_US, sleep_us=30.0):
-    """Reset, SLEEP for two edges, then the clock stopped."""
-    s = Schedule(settle_us)
+def standby_sequence(settle_us=SETTLE_US, sleep_us=30.0, retained=True):
+    """Reset, SLEEP for two edges, then the clock stopped; RET_EN low throughout if not retained."""
+    s = Schedule(settle_us, retention_enabled=retained)
     reset(s)
-    s.start_up()
+    if retained:
+        s.start_up()
+    else:
+        s.idle()
     s.idle(SLEEP=1)
     s.idle(SLEEP=1)
-    s.pause(sleep_us, LOW_SHARE)
+    s.pause(sleep_us, LOW_SHARE, retained=retained)
     return s
 
 
@@ -601,8 +604,8 @@ def access_deck(schedule):
     return "\n".join(lines) + "\n"
 
 
-def standby_deck(schedule):
-    lines = deck_header("Macro standby current at the low level, by block", schedule, split=True)
+def standby_deck(schedule, title="Macro standby current at the low level, by block"):
+    lines = deck_header(title, schedule, split=True)
     pause = schedule.pauses[-1]
     window = f"from={pause['end'] - 10000:.3f}n to={pause['end']:.3f}n"
     ammeters = [f"v.xm.vam_{group}" for group in SUPPLY_GROUPS]
@@ -612,12 +615,14 @@ def standby_deck(schedule):
                    + " ".join(f"v(do{b})" for b in range(8))),
               f"tran 1n {pause['end']:.3f}n 0 {MAX_STEP_NS:g}n",
               "let itotal = -(i(vvdd) + i(vvref))",
+              "let ptotal = -(i(vvdd)*vdd + i(vvref)*vref)",
               f"meas tran i_total avg itotal {window}",
+              f"meas tran p_total avg ptotal {window}",
               f"meas tran i_ref avg i(vvref) {window}",
               f"meas tran i_load avg i(vvload) {window}",
               f"meas tran vret_v avg v(xm.vret) {window}",
               f"meas tran vddp_v max v(xm.vddp) {window}",
-              "let total_na = i_total*1e9", "let reference_na = -i_ref*1e9",
+              "let total_na = i_total*1e9", "let power_nw = p_total*1e9", "let reference_na = -i_ref*1e9",
               "let load_na = -i_load*1e9", "let vret_mv = vret_v*1000", "let vddp_mv = vddp_v*1000"]
 
     # current of each block, in at its supply
@@ -635,7 +640,7 @@ def standby_deck(schedule):
         lines += [f"meas tran dout{b} max v(do{b}) {window}",
                   f"if dout{b} gt dout_drift", f"let dout_drift = dout{b}", "end"]
     lines += ["let dout_drift_mv = dout_drift*1000",
-              *figures("total_na", "reference_na", *names, "pre_n_driver_peak_na", "load_na",
+              *figures("total_na", "power_nw", "reference_na", *names, "pre_n_driver_peak_na", "load_na",
                        "vret_mv", "vddp_mv", "dout_drift_mv"), ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -688,6 +693,8 @@ def main():
              "retention": retention_deck(retention_sequence()),
              "access": access_deck(access_sequence()),
              "standby": standby_deck(standby_sequence()),
+             "standby_off": standby_deck(standby_sequence(retained=False),
+                                         "Macro standby current with retention off, by block"),
              "traffic": traffic_deck(traffic_sequence())}
     for name, text in decks.items():
         path = args.out / f"{name}.sp"

@@ -1,0 +1,108 @@
+#!/usr/bin/env python3
+"""Net sleep power in both modes
+
+Reads what `signoff sim ... standby standby_off --corner ... --at temp=...` printed and
+writes the record of make sleep-power: the macro's net sleep power with retention on and
+off at each corner and temperature, the temperature where the two cross, and the split by
+block of every run.
+"""
+import argparse
+import re
+import sys
+
+LINE = re.compile(r"^(standby|standby_off) (\w+) temp=(-?[\d.]+)(?: vdd=[\d.]+)?: (.*)$")
+FIGURE = re.compile(r"^(\w+)=(\S+)$")
+BLOCKS = ["generator_na", "reference_na", "rail_switches_na", "header_na", "timing_vdd_na",
+          "slices_vdd_na", "controller_na", "timing_na", "wordline_drivers_na", "slices_vddp_na",
+          "load_na"]
+MODES = {"standby": "on", "standby_off": "off"}
+
+
+class RecordError(Exception):
+    pass
+
+
+def read_runs(text):
+    """Figures of every run, keyed by (mode, corner, temperature)."""
+    runs = {}
+    for line in text.splitlines():
+        match = LINE.match(line.strip())
+        if not match:
+            continue
+        bench, corner, temperature, rest = match.groups()
+        figures = {}
+        for item in rest.split(", "):
+            figure = FIGURE.match(item.strip())
+            if not figure:
+                raise RecordError(f"unreadable figure {item!r} in: {line.strip()}")
+            try:
+                figures[figure.group(1)] = float(figure.group(2))
+            except ValueError:
+                raise RecordError(f"{figure.group(1)} is not a number in: {line.strip()}") from None
+        runs[(MODES[bench], corner, float(temperature))] = figures
+    if not runs:
+        raise RecordError("no standby or standby_off run in the input")
+    return runs
+
+
+def crossing(points):
+    """Temperature where on minus off changes sign, interpolated; None if it never does."""
+    for (t1, d1), (t2, d2) in zip(points, points[1:]):
+        if d1 == 0:
+            return t1
+        if (d1 < 0) != (d2 < 0):
+            return t1 + (t2 - t1) * d1 / (d1 - d2)
+    return None
+
+
+def record(runs):
+    corners = sorted({corner for _, corner, _ in runs}, key=lambda c: (c != "tt", c))
+    temperatures = sorted({t for _, _, t in runs})
+    lines = ["corner   temp C  retention on nW  retention off nW  cheaper"]
+    advice = []
+    for corner in corners:
+        points = []
+        for temperature in temperatures:
+            try:
+                on = runs[("on", corner, temperature)]["power_nw"]
+                off = runs[("off", corner, temperature)]["power_nw"]
+            except KeyError as missing:
+                raise RecordError(f"{corner} at {temperature:g} C lacks {missing}") from None
+            points.append((temperature, on - off))
+            cheaper = "on" if on < off else "off"
+            lines.append(f"{corner:8s} {temperature:6.0f}  {on:15.1f}  {off:16.1f}  {cheaper}")
+        cross = crossing(points)
+        if cross is None:
+            mode = "on" if points[0][1] < 0 else "off"
+            advice.append(f"{corner}: retention {mode} costs less at every temperature run")
+        else:
+            colder = "off" if points[0][1] > 0 else "on"
+            warmer = "on" if colder == "off" else "off"
+            advice.append(f"{corner}: the modes cross near {cross:.0f} C; retention {colder} costs "
+                          f"less below it, retention {warmer} above it")
+    lines += [""] + advice + ["", "current by block, nA (run, then each block as printed)"]
+    for (mode, corner, temperature), figures in sorted(runs.items()):
+        missing = [name for name in ["total_na", *BLOCKS] if name not in figures]
+        if missing:
+            raise RecordError(f"retention {mode} at {corner} {temperature:g} C lacks {missing}")
+        split = ", ".join(f"{name[:-3]} {figures[name]:.1f}" for name in BLOCKS)
+        lines.append(f"retention {mode:3s} {corner} {temperature:g} C: total {figures['total_na']:.1f}, "
+                     f"{split}")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("runs", help="what signoff sim printed")
+    arguments = parser.parse_args(argv)
+    try:
+        with open(arguments.runs) as handle:
+            print(record(read_runs(handle.read())), end="")
+    except (OSError, RecordError) as error:
+        print(f"sleep_power: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
