@@ -1,5 +1,5 @@
 * StrongARM sense amplifier with output latch
-.subckt sense_amp SAE SBL SBLB DOUT VDD VSS
+.subckt sense_amp SAE ISO SBL SBLB DOUT VDDP VDD VSS
 * tail: 4 um, because the drawn DP, DN, XP and XN carry 13 to 15 fF of wiring each, which a 2 um tail
 * discharged in 0.7 ns at ss_cold
 XTAIL TAIL SAE VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -14,36 +14,40 @@ XLN0 XP XN DP VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.3 ad=1.16 as=0.58 pd=8.58 ps
 XLN1 XN XP DN VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.3 ad=1.16 as=0.58 pd=8.58 ps=4.29
 
 * latch pfets: 1 x 0.3 um, which refers less than 0.2 mV to the input
-XLP0 XP XN VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.3 ad=0.29 as=0.145 pd=2.58 ps=1.29
-XLP1 XN XP VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.3 ad=0.29 as=0.145 pd=2.58 ps=1.29
+XLP0 XP XN VDDP VDDP sky130_fd_pr__pfet_01v8 w=1.0 l=0.3 ad=0.29 as=0.145 pd=2.58 ps=1.29
+XLP1 XN XP VDDP VDDP sky130_fd_pr__pfet_01v8 w=1.0 l=0.3 ad=0.29 as=0.145 pd=2.58 ps=1.29
 
-* reset: outputs and input-pair drains to VDD while SAE is low, so no decision leaves a memory
-XRXP XP SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13
-XRXN XN SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13
-XRDP DP SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XRDN DN SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* reset: outputs and input-pair drains to VDDP while SAE is low, so no decision leaves a memory
+XRXP XP SAE VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13
+XRXN XN SAE VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13
+XRDP DP SAE VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRDN DN SAE VDDP VDDP sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * output inverters: the latch loads XP and XN through these, whose gate charge is the same in either held state
 * A set-reset latch hung on XP and XN directly loads them by its held state and gave 40 mV of hysteresis.
 * The nfet at twice the pfet sets the trip point near 0.7 V, below the common-mode dip of XP and XN.
 * 0.84 / 1.68 um because XPB and XNB carry about 16 fF of drawn wiring to the output latch.
-XOPP XPB XP VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XOPN XPB XP VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XONP XNB XN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XONN XNB XN VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XOPP XPB XP VDDP VDDP sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XOPN XPB XP VSS VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+XONP XNB XN VDDP VDDP sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XONN XNB XN VSS VSS sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 
-* NOR set-reset latch holds the decision while XPB and XNB sit low
-* Twice the first cut's widths, because HOLD and HOLD_B carry 10 to 14 fF of drawn wiring.
-XHP0 HPMID XNB VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.29 as=0.58 pd=2.29 ps=4.58
-XHP1 HOLD HOLD_B HPMID VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.29 pd=4.58 ps=2.29
-XHN0 HOLD XNB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.2436 pd=1.13 ps=2.26
-XHN1 HOLD HOLD_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.2436 pd=1.13 ps=2.26
-XHBP0 HBPMID XPB VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.29 as=0.58 pd=2.29 ps=4.58
-XHBP1 HOLD_B HOLD HBPMID VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.29 pd=4.58 ps=2.29
-XHBN0 HOLD_B XPB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.2436 pd=1.13 ps=2.26
-XHBN1 HOLD_B HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.2436 pd=1.13 ps=2.26
+* isolation: hold both latch inputs low while VDDP is off, so the latch keeps DOUT through sleep
+XISP XPB ISO VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XISN XNB ISO VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* pin driver: 2 / 1 um switches 20 fF plus a gate in about 0.1 ns
-XDRP DOUT HOLD_B VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XDRN DOUT HOLD_B VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* NOR set-reset latch on VDD holds the decision while XPB and XNB sit low
+* L 0.25, because half of it blocks the full supply in sleep; 1.5 times the L 0.15 widths keep its speed.
+XHP0 HPMID XNB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=0.58 as=1.16 pd=4.29 ps=8.58
+XHP1 HOLD HOLD_B HPMID VDD sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=0.58 pd=8.58 ps=4.29
+XHN0 HOLD XNB VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.25 ad=0.1827 as=0.3654 pd=1.55 ps=3.1
+XHN1 HOLD HOLD_B VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.25 ad=0.1827 as=0.3654 pd=1.55 ps=3.1
+XHBP0 HBPMID XPB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=0.58 as=1.16 pd=4.29 ps=8.58
+XHBP1 HOLD_B HOLD HBPMID VDD sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=0.58 pd=8.58 ps=4.29
+XHBN0 HOLD_B XPB VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.25 ad=0.1827 as=0.3654 pd=1.55 ps=3.1
+XHBN1 HOLD_B HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.25 ad=0.1827 as=0.3654 pd=1.55 ps=3.1
+
+* pin driver on VDD: 4 / 2 um at L 0.25 switches 20 fF plus a gate in about 0.1 ns
+XDRP DOUT HOLD_B VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDRN DOUT HOLD_B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends sense_amp

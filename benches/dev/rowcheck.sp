@@ -14,7 +14,10 @@ raw awake_s awake 500
 set num_threads=1
 save v(awake) v(xr.vddr) i(vret) i(vdd) v(xr.xsw.hdr_n) v(xr.xsw.ret_en)
 tran 10p 2u uic
-meas tran wake_ns trig v(awake) val=0.9 rise=1 targ v(xr.vddr) val=1.75 rise=1
+meas tran supply find v(vdd) at=10n
+let half = supply/2
+let near = supply - 0.05
+meas tran wake_ns trig v(awake) val=$&half rise=1 targ v(xr.vddr) val=$&near rise=1
 meas tran dump_fc integ i(vret) from=60n to=120n
 meas tran vddr_drop trig v(awake) val=0.9 fall=1 targ v(xr.vddr) val=0.5 fall=1
 let wake_ns = wake_ns*1e9

@@ -3,7 +3,8 @@
 
 vslice vdd_slice 0 {vdd}
 vcells vdd_cells 0 {vdd}
-XSLICE pre_n rsel_n0 rsel_n1 wsel0 wsel1 sae wen d dout bl0 blb0 bl1 blb1 vdd_slice 0 column_slice
+XSLICE pre_n rsel_n0 rsel_n1 wsel0 wsel1 sae wen iso d dout bl0 blb0 bl1 blb1 vdd_slice vdd_slice 0 column_slice
+riso iso 0 500
 
 * two columns of 16 cells, row 0 on the bench wordline
 xc0_0 bl0 blb0 wl0 vdd_cells vdd_cells 0 bitcell

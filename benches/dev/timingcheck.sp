@@ -1,5 +1,5 @@
 * Timing block check
-xt clk rden wren colsel pre_n wlen sae wen rsel_n0 rsel_n1 wsel0 wsel1 vdd 0 timing
+xt clk rden wren colsel iso pre_n wlen sae wen rsel_n0 rsel_n1 wsel0 wsel1 vdd vdd 0 timing
 vdd vdd 0 {vdd}
 vck ck_s 0 pulse(0 {vdd} 10n 100p 100p 4.9n 10n 5)
 rck ck_s clk 50
@@ -10,6 +10,7 @@ vcs cs_s 0 pwl(0 0 30.3n 0 30.4n {vdd})
 rrd rd_s rden 200
 rwr wr_s wren 200
 rcs cs_s colsel 200
+riso iso 0 200
 cpre pre_n 0 100f
 cwlen wlen 0 60f
 csae sae 0 60f
