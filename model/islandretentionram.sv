@@ -2,7 +2,9 @@
 
 `timescale 1ps / 1ps
 
-module islandretentionram (
+module islandretentionram #(
+    parameter int START_EDGES = 20000
+) (
     input  real        VDD,
     input  real        VREF,
     input  logic       CLK,
@@ -14,6 +16,7 @@ module islandretentionram (
     input  logic       SLEEP,
     input  logic       LEVEL,
     input  logic       DROWSY_EN,
+    input  logic       RET_EN,
     output logic [7:0] DOUT,
     output logic       STALL
 );
@@ -65,11 +68,15 @@ module islandretentionram (
     logic        wren;
     logic [7:0]  d;
     logic        stall;
+    logic        gen_on;
+    logic        vddp_en;
+    logic        iso;
 
-    drowsy_ctrl controller (
+    drowsy_ctrl #(.START_EDGES (START_EDGES)) controller (
         .clk (CLK), .rst_n (RST_N), .ce (CE), .we (WE), .addr (ADDR), .din (DIN),
-        .sleep (SLEEP), .drowsy_en (DROWSY_EN), .awake (awake), .rowsel (rowsel),
-        .colsel (colsel), .rden (rden), .wren (wren), .d (d), .stall (stall)
+        .sleep (SLEEP), .drowsy_en (DROWSY_EN), .ret_en (RET_EN), .awake (awake),
+        .rowsel (rowsel), .colsel (colsel), .rden (rden), .wren (wren), .d (d), .stall (stall),
+        .gen_on (gen_on), .vddp_en (vddp_en), .iso (iso)
     );
 
     always @(stall)

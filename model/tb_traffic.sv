@@ -17,13 +17,15 @@ module tb_traffic;
     logic       sleep = 1'b0;
     logic       level = 1'b0;
     logic       drowsy_en = 1'b0;
+    logic       ret_en = 1'b1;
     logic [7:0] dout;
     logic       stall;
 
-    islandretentionram dut (
+    // Start-up count of the co-simulated controller image (make rtl)
+    islandretentionram #(.START_EDGES (2)) dut (
         .VDD (vdd), .VREF (vref), .CLK (clk), .RST_N (rst_n), .CE (ce), .WE (we), .ADDR (addr),
-        .DIN (din), .SLEEP (sleep), .LEVEL (level), .DROWSY_EN (drowsy_en), .DOUT (dout),
-        .STALL (stall)
+        .DIN (din), .SLEEP (sleep), .LEVEL (level), .DROWSY_EN (drowsy_en), .RET_EN (ret_en),
+        .DOUT (dout), .STALL (stall)
     );
 
     real edge_ns [0:EDGES_MAX-1];
