@@ -19,18 +19,24 @@ CASES = [
     "logic_random_active",
     "logic_random_resets",
     "logic_random_sleep",
+    "logic_ret_sleep",
+    "logic_ret_held",
+    "logic_ret_reset",
+    "logic_random_ret",
 ]
 BENCH_SOURCES = ["benches/logic/tb_logic.sv", "benches/logic/reference.sv",
                  "model/islandretentionram.sv"]
 CONTROLLER = "rtl/drowsy_ctrl.sv"
 
 RANDOM_KEYS = ["seed", "edges", "request", "write", "reset", "sleep", "stop", "drowsy", "level"]
+# RET_EN toggles are optional in a random line, so the older cases stay as they are
+OPTIONAL_KEYS = {"ret": "0"}
 SUMMARY = ["edges", "checks", "data_checks", "reads", "writes", "stall_edges", "dropped_in_sleep",
            "resets", "near_edge_resets", "sleeps", "sleeps_on_held", "single_edge_sleeps",
-           "clock_stops", "drowsy_toggles", "level_toggles", "protocol_errors", "reset_unknowns",
-           "failures"]
+           "clock_stops", "drowsy_toggles", "level_toggles", "ret_toggles", "gen_starts",
+           "vddp_stalls", "protocol_errors", "reset_unknowns", "failures"]
 SUMMARY_LINE = re.compile(r"^(\w+) = (-?\d+)$")
-FIELDS = 9
+FIELDS = 10
 
 
 class CaseError(Exception):
@@ -66,7 +72,7 @@ def translate(path):
             settings = {}
             for arg in args:
                 key, _, value = arg.partition("=")
-                if key not in RANDOM_KEYS or not value:
+                if (key not in RANDOM_KEYS and key not in OPTIONAL_KEYS) or not value:
                     raise CaseError(f"{where}: unknown setting {arg!r}")
                 settings[key] = value
             missing = [key for key in RANDOM_KEYS if key not in settings]
@@ -75,6 +81,8 @@ def translate(path):
             values = [number(settings["seed"], 1, 2**31 - 1, where),
                       number(settings["edges"], 1, 100000, where)]
             values += [number(settings[key], 0, 1000, where) for key in RANDOM_KEYS[2:]]
+            values += [number(settings.get(key, default), 0, 1000, where)
+                       for key, default in OPTIONAL_KEYS.items()]
             lines.append(command("random", *values))
         elif op in ("reset", "repeat") and not args:
             lines.append(command(op))
@@ -84,7 +92,7 @@ def translate(path):
             lines.append(command(op, number(args[0], 0, 31, where)))
         elif op == "write" and len(args) == 2:
             lines.append(command(op, number(args[0], 0, 31, where), number(args[1], 0, 255, where)))
-        elif op in ("sleep", "drowsy", "level") and len(args) == 1:
+        elif op in ("sleep", "drowsy", "level", "ret") and len(args) == 1:
             lines.append(command(op, number(args[0], 0, 1, where)))
         elif op == "stop" and len(args) == 1:
             lines.append(command(op, number(args[0], 1, 10000000, where)))
@@ -174,7 +182,7 @@ def main():
 
     for key in ["edges", "checks", "data_checks", "reads", "writes", "stall_edges", "resets",
                 "near_edge_resets", "sleeps_on_held", "single_edge_sleeps", "clock_stops",
-                "protocol_errors"]:
+                "ret_toggles", "gen_starts", "vddp_stalls", "protocol_errors"]:
         print(f"{key} = {totals[key]}")
     print(f"reset_unknowns = {totals['reset_unknowns']}")
     print(f"failures = {totals['failures']}")

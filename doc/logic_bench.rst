@@ -7,8 +7,9 @@ drives the pins, and at every rising edge of CLK the controller is compared
 with a reference of the drowsy policy. The reference
 (``benches/logic/reference.sv``) was written from the pin table and the policy
 text of the plan, not from the RTL. It predicts STALL, the AWAKE set, whether
-the request is performed (ROWSEL, RDEN, WREN, COLSEL and D) and, from its own
-copy of the array, the word that DOUT must show. The array takes no strobe in
+the request is performed (ROWSEL, RDEN, WREN, COLSEL and D), GEN_ON with its
+start-up count, VDDP_EN and ISO, and, from its own copy of the array, the word
+that DOUT must show. The array takes no strobe in
 this build, because its timing chain starts from a fixed delay after CLK, so
 the reference has no strobe to predict.
 
@@ -44,13 +45,17 @@ or a summary line is missing. Each case's log stays in the work folder.
    * - ``resets``, ``near_edge_resets``, ``sleeps_on_held``, ``single_edge_sleeps``, ``clock_stops``
      - how often the stimulus hit each hazard
      -
+   * - ``ret_toggles``, ``gen_starts``, ``vddp_stalls``
+     - RET_EN changes, edges where the reference raised GEN_ON, and stalls
+       caused by VDDP alone
+     -
 
 What is checked
 ---------------
 
 Just after every edge the bench compares AWAKE, the controller's STALL,
-ROWSEL, RDEN and WREN with the reference, and COLSEL and D where the
-reference performs an access. The STALL pin is compared after the model's
+ROWSEL, RDEN, WREN, GEN_ON, VDDP_EN and ISO with the reference, and COLSEL and
+D where the reference performs an access. The STALL pin is compared after the model's
 ``ctrl_delay_ns``. DOUT is compared with the expected word 5 ns after every
 edge and again when the next inputs are set, after any clock stop, so a read
 must be valid within 5 ns and DOUT must hold until the next read.
@@ -64,12 +69,22 @@ reference:
   drops the rows, and ROWSEL never selects a row that is dropped at the same
   edge.
 - ROWSEL is one-hot exactly when RDEN or WREN is 1, never both.
-- At most one row is awake after an edge that saw DROWSY_EN at 1.
+- At most one row is awake after an edge that saw DROWSY_EN at 1, once the
+  generator has settled.
 - D changes only at an edge that performs a write.
+- AWAKE is all ones after every edge that saw RET_EN at 0, GEN_ON at 0, or
+  GEN_ON high at fewer than START_EDGES earlier edges, and whenever GEN_ON is
+  0 (design review, R45). The bench counts those edges itself from GEN_ON.
+- GEN_ON falls only at an edge before which AWAKE was all ones through the
+  whole cycle.
+- ROWSEL, RDEN and WREN are 0 unless VDDP_EN was 1 through the whole previous
+  cycle, and at the edge where VDDP_EN falls (R49).
+- ISO is 1 while VDDP_EN is 0 and until VDDP_EN has been 1 through a whole
+  cycle (R50, R51).
 
 At each reset, just before RST_N rises, the bench counts unknown bits of
-AWAKE, ROWSEL, COLSEL, RDEN, WREN, D and the controller's STALL, of the STALL
-pin, and of DOUT. DOUT is counted only when it was known before the reset
+AWAKE, ROWSEL, COLSEL, RDEN, WREN, D, the controller's STALL, GEN_ON, VDDP_EN
+and ISO, of the STALL pin, and of DOUT. DOUT is counted only when it was known before the reset
 fell. The controller's reset does not touch the read data, so DOUT is unknown
 from power-up until the first read.
 
@@ -90,6 +105,14 @@ first access after reset, row 0 counts as the last-accessed row, so
 DROWSY_EN rising before any access keeps row 0 awake if it is. No row wakes
 while SLEEP is 1. At the edge where SLEEP completes a held request, the rails
 stay as they are in active mode, and drowsy mode keeps only the request's row.
+
+The bench builds the model with a start-up count of 6 edges (START_EDGES),
+so that traffic meets the count often. The count holds the edges that found
+GEN_ON already high, so rows can first leave VDD at the seventh edge after
+the one that raised GEN_ON. A reset puts every row on VDD, lowers GEN_ON,
+VDDP_EN and the count, and raises ISO, so the first request after a reset
+stalls once while VDDP wakes. The same holds for the first request after
+power-up and after SLEEP falls, in every mode.
 
 An access cut by a reset that falls within 5 ns of its edge has an unknown
 result. The reference then marks the written word, or the expected DOUT, as
@@ -127,6 +150,18 @@ changes from a fixed seed.
      - 3000 edges with a reset about every 33 edges
    * - ``logic_random_sleep``
      - 3000 edges with frequent SLEEP, clock stops and mode changes
+   * - ``logic_ret_sleep``
+     - RET_EN both ways around SLEEP, asleep and awake, in drowsy and active
+       mode, with the count held by a clock stop, and a request at the edge
+       where SLEEP falls in each mode (R45, R49)
+   * - ``logic_ret_held``
+     - RET_EN falling at the edge of a held request, together with SLEEP, and
+       toggled between two edges
+   * - ``logic_ret_reset``
+     - RST_N pulsed with RET_EN at 0, at 1 after the count, inside the count
+       and in SLEEP
+   * - ``logic_random_ret``
+     - 5000 random edges with RET_EN toggled about every 70 and every 25 edges
 
 .. list-table::
    :header-rows: 1
@@ -139,15 +174,16 @@ changes from a fixed seed.
      - one edge with the last request on the pins again
    * - ``idle [N]``
      - N edges with CE at 0 (one by default)
-   * - ``sleep V``, ``drowsy V``, ``level V``
-     - set SLEEP, DROWSY_EN or LEVEL before the next edge
+   * - ``sleep V``, ``drowsy V``, ``level V``, ``ret V``
+     - set SLEEP, DROWSY_EN, LEVEL or RET_EN before the next edge
    * - ``stop NS``
      - hold CLK low for NS nanoseconds
    * - ``reset``
      - RST_N low for two edges, released between edges. The case must follow
        it with ``idle 2``
-   * - ``random seed= edges= request= write= reset= sleep= stop= drowsy= level=``
-     - random traffic. The last seven settings are chances per thousand edges
+   * - ``random seed= edges= request= write= reset= sleep= stop= drowsy= level= [ret=]``
+     - random traffic. The settings after ``edges`` are chances per thousand
+       edges, and ``ret`` (RET_EN toggles) is 0 when left out
 
 In random traffic, resets fall either 3 ns before an edge or within 0.3 ns of
 it on either side, and rise at one of four places around a later edge. Half

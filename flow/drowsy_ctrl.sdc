@@ -15,7 +15,7 @@ set_input_transition 0.1 [get_ports clk]
 # it. A min of 0 would add hold buffers that eat into the setup window at the
 # slow corner.
 set request_setup 4.0
-set request_inputs [get_ports {ce we addr[*] din[*] sleep drowsy_en}]
+set request_inputs [get_ports {ce we addr[*] din[*] sleep drowsy_en ret_en}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $request_inputs
 set_input_delay -clock clk -max [expr {$period - $request_setup}] $request_inputs
 set_input_delay -clock clk -min 0.5 $request_inputs
@@ -65,3 +65,9 @@ set_load 0.008 [get_ports colsel]
 
 # The macro's pin, an SoC flop input and about 40 um of wire
 set_load 0.010 [get_ports stall]
+
+# The generator's enable gates and about 40 um of wire
+set_load 0.010 [get_ports gen_on]
+
+# The drivers of the VDDP header and of the isolation clamps, along the array
+set_load 0.015 [get_ports {vddp_en iso}]

@@ -6,7 +6,8 @@
 // alone. The array takes no strobe in this build (its timing chain starts from
 // a fixed delay after CLK), so there is no strobe to predict.
 module drowsy_reference #(
-    parameter real ACCESS_WINDOW_NS = 5.0
+    parameter real ACCESS_WINDOW_NS = 5.0,
+    parameter int  START_EDGES = 6
 ) (
     input logic       clk,
     input logic       rst_n,
@@ -15,17 +16,24 @@ module drowsy_reference #(
     input logic [4:0] addr,
     input logic [7:0] din,
     input logic       sleep,
-    input logic       drowsy_en
+    input logic       drowsy_en,
+    input logic       ret_en
 );
 
     // Predicted state after the last edge
-    logic [15:0] awake = 16'b0;
+    logic [15:0] awake = 16'hffff;
     logic [15:0] rowsel = 16'b0;
     logic        colsel = 1'b0;
     logic        rden = 1'b0;
     logic        wren = 1'b0;
     logic [7:0]  d = 8'b0;
     logic        stall = 1'b0;
+    logic        gen_on = 1'b0;
+    logic        vddp_en = 1'b0;
+    logic        iso = 1'b1;
+
+    // Edges that found GEN_ON already high, counted up to START_EDGES
+    integer      gen_edges = 0;
 
     logic        held = 1'b0;
     logic        held_we;
@@ -49,6 +57,8 @@ module drowsy_reference #(
     integer      performed_writes = 0;
     integer      stall_edges = 0;
     integer      dropped = 0;
+    integer      gen_starts = 0;
+    integer      vddp_stalls = 0;
 
     // The last performed access, so a reset inside it can spoil its result
     realtime     access_time = -1000.0;
@@ -69,7 +79,7 @@ module drowsy_reference #(
         $display("%t  protocol error of the stimulus: %s", $realtime, what);
     endtask
 
-    // Reset: every row on VRET, no request held, STALL low
+    // Reset: every row on VDD, the generator and VDDP off, no request held
     // An access cut by the reset inside its cycle has an unknown result.
     always @(negedge rst_n) begin
         if (access_valid && $realtime - access_time < ACCESS_WINDOW_NS) begin
@@ -79,7 +89,11 @@ module drowsy_reference #(
                 dout = 8'bx;
         end
         access_valid = 1'b0;
-        awake = 16'b0;
+        awake = 16'hffff;
+        gen_on = 1'b0;
+        gen_edges = 0;
+        vddp_en = 1'b0;
+        iso = 1'b1;
         rowsel = 16'b0;
         rden = 1'b0;
         wren = 1'b0;
@@ -98,6 +112,9 @@ module drowsy_reference #(
         logic [3:0]  row;
         logic        perform;
         logic [15:0] awake_next;
+        logic        settled;
+        logic        sleep_now;
+        logic        vddp_next;
 
         edges++;
         access_valid = 1'b0;
@@ -116,6 +133,10 @@ module drowsy_reference #(
             request_addr = held ? held_addr : addr;
             request_din = held ? held_din : din;
             row = request_addr[4:1];
+
+            // Rows may leave VDD only with RET_EN high and a settled generator
+            settled = ret_en && gen_on && gen_edges >= START_EDGES;
+            sleep_now = sleep && !held;
             if (held && ce && (we != held_we || addr != held_addr || (we && din != held_din)))
                 protocol_error("new request at the edge after a stall");
 
@@ -123,18 +144,20 @@ module drowsy_reference #(
             awake_next = awake;
             stall = 1'b0;
 
-            if (sleep && !held) begin
+            if (sleep_now) begin
                 // SLEEP drops every row; a request is refused with STALL
                 awake_next = 16'b0;
                 stall = ce;
                 if (ce)
                     dropped++;
             end else begin
-                // Perform only on a row awake through the whole last cycle
+                // Perform only on a row awake, and VDDP on, through the whole last cycle
                 if (request) begin
-                    perform = awake[row];
+                    perform = awake[row] && vddp_en;
                     stall = !perform;
                     last_row = row;
+                    if (awake[row] && !vddp_en)
+                        vddp_stalls++;
                 end
 
                 // Rails: no row wakes while SLEEP is high, and drowsy mode
@@ -149,8 +172,12 @@ module drowsy_reference #(
                     awake_next = awake & row_bit(last_row);
             end
 
+            // Retention off, GEN_ON low or the start-up count running: all on VDD
+            if (!settled)
+                awake_next = 16'hffff;
+
             // Hold a stalled request for the next edge
-            if (stall && !(sleep && !held)) begin
+            if (stall && !sleep_now) begin
                 held = 1'b1;
                 held_we = request_we;
                 held_addr = request_addr;
@@ -183,6 +210,24 @@ module drowsy_reference #(
                 access_write = request_we;
                 access_addr = request_addr;
             end
+
+            // Generator: on with RET_EN, off once every row has sat on VDD a cycle
+            if (ret_en) begin
+                if (!gen_on)
+                    gen_starts++;
+                gen_edges = gen_on ? (gen_edges < START_EDGES ? gen_edges + 1 : gen_edges) : 0;
+                gen_on = 1'b1;
+            end else if (gen_on && awake == 16'hffff) begin
+                gen_on = 1'b0;
+                gen_edges = 0;
+            end else if (gen_on) begin
+                gen_edges = gen_edges < START_EDGES ? gen_edges + 1 : gen_edges;
+            end
+
+            // Periphery rail: off from the SLEEP edge, isolated until on a whole cycle
+            vddp_next = !sleep_now;
+            iso = !(vddp_en && vddp_next);
+            vddp_en = vddp_next;
 
             awake = awake_next;
         end

@@ -8,6 +8,9 @@ module tb_logic;
     localparam real DOUT_VALID_NS = 5.0;
     localparam integer MAX_PRINTED = 40;
 
+    // A short start-up count, so that traffic meets it often
+    localparam integer START_EDGES = 6;
+
     // Pins
     real        VDD = 1.8;
     real        VREF = 1.2;
@@ -20,18 +23,19 @@ module tb_logic;
     logic       SLEEP = 1'b0;
     logic       LEVEL = 1'b0;
     logic       DROWSY_EN = 1'b1;
+    logic       RET_EN = 1'b1;
     wire  [7:0] DOUT;
     wire        STALL;
 
-    islandretentionram dut (
+    islandretentionram #(.START_EDGES (START_EDGES)) dut (
         .VDD (VDD), .VREF (VREF), .CLK (CLK), .RST_N (RST_N), .CE (CE), .WE (WE),
         .ADDR (ADDR), .DIN (DIN), .SLEEP (SLEEP), .LEVEL (LEVEL), .DROWSY_EN (DROWSY_EN),
-        .DOUT (DOUT), .STALL (STALL)
+        .RET_EN (RET_EN), .DOUT (DOUT), .STALL (STALL)
     );
 
-    drowsy_reference reference (
+    drowsy_reference #(.START_EDGES (START_EDGES)) reference (
         .clk (CLK), .rst_n (RST_N), .ce (CE), .we (WE), .addr (ADDR), .din (DIN),
-        .sleep (SLEEP), .drowsy_en (DROWSY_EN)
+        .sleep (SLEEP), .drowsy_en (DROWSY_EN), .ret_en (RET_EN)
     );
 
     // Tallies
@@ -47,6 +51,7 @@ module tb_logic;
     integer single_edge_sleeps = 0;
     integer drowsy_toggles = 0;
     integer level_toggles = 0;
+    integer ret_toggles = 0;
 
     task automatic fail(input string what);
         failures++;
@@ -74,6 +79,14 @@ module tb_logic;
     logic [7:0]  d_before;
     logic        sleep_at_edge;
     logic        drowsy_at_edge;
+    logic        vddp_changed = 1'b1;
+    logic        vddp_ready;
+    logic        vddp_before;
+    logic        gen_on_before;
+    logic        gen_settled;
+    logic        awake_steady;
+    integer      gen_edges = 0;
+    integer      gen_edges_before = 0;
     realtime     edge_time = 0.0;
     realtime     fall_time = -1.0;
 
@@ -82,24 +95,41 @@ module tb_logic;
         awake_seen = dut.awake;
     end
 
-    always @(negedge RST_N)
+    always @(dut.vddp_en)
+        vddp_changed = 1'b1;
+
+    always @(negedge RST_N) begin
         fall_time = $realtime;
+        gen_edges = 0;
+    end
 
     // The rails set at an edge count from that edge, so clear the marks just after it
     always @(posedge CLK) begin
         ready_rows = dut.awake & ~awake_changed;
         awake_before = dut.awake;
+        awake_steady = awake_changed == 16'b0;
+        vddp_before = dut.vddp_en;
+        vddp_ready = dut.vddp_en === 1'b1 && !vddp_changed;
+
+        // Count the edges that find GEN_ON already high
+        gen_on_before = dut.gen_on;
+        gen_edges_before = gen_edges;
+        gen_settled = RET_EN && gen_on_before === 1'b1 && gen_edges >= START_EDGES;
+        gen_edges = gen_on_before === 1'b1 ? gen_edges + 1 : 0;
+
         d_before = dut.d;
         sleep_at_edge = SLEEP;
         drowsy_at_edge = DROWSY_EN;
         edge_time = $realtime;
         #0.05;
         awake_changed = 16'b0;
+        vddp_changed = 1'b0;
     end
 
     // Compare the controller with the reference and the policy's assertions
     task automatic check_edge();
         logic any_access;
+        logic reset_after_edge;
 
         check(dut.awake === reference.awake,
               $sformatf("AWAKE %h, reference %h", dut.awake, reference.awake));
@@ -115,6 +145,11 @@ module tb_logic;
                   $sformatf("COLSEL %b, reference %b", dut.colsel, reference.colsel));
         if (reference.wren)
             check(dut.d === reference.d, $sformatf("D %h, reference %h", dut.d, reference.d));
+        check(dut.gen_on === reference.gen_on,
+              $sformatf("GEN_ON %b, reference %b", dut.gen_on, reference.gen_on));
+        check(dut.vddp_en === reference.vddp_en && dut.iso === reference.iso,
+              $sformatf("VDDP_EN ISO %b%b, reference %b%b", dut.vddp_en, dut.iso,
+                        reference.vddp_en, reference.iso));
 
         any_access = (dut.rowsel != 16'b0) || dut.rden || dut.wren;
         check((dut.rowsel & ~ready_rows) == 16'b0,
@@ -126,8 +161,26 @@ module tb_logic;
         check((dut.rowsel & ~dut.awake) == 16'b0, "ROWSEL on a row dropped at the same edge");
         check(any_access == ($countones(dut.rowsel) == 1 && (dut.rden ^ dut.wren)),
               $sformatf("ROWSEL %h with RDEN %b WREN %b", dut.rowsel, dut.rden, dut.wren));
-        check(!(drowsy_at_edge && $countones(dut.awake) > 1),
+        reset_after_edge = !RST_N || fall_time >= edge_time;
+        check(!(drowsy_at_edge && gen_settled && !reset_after_edge && $countones(dut.awake) > 1),
               $sformatf("AWAKE %h: more than one row in drowsy mode", dut.awake));
+
+        // Rows on VDD while GEN_ON is low or the start-up count runs
+        check(gen_settled || dut.awake === 16'hffff,
+              $sformatf("AWAKE %h with RET_EN low, GEN_ON low or %0d of %0d start-up edges",
+                        dut.awake, gen_edges_before, START_EDGES));
+        check(dut.gen_on === 1'b1 || dut.awake === 16'hffff,
+              $sformatf("AWAKE %h with GEN_ON low", dut.awake));
+        check(!(gen_on_before === 1'b1 && dut.gen_on === 1'b0) || reset_after_edge
+              || (awake_before === 16'hffff && awake_steady),
+              "GEN_ON fell before every row had been on VDD for a whole cycle");
+
+        // Periphery rail treated like a row
+        check(vddp_ready || !any_access, "ROWSEL, RDEN or WREN without VDDP on through the last cycle");
+        check(!(vddp_before === 1'b1 && dut.vddp_en === 1'b0 && any_access),
+              "ROWSEL, RDEN or WREN at the edge that gates VDDP");
+        check(dut.vddp_en === 1'b1 || dut.iso === 1'b1, "ISO low with VDDP_EN low");
+        check(vddp_ready || dut.iso === 1'b1, "ISO released before VDDP was on a whole cycle");
         check(dut.d === d_before || dut.wren || !RST_N || fall_time >= edge_time,
               "D changed without a write");
     endtask
@@ -184,6 +237,9 @@ module tb_logic;
         unknown += (dut.rden === 1'bx || dut.rden === 1'bz);
         unknown += (dut.wren === 1'bx || dut.wren === 1'bz);
         unknown += (dut.stall === 1'bx || dut.stall === 1'bz);
+        unknown += (dut.gen_on === 1'bx || dut.gen_on === 1'bz);
+        unknown += (dut.vddp_en === 1'bx || dut.vddp_en === 1'bz);
+        unknown += (dut.iso === 1'bx || dut.iso === 1'bz);
         unknown += (STALL === 1'bx || STALL === 1'bz);
         if (unknown > 0)
             $display("%t  %0d outputs unknown in reset", $realtime, unknown);
@@ -272,7 +328,7 @@ module tb_logic;
                               input integer p_request, input integer p_write,
                               input integer p_reset, input integer p_sleep,
                               input integer p_stop, input integer p_drowsy,
-                              input integer p_level);
+                              input integer p_level, input integer p_ret);
         logic    new_request;
         logic    sleep_then;
         logic    held_then;
@@ -298,6 +354,10 @@ module tb_logic;
             if (chance(p_level)) begin
                 LEVEL = !LEVEL;
                 level_toggles++;
+            end
+            if (chance(p_ret)) begin
+                RET_EN = !RET_EN;
+                ret_toggles++;
             end
 
             // SLEEP, often while a request is held
@@ -445,7 +505,7 @@ module tb_logic;
         integer file;
         integer fields;
         reg [8*12-1:0] op;
-        integer a0, a1, a2, a3, a4, a5, a6, a7, a8;
+        integer a0, a1, a2, a3, a4, a5, a6, a7, a8, a9;
         logic   done;
 
         $timeformat(-9, 3, " ns", 12);
@@ -459,13 +519,13 @@ module tb_logic;
 
         done = 1'b0;
         while (!done) begin
-            fields = $fscanf(file, "%s %d %d %d %d %d %d %d %d %d\n", op,
-                             a0, a1, a2, a3, a4, a5, a6, a7, a8);
-            if (fields != 10)
+            fields = $fscanf(file, "%s %d %d %d %d %d %d %d %d %d %d\n", op,
+                             a0, a1, a2, a3, a4, a5, a6, a7, a8, a9);
+            if (fields != 11)
                 $fatal(1, "unreadable command line in %s", path);
             case (op)
                 "end":    done = 1'b1;
-                "random": run_random(a0, a1, a2, a3, a4, a5, a6, a7, a8);
+                "random": run_random(a0, a1, a2, a3, a4, a5, a6, a7, a8, a9);
                 "reset":  directed_reset();
                 "idle":   repeat (a0) directed_edge(1'b0, 1'b0, 0, 0);
                 "read":   directed_edge(1'b1, 1'b0, a0, 0);
@@ -474,6 +534,10 @@ module tb_logic;
                 "sleep":  SLEEP = a0;
                 "drowsy": DROWSY_EN = a0;
                 "level":  LEVEL = a0;
+                "ret":    begin
+                    ret_toggles += RET_EN != a0[0];
+                    RET_EN = a0[0];
+                end
                 "stop":   begin
                     stop_clock(a0);
                     check_dout();
@@ -499,6 +563,9 @@ module tb_logic;
         $display("clock_stops = %0d", clock_stops);
         $display("drowsy_toggles = %0d", drowsy_toggles);
         $display("level_toggles = %0d", level_toggles);
+        $display("ret_toggles = %0d", ret_toggles);
+        $display("gen_starts = %0d", reference.gen_starts);
+        $display("vddp_stalls = %0d", reference.vddp_stalls);
         $display("protocol_errors = %0d", reference.protocol_errors);
         $display("reset_unknowns = %0d", reset_unknowns);
         $display("failures = %0d", failures + reference.protocol_errors);
