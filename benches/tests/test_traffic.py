@@ -43,8 +43,8 @@ def test_stream_holds_the_request_pins():
     lines = stimulus.traffic_stream(schedule).splitlines()
     assert lines[0].startswith("# edge_ns RST_N CE WE")
     assert len(lines) == len(schedule.edges) + 1
-    first = schedule.edges[3]
-    fields = lines[4].split()
+    first = min(schedule.writes)
+    fields = lines[schedule.edges.index(first) + 1].split()
     assert float(fields[0]) == pytest.approx(first)
     row, column, data = schedule.writes[first]
     word = row * 2 + column
