@@ -78,9 +78,18 @@ MUTANTS = [
     ("awake_reset_zero", "reset puts every row on VRET",
      "            awake       <= 16'hffff;\n",
      "            awake       <= 16'h0000;\n"),
+    ("awake_kept_in_reset", "reset leaves the rows where they were",
+     "            awake       <= 16'hffff;\n",
+     ""),
     ("gen_on_kept_in_reset", "reset leaves GEN_ON high",
      "            gen_on      <= 1'b0;\n",
      "            gen_on      <= 1'b1;\n"),
+    ("count_kept_in_reset", "reset leaves the start-up count where it was",
+     "            start_count <= '0;\n",
+     ""),
+    ("vddp_kept_in_reset", "reset leaves VDDP_EN and ISO where they were",
+     "            vddp_en     <= 1'b0;\n            iso         <= 1'b1;\n",
+     ""),
     ("vddp_ignored", "a request is performed while VDDP is still waking",
      "assign row_ready = vddp_en & (",
      "assign row_ready = ("),
@@ -96,6 +105,8 @@ MUTANTS = [
 EQUIVALENT = {
     "last_row_on_perform_only": "no output differs: a held request is performed at the next edge, "
                                 "which sets the row before any idle cycle reads it",
+    "count_kept_in_reset": "no output differs: reset lowers GEN_ON, and every edge that finds "
+                           "GEN_ON low clears the count",
 }
 
 

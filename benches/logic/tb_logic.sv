@@ -98,6 +98,15 @@ module tb_logic;
     always @(dut.vddp_en)
         vddp_changed = 1'b1;
 
+    // Watch GEN_ON against the rails between edges too
+    // A reset lowers GEN_ON without an edge, so a controller that moved the
+    // rows to VDD only at the next edge would pass the edge checks.
+    always @(dut.awake or dut.gen_on) begin
+        #0.01;
+        if (dut.gen_on !== 1'b1 && dut.awake !== 16'hffff)
+            fail($sformatf("AWAKE %h with GEN_ON %b between edges", dut.awake, dut.gen_on));
+    end
+
     always @(negedge RST_N) begin
         fall_time = $realtime;
         gen_edges = 0;
