@@ -66,8 +66,15 @@ set_load 0.008 [get_ports colsel]
 # The macro's pin, an SoC flop input and about 40 um of wire
 set_load 0.010 [get_ports stall]
 
-# The generator's enable gates and about 40 um of wire
-set_load 0.010 [get_ports gen_on]
+# The generator's enable gates (4.1 um at L 0.25) and about 60 um of wire
+set_load 0.022 [get_ports gen_on]
 
-# The drivers of the VDDP header and of the isolation clamps, along the array
-set_load 0.015 [get_ports {vddp_en iso}]
+# The header switch's gates (6.7 um at L 0.25) and about 60 um of wire
+set_load 0.028 [get_ports vddp_en]
+
+# Every isolation clamp, with no buffer on the way
+# ISO reaches the clamps in the 16 row drivers, the 8 slices and the timing
+# block directly, about 14 um of gate at L 0.15 and 14 um at L 0.25 (about
+# 2.4 fF/um), and about 80 um of wire. It falls at the edge that performs the
+# first request after a wake, so it must meet the same budget as ROWSEL.
+set_load 0.070 [get_ports iso]
