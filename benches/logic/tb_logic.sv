@@ -103,8 +103,8 @@ module tb_logic;
     // rows to VDD only at the next edge would pass the edge checks.
     always @(dut.awake or dut.gen_on) begin
         #0.01;
-        if (dut.gen_on !== 1'b1 && dut.awake !== 16'hffff)
-            fail($sformatf("AWAKE %h with GEN_ON %b between edges", dut.awake, dut.gen_on));
+        check(dut.gen_on === 1'b1 || dut.awake === 16'hffff,
+              $sformatf("AWAKE %h with GEN_ON %b between edges", dut.awake, dut.gen_on));
     end
 
     always @(negedge RST_N) begin
