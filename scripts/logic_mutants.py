@@ -16,8 +16,8 @@ FIGURE = re.compile(r"^(failures|reset_unknowns|protocol_errors) = (\d+)$", re.M
 # name, what the slip does, text in the controller, its replacement
 MUTANTS = [
     ("r18_active_row7_drops_row0", "active mode: a request to row 7 drops row 0",
-     "awake_next = 16'hffff;",
-     "awake_next = (request && request_row == 4'd7) ? 16'hfffe : 16'hffff;"),
+     "else\n                awake_next = 16'hffff;",
+     "else\n                awake_next = (request && request_row == 4'd7) ? 16'hfffe : 16'hffff;"),
     ("r18_drowsy_idle_drops_last", "drowsy idle: the last-accessed row dropped",
      "awake_next = request ? request_onehot : (awake & last_onehot);",
      "awake_next = request ? request_onehot : 16'b0;"),
@@ -25,8 +25,8 @@ MUTANTS = [
      "assign rst_n_sync = reset_sync[1];",
      "assign rst_n_sync = reset_sync[0];"),
     ("sleep_ignores_held", "SLEEP does not wait for a held request",
-     "if (sleep && !held) begin",
-     "if (sleep) begin"),
+     "assign sleep_edge = sleep && !held;",
+     "assign sleep_edge = sleep;"),
     ("rowsel_on_stall", "ROWSEL loads the waking row at a stall edge",
      "rowsel <= perform ? request_onehot : 16'b0;",
      "rowsel <= (perform || hold_next) ? request_onehot : 16'b0;"),
