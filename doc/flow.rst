@@ -135,7 +135,7 @@ the array's timing chain starts too. The clock pin therefore gets the benches'
    * - CLK
      - 10 ns, input transition 0.1 ns
      - 100 MHz from the SoC
-   * - CE, WE, ADDR, DIN, SLEEP, DROWSY_EN
+   * - CE, WE, ADDR, DIN, SLEEP, DROWSY_EN, RET_EN
      - input delay 6.0 ns max, 0.5 ns min, driven by a buf_2
      - The macro's setup time at these pins is 4.0 ns. The SoC launches them
        from its own flops on the same edge, so they hold for 0.5 ns after
@@ -171,6 +171,18 @@ the array's timing chain starts too. The clock pin therefore gets the benches'
    * - STALL
      - 10 fF
      - the macro's pin, an SoC flop input and about 40 um of wire
+   * - GEN_ON
+     - 22 fF
+     - the generator's enable gates (4.1 um at L 0.25, about 2.4 fF/um) and
+       about 60 um of wire
+   * - VDDP_EN
+     - 28 fF
+     - the VDDP switch's gates (6.7 um at L 0.25) and about 60 um of wire
+   * - ISO
+     - 70 fF
+     - every isolation clamp with no buffer on the way (16 row drivers, 8
+       slices, ``timing`` and the VDDP switch), about 14 um of gate at L 0.15
+       and 14 um at L 0.25, and about 80 um of wire
 
 In the macro's netlist each output leaves through a kit buf_2 after the
 delayed d_cosim output, while the routed controller drives its pins from its
@@ -181,14 +193,19 @@ The flow session holds both Liberty corners with one set of port delays, so it
 repairs against the slow budget (1.31 ns). Final timing reads the SDC with
 ``CTRL_CORNER`` set, which picks each corner's own budget.
 
+ISO is held to the same budget as ROWSEL, because it falls at the edge that
+performs the first request after a wake, and the wordline and sense amplifier
+clamps must have let go before CKD1. GEN_ON and VDDP_EN have a cycle or more
+to act, but they are held to the same budget as every other output.
+
 Results
 -------
 
-The figures below come from ``make flow`` (routed layout with its extracted
-parasitics), recorded in ``doc/runs/flow_ctrl_delay.txt``. The flow took 3.3
-CPU minutes and 2.7 minutes of wall time on 2 cores. The bench
-(``signoff sim ... flow --corner tt``) printed the same figures in 4.3 CPU
-minutes and 3.5 minutes of wall time, with another run of the flow beside it.
+The figures below come from ``make flow`` at commit 25d0dd6 (routed layout
+with its extracted parasitics), recorded in ``doc/runs/flow_ctrl_delay.txt``.
+The flow took 4.7 CPU minutes and 4.7 minutes of wall time on 1 core
+(``NUM_CORES=1``). The bench (``signoff sim ... flow --corner tt --out
+build/flow_tt``) printed the same figures.
 
 .. list-table::
    :header-rows: 1
@@ -199,21 +216,21 @@ minutes and 3.5 minutes of wall time, with another run of the flow beside it.
      - fast
      - typical
    * - setup
-     - 0.052
-     - 0.371
-     - 0.370
+     - -0.472
+     - 0.227
+     - 0.118
    * - setup, from the request inputs
-     - 0.252
-     - 2.935
-     - 2.174
+     - 0.193
+     - 2.845
+     - 2.119
    * - setup, to the outputs
-     - 0.052
-     - 0.371
-     - 0.370
+     - -0.472
+     - 0.227
+     - 0.118
    * - hold
-     - 0.383
-     - 0.175
-     - 0.244
+     - 0.353
+     - 0.159
+     - 0.220
 
 Detailed route left 0 DRC violations and the last antenna check found 0, so
 ``route_violations`` is 0. The derate applied was 5.00 %.
@@ -230,48 +247,51 @@ Detailed route left 0 DRC violations and the last antenna check found 0, so
      - CKD1 hold (ns)
    * - tt
      - typical
-     - 0.660
-     - 0.502
-     - 0.6
+     - 0.912
+     - 0.521
+     - 0.7
      - 1.29
    * - ss_cold
      - slow
-     - 1.258
-     - 0.932
+     - 1.782
+     - 0.965
      - 1.3
      - 1.87
    * - ff_hot
      - fast
-     - 0.449
-     - 0.335
-     - 0.4
+     - 0.593
+     - 0.349
+     - 0.5
      - 1.02
    * - sf_hot
      - slow
-     - 1.258
-     - 0.932
-     - 1.0
+     - 1.782
+     - 0.965
+     - 1.3
      - 1.69
    * - fs_hot
      - slow
-     - 1.258
-     - 0.932
-     - 1.0
+     - 1.782
+     - 0.965
+     - 1.3
      - 1.64
 
-Every output settles within its budget at each Liberty corner. At the slow
-Liberty the tree takes 0.24 to 0.28 ns and the slowest output, D[5], a
-dfrtp_1 into 25 fF, takes 0.97 ns from clock to Q. Against CKD1 the margin is
-1.96 times at tt, 1.49 at ss_cold, 2.27 at ff_hot, 1.34 at sf_hot and 1.30
-at fs_hot, where the contract asks for 1.25.
+The slow corner misses setup on two groups of outputs, both driven by flops
+whose reset value is 1, which the kit has only as the slower ``dfstp`` set
+flops. ISO (a ``dfstp_1`` with a ``buf_12`` into its 70 fF) settles 1.782 ns
+after CLK at the slow Liberty, 0.912 ns at the typical one and 0.593 ns at the
+fast one. The sixteen AWAKE outputs (``dfstp_2``, since reset puts every row on
+VDD) settle 1.589 to 1.611 ns after CLK at the slow Liberty. Every other output
+settles by 1.296 ns (VDDP_EN), within the 1.31 ns budget. The repair after the
+tree upsized 17 cells and the repair after global route 2 more, and both
+reported setup violations left.
 
-The routed clock-to-output is under the locked ``ctrl_delay`` at ss_cold
-(by 0.04 ns) but above it at tt (0.06 ns), ff_hot (0.05 ns), sf_hot and
-fs_hot (0.26 ns), so the benches there apply a delay that is too short.
-Note that sf_hot and fs_hot follow the slow Liberty (ss at 100 C), which is
-slower than either skewed process at 70 C.
-
-The setup slack at the slow corner is 0.052 ns, on the outputs. The rest of
-the slow output path is the flop itself. A dfrtp_4 is slower than a dfrtp_1
-into these loads, and a dfxtp would drop the asynchronous reset that AWAKE
-and ROWSEL need.
+The routed clock-to-output is therefore above the locked ``ctrl_delay`` at
+every corner, by 0.21 ns at tt, 0.09 ns at ff_hot and 0.48 ns at ss_cold,
+sf_hot and fs_hot, so every bench that applies ``ctrl_delay`` at the bridges
+uses a delay that is too short for ISO and AWAKE. Note that ISO then settles
+after the CKD1 figures above at sf_hot and fs_hot. AWAKE needs a whole cycle
+before its row is accessed, so its lateness does not touch an access, but ISO
+is on the path of the first access after a wake. Note also that sf_hot and
+fs_hot follow the slow Liberty (ss at 100 C), which is slower than either
+skewed process at 70 C.

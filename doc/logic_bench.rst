@@ -50,6 +50,43 @@ or a summary line is missing. Each case's log stays in the work folder.
        caused by VDDP alone
      -
 
+Retention and periphery pins
+----------------------------
+
+The controller has one input and three outputs for retention and the gated
+periphery. The reference and the assertions below expect them to behave as
+follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - expected behaviour
+   * - RET_EN
+     - input
+     - 1 lets rows leave VDD once the generator has settled. At 0 every row
+       is kept on VDD and the generator is switched off.
+   * - GEN_ON
+     - output
+     - Rises at the first edge after the reset window that sees RET_EN at 1.
+       Falls at an edge that sees RET_EN at 0 only when AWAKE was all ones
+       through the whole cycle before it. RST_N lowers it at once.
+   * - VDDP_EN
+     - output
+     - Falls at the edge where SLEEP drops the rows and rises at the next
+       edge with SLEEP at 0. RST_N lowers it.
+   * - ISO
+     - output
+     - Rises at the edge where VDDP_EN falls, and falls one edge after
+       VDDP_EN has risen. RST_N raises it.
+
+The start-up count (START_EDGES) holds the edges that found GEN_ON already
+high. Every row stays on VDD until it reaches START_EDGES, and it restarts
+from zero whenever GEN_ON is low. A request is performed only if VDDP_EN was
+1 through the whole previous cycle, so the first request after SLEEP falls
+stalls once in every mode, with RET_EN at 0 and after a reset in SLEEP too.
+
 What is checked
 ---------------
 
@@ -73,8 +110,11 @@ reference:
   generator has settled.
 - D changes only at an edge that performs a write.
 - AWAKE is all ones after every edge that saw RET_EN at 0, GEN_ON at 0, or
-  GEN_ON high at fewer than START_EDGES earlier edges, and whenever GEN_ON is
-  0 (design review, R45). The bench counts those edges itself from GEN_ON.
+  GEN_ON high at fewer than START_EDGES earlier edges (design review, R45).
+  The bench counts those edges itself from GEN_ON.
+- AWAKE is all ones whenever GEN_ON is 0. This is also watched between
+  edges, because a reset lowers GEN_ON without an edge, and a controller that
+  moved the rows to VDD only at the next edge would pass the edge checks.
 - GEN_ON falls only at an edge before which AWAKE was all ones through the
   whole cycle.
 - ROWSEL, RDEN and WREN are 0 unless VDDP_EN was 1 through the whole previous
@@ -137,7 +177,9 @@ changes from a fixed seed.
        reset with a request held (R3, R22)
    * - ``logic_r5_sleep``
      - SLEEP raised at the edge of a held request, requests while SLEEP is 1,
-       SLEEP followed by exactly one edge and a 20 us clock stop (R5)
+       SLEEP followed by exactly one edge and a 20 us clock stop, and SLEEP
+       with DROWSY_EN rising at the edge that completes a request held by
+       VDDP in active mode (R5)
    * - ``logic_r18_rows``
      - active mode with a request to row 7 and row 0 after it, drowsy idle
        cycles before a request to the last row (R18)
@@ -196,27 +238,44 @@ a clock stop of 10 ns to 1 us.
 Figures of this build
 ---------------------
 
-``signoff sim signoff/islandretentionram.toml logic --corner tt`` on this
-build (RTL in Icarus, the model's built-in defaults) ran 12,163 edges and
-175,837 checks, of which 22,479 compared DOUT with a known word. It gave 0
-failures, 0 protocol errors and 0 unknown outputs over 127 resets (79 of them
-near an edge). SLEEP met a held request 155 times, and 113 sleeps stopped the
-clock after exactly one edge. The run took about 15 s of CPU time.
+``signoff sim signoff/islandretentionram.toml logic --corner tt --out
+build/logic_tt`` at commit c4dd558 (RTL in Icarus, the model's built-in
+defaults) ran 17,389 edges and 410,014 checks, of which 32,180 compared DOUT
+with a known word. It gave 0 failures, 0 protocol errors and 0 unknown
+outputs over 146 resets (84 of them near an edge). SLEEP met a held request
+184 times, and 195 sleeps stopped the clock after exactly one edge. RET_EN
+changed 137 times, the reference raised GEN_ON 190 times, and 108 stalls were
+caused by VDDP alone. The run took about 11 s of CPU time.
 
-Mutants and the logic fault
----------------------------
+Mutants and the logic faults
+----------------------------
 
 ``make logic-mutants`` runs the bench on copies of the controller, each with
-one slip, and records the result in ``doc/runs/logic_mutants.txt``. On this
-build it caught 16 of 17. It caught both policy bugs that passed the older
-controller testbench (design review, R18), a synchroniser with one flop and
-SLEEP that does not wait for a held request. The one miss has the
-last-accessed row follow performed requests only. No output differs, because
-a held request is performed at the next edge, which sets the row anyway. The
-same run shows that a request inside the synchroniser window is flagged
+one slip, and records the result in ``doc/runs/logic_mutants.txt``. At
+commit c4dd558 it caught 26 of 28. Both misses change no output. One has the
+last-accessed row follow performed requests only, and a held request is
+performed at the next edge, which sets the row anyway. The other leaves the
+start-up count out of the reset, and the count is cleared at the first edge
+after the reset anyway, because that edge finds GEN_ON low. The same run
+shows that a request inside the synchroniser window is flagged
 (``tests/cases/logic_flag_r22.txt``, one protocol error).
 
-The planted logic fault (``tests/faults/drowsy_idle_drop.patch``) drops
-every row in a drowsy idle cycle, the last-accessed row included. On a
-patched copy after ``make rtl``, ``signoff sim ... logic --corner tt`` gave
-2,259 failures.
+Two planted faults aim at the logic bench. Each is applied to a copy of the
+project with ``patch -p1``, followed by ``make rtl``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - fault
+     - slip
+     - logic_bench failures
+   * - ``tests/faults/drowsy_idle_drop.patch``
+     - a drowsy idle cycle drops every row, the last-accessed row included
+     - 2,830
+   * - ``tests/faults/start_count_short.patch``
+     - the start-up count is compared one edge short, so rows leave VDD one
+       edge before the count has run out
+     - 373
+
+The failures are those of ``signoff sim ... logic --corner tt`` on patched
+copies of commit c4dd558.
