@@ -170,9 +170,10 @@ CLK through 200 Ω, and load each output with a kit buffer and 10 fF.
    * - parameter
      - value
      - from
-   * - setup time of CE, WE, ADDR, DIN, SLEEP and DROWSY_EN before CLK rises
+   * - setup time of CE, WE, ADDR, DIN, SLEEP, DROWSY_EN and RET_EN before CLK rises
      - 4.0 ns
-     - controller flow, slow Liberty, 5 % derate: 0.252 ns of slack left
+     - controller flow, slow Liberty, 5 % derate: 0.193 ns of slack left
+       (``make flow`` at commit 25d0dd6)
    * - hold time after CLK rises
      - 0.5 ns
      - controller flow, both corners

@@ -295,3 +295,42 @@ before its row is accessed, so its lateness does not touch an access, but ISO
 is on the path of the first access after a wake. Note also that sf_hot and
 fs_hot follow the slow Liberty (ss at 100 C), which is slower than either
 skewed process at 70 C.
+
+Cell leakage
+------------
+
+``make ctrl-leakage`` sums the kit's ``cell_leakage_power`` of every cell in
+the routed netlist (``6_final.v`` of ``make flow``) and divides it by the
+Liberty file's supply. It stops with an error when the netlist, a Liberty file
+or a cell is missing, or when a cell has no leakage figure. You can pass other
+corners with ``--corner`` (for example ``--corner tt_100C_1v80``), and
+``make sleep-power`` prints the same lines beside the transistor figures of
+its record.
+
+On the routed netlist of commit 25d0dd6 (417 cells) it gave the following.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Liberty corner
+     - supply (V)
+     - leakage (nA)
+   * - ff_100C_1v95
+     - 1.95
+     - 3,122.9
+   * - ss_100C_1v60
+     - 1.60
+     - 2,004.8
+   * - tt_100C_1v80
+     - 1.80
+     - 380.6
+   * - tt_025C_1v80
+     - 1.80
+     - 1.18
+   * - ff_n40C_1v95
+     - 1.95
+     - 2.15
+
+Note that the hot figures are far above the controller's 200 nA share of the
+sleep budget at ff_hot. The 83 flops give about 1,555 nA of the 3,123 nA at
+ff_100C_1v95 and the 84 ``buf_2`` about 470 nA.
