@@ -1,7 +1,7 @@
 Controller flow
 ===============
 
-The drowsy controller (``rtl/drowsy_ctrl.sv``, about 60 flops) is placed and
+The drowsy controller (``rtl/drowsy_ctrl.sv``, about 80 flops) is placed and
 routed with the stock OpenROAD flow (ORFS) for sky130hd. Synthesis, floorplan,
 placement, clock tree, global and detailed route and the final report are the
 flow's own scripts, except that the clock tree is rebuilt after TritonCTS.
@@ -103,8 +103,8 @@ comes straight out of the output budget. TritonCTS puts a root buffer
 over its sink buffers, and on this block it builds two levels of
 ``clkbuf_16`` whatever its cluster settings, 0.56 to 0.65 ns at the slow
 Liberty. The step after the tree (``flow/post_cts.tcl``) therefore folds that
-tree back onto CLK, sorts the 65 sinks by x position into six bands of about
-11, and drives each band from its own ``clkbuf_16`` at the band's centre.
+tree back onto CLK, sorts the 83 sinks by x position into six bands of about
+14, and drives each band from its own ``clkbuf_16`` at the band's centre.
 Every flop is then one buffer from the pin. The log of the clock tree step
 prints the cells removed and each band's size and buffer location.
 
@@ -112,8 +112,8 @@ Note that CLK then loads the SoC's clock driver with six buffer inputs and
 their wire, 65 to 70 fF at the slow Liberty, where the TritonCTS tree
 presented one buffer.
 
-An output flop whose Q also feeds the controller's logic (AWAKE, D and
-COLSEL, 25 flops) hands those loads to a ``buf_2`` placed beside it, so the
+An output flop whose Q also feeds the controller's logic (AWAKE, D, COLSEL,
+GEN_ON and VDDP_EN, 27 flops) hands those loads to a ``buf_2`` placed beside it, so the
 flop drives its pin alone. The buffer's delay falls on internal paths, which
 have most of the period to spare. The repair after the tree runs on the
 rebuilt tree and the parted loads.
