@@ -27,7 +27,7 @@ DECK = """\
 .include {netlist}
 {includes}
 vdd vdd 0 {{vdd}}
-XSLICE pre_n rsel_n0 rsel_n1 wsel0 wsel1 sae wen d dout bl0 blb0 bl1 blb1 vdd 0 column_slice
+XSLICE pre_n rsel_n0 rsel_n1 wsel0 wsel1 sae wen iso d dout bl0 blb0 bl1 blb1 vdd vdd 0 column_slice
 
 * bitcell loads, wordlines off, data alternating along each column
 rwl wl_off 0 1k
@@ -46,6 +46,7 @@ rrsel1 rsel_n1 vdd 500
 rwsel0 wsel0 0 500
 rwsel1 wsel1 0 500
 rwen wen 0 500
+riso iso 0 500
 rd d 0 500
 vsae sae_src 0 pwl(0 0 {sae_start}n 0 {sae_end}n {{vdd}})
 rsae sae_src sae 500

@@ -15,31 +15,34 @@ LAYERS = {
     "met2.pin": (69, 16), "met2.label": (69, 5),
 }
 
-PORTS = ["PRE_N", "RSEL_N0", "RSEL_N1", "WSEL0", "WSEL1", "SAE", "WEN", "D", "DOUT",
-         "BL0", "BLB0", "BL1", "BLB1", "VDD", "VSS"]
-SUPPLIES = {"p": "VDD", "n": "VSS"}
+PORTS = ["PRE_N", "RSEL_N0", "RSEL_N1", "WSEL0", "WSEL1", "SAE", "WEN", "ISO", "D", "DOUT",
+         "BL0", "BLB0", "BL1", "BLB1", "VDDP", "VDD", "VSS"]
+RAILS = ("VDDP", "VDD", "VSS")
 
 # Every device is drawn with its diffusion bottom at y = 0 and its gate contact above the tallest one.
 TALLEST = 2.0
 GATE_CONTACT_Y = TALLEST + 0.25
 TOP_TRACK_Y = 3.3
 TRACK_PITCH = 0.46
-BOTTOM_TRACKS = {"VDD": -1.0, "VSS": -1.5}
+BOTTOM_TRACKS = {"VDD": -1.0, "VSS": -1.5, "VDDP": -2.0}
 COLUMN_PITCH = 1.0
 SAME_TYPE_GAP = 1.0
 # A change of device type leaves room for the well edge, 0.5 um from either diffusion.
 TYPE_CHANGE_GAP = 2.0
+# Wells on different rails need 1.27 um between them, so a change of well leaves 2.8 um from the last
+# diffusion column to the next tap.
+WELL_CHANGE_GAP = 2.8
 # A tap is added before any diffusion would end farther than this from the last tap.
 TAP_REACH = 12.0
 
 # Paired nets run over one shared span, so each carries the same wire.
 PAIRS = [("SBL", "SBLB"), ("DP", "DN"), ("XP", "XN"), ("XPB", "XNB"), ("HOLD", "HOLD_B"),
-         ("BL0", "BLB0"), ("BL1", "BLB1"), ("WBL", "WBLB")]
+         ("BL0", "BLB0"), ("BL1", "BLB1"), ("WBL", "WBLB"), ("HPMID", "HBPMID")]
 # A grounded shield track (SHIELD) sits on either side of every pair that the decision hangs on, and between
 # XP and XN, whose coupling the latch would have to swing twice.
 SHIELD = "|"
 TRACK_ORDER = [SHIELD, "XP", SHIELD, "XN", SHIELD, "DP", "DN", SHIELD, "XPB", "XNB", SHIELD, "SBL", "SBLB", SHIELD,
-               "SAE", "TAIL", "HOLD", "HOLD_B", "DOUT", SHIELD,
+               "SAE", "ISO", "TAIL", "HOLD", "HOLD_B", "HPMID", "HBPMID", "DOUT", SHIELD,
                "BL0", "BLB0", SHIELD, "BL1", "BLB1", SHIELD,
                "PRE_N", "RSEL_N0", "RSEL_N1", "WSEL0", "WSEL1", "WBL", "WBLB", "WEN", "D", "DB"]
 
@@ -57,14 +60,15 @@ class Slice:
         self.layers = {name: self.layout.layer(*number) for name, number in LAYERS.items()}
         self.items = []
         self.x = 0.0
-        self.last_type = None
+        self.well = "VDD"
+        self.last_domain = None
         self.last_tap = None
         self.stubs = []
         self.gate_xs = []
         self.straps = []
         self.auto_taps = True
         # Nets with a single diffusion terminal and no gate need no contact.
-        self.lone_nets = {"BLMID", "BLBMID", "HPMID", "HBPMID"}
+        self.lone_nets = {"BLMID", "BLBMID"}
 
     def rect(self, layer, x1, y1, x2, y2):
         self.top.shapes(self.layers[layer]).insert(db.Box(nm(x1), nm(y1), nm(x2), nm(y2)))
@@ -72,14 +76,26 @@ class Slice:
     def square(self, layer, x, y, size):
         self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
+    # pick the rail that ties a device's body
+    def rail(self, kind):
+        return self.well if kind == "p" else "VSS"
+
+    # place pfets that follow in a well on this rail
+    def use_well(self, rail):
+        self.well = rail
+
     # place the next column position
     def advance(self, kind):
-        if self.last_type in (None, kind):
+        domain = (kind, self.rail(kind))
+        if self.last_domain in (None, domain):
             start = self.x + SAME_TYPE_GAP
+        elif self.last_domain[0] == kind:
+            start = self.x + WELL_CHANGE_GAP
+            self.last_tap = None
         else:
             start = self.x + TYPE_CHANGE_GAP
             self.last_tap = None
-        self.last_type = kind
+        self.last_domain = domain
         return start
 
     def contact_column(self, x, y1, y2, margin):
@@ -104,8 +120,12 @@ class Slice:
     # draw one diffusion strip: columns of source and drain with a gate between each pair
     def strip(self, kind, width, length, columns, gates, name=""):
         assert len(gates) == len(columns) - 1
+        foreign = {net for net in columns if net in RAILS} - {self.rail(kind)}
+        if foreign:
+            raise SystemExit(f"column_slice: {name} touches {sorted(foreign)} in a {self.rail(kind)} body")
         reach = self.x + COLUMN_PITCH * len(gates) + TYPE_CHANGE_GAP - (self.last_tap or 0)
-        if self.auto_taps and (kind != self.last_type or self.last_tap is None or reach > TAP_REACH):
+        domain = (kind, self.rail(kind))
+        if self.auto_taps and (domain != self.last_domain or self.last_tap is None or reach > TAP_REACH):
             self.tap(kind)
         x0 = self.advance(kind)
         xs = [x0 + COLUMN_PITCH * index for index in range(len(columns))]
@@ -115,13 +135,13 @@ class Slice:
             if net in self.lone_nets:
                 continue
             low, high = self.contact_column(x, 0, width, 0.04)
-            self.terminal(x, net, low, high, upward=net not in SUPPLIES.values())
+            self.terminal(x, net, low, high, upward=net not in RAILS)
 
         for index, net in enumerate(gates):
             x = xs[index] + COLUMN_PITCH / 2
             self.gate(x, length, net)
 
-        self.items.append((kind, xs[0] - 0.145, xs[-1] + 0.145, name))
+        self.items.append((kind, xs[0] - 0.145, xs[-1] + 0.145, name, self.rail(kind)))
         self.x = xs[-1]
 
     def gate(self, x, length, net):
@@ -141,8 +161,8 @@ class Slice:
         x = self.advance(kind)
         self.rect("tap", x - 0.205, 0, x + 0.205, 1.0)
         low, high = self.contact_column(x, 0, 1.0, 0.06)
-        self.terminal(x, SUPPLIES[kind], low, high, upward=False)
-        self.items.append(("ntap" if kind == "p" else "ptap", x - 0.205, x + 0.205, "tap"))
+        self.terminal(x, self.rail(kind), low, high, upward=False)
+        self.items.append(("ntap" if kind == "p" else "ptap", x - 0.205, x + 0.205, "tap", self.rail(kind)))
         self.x = x
         self.last_tap = x
 
@@ -155,21 +175,22 @@ class Slice:
     # draw implants and wells around the placed items
     def wells(self):
         implant = {"n": "nsdm", "ptap": "psdm", "p": "psdm", "ntap": "nsdm"}
-        for index, (kind, left, right, _) in enumerate(self.items):
+        for index, (kind, left, right, _, _) in enumerate(self.items):
             before = (self.items[index - 1][2] + left) / 2 if index else left - 0.3
             after = (right + self.items[index + 1][1]) / 2 if index + 1 < len(self.items) else right + 0.3
             self.rect(implant[kind], before, -0.125, after, TALLEST + 0.125)
 
+        # one well for each run of pfets and N-taps on one rail
         wells = []
-        for kind, left, right, _ in self.items:
+        for kind, left, right, _, rail in self.items:
             if kind in ("p", "ntap"):
-                if wells and wells[-1][2] and left - wells[-1][1] < TYPE_CHANGE_GAP:
+                if wells and wells[-1][2] and wells[-1][3] == rail and left - wells[-1][1] < TYPE_CHANGE_GAP:
                     wells[-1][1] = right
                 else:
-                    wells.append([left, right, True])
+                    wells.append([left, right, True, rail])
             elif wells:
                 wells[-1][2] = False
-        for left, right, _ in wells:
+        for left, right, _, _ in wells:
             self.rect("nwell", left - 0.5, -0.5, right + 0.5, TALLEST + 0.5)
 
         self.rect("npc", min(self.gate_xs) - 0.185, GATE_CONTACT_Y - 0.1,
@@ -236,7 +257,7 @@ class Slice:
     # label each port on its track
     def pins(self):
         for net in PORTS:
-            key = (net, net not in SUPPLIES.values())
+            key = (net, net not in RAILS)
             if key not in self.spans:
                 raise SystemExit(f"column_slice: port {net} has no track")
             left, _ = self.spans[key]
@@ -259,8 +280,9 @@ def build(slice_):
     slice_.strip(p, 1.0, 0.15, ["BL0", "SBL", "BL1"], ["RSEL_N0", "RSEL_N1"], "read mux")
     slice_.strip(p, 1.0, 0.15, ["BLB0", "SBLB", "BLB1"], ["RSEL_N0", "RSEL_N1"], "read mux")
 
-    # write driver pull-ups and data inverter
-    slice_.strip(p, 0.84, 0.15, ["DB", "VDD", "WBL", "VDD", "WBLB", "VDD"], ["D", "WEN", "DB", "D", "WEN"],
+    # write driver pull-ups and data inverter on VDDP
+    slice_.use_well("VDDP")
+    slice_.strip(p, 0.84, 0.15, ["DB", "VDDP", "WBL", "VDDP", "WBLB", "VDDP"], ["D", "WEN", "DB", "D", "WEN"],
                  "write driver")
 
     # write mux
@@ -281,22 +303,22 @@ def build(slice_):
     slice_.strip(n, 1.5, 0.5, ["TAIL", "TAIL", "DP", "TAIL", "DN", "TAIL"], ["TAIL", "SBL", "SBL", "SBLB", "SBLB"],
                  "input pair")
     slice_.tap(n)
-    slice_.strip(n, 1.68, 0.15, ["XPB", "VSS"], ["XP"], "sense amp")
+    slice_.strip(n, 1.26, 0.15, ["VSS", "XPB", "VSS"], ["XP", "XP"], "sense amp")
     slice_.strip(n, 2.0, 0.3, ["DP", "XP", "DP"], ["XN", "XN"], "latch nfets")
 
-    # pfets of both halves share one well, mirrored about the latch pfets
+    # pfets of both halves share one VDDP well, mirrored about the latch pfets
     slice_.tap(p)
-    slice_.strip(p, 0.42, 0.15, ["DP", "VDD"], ["SAE"], "sense amp")
-    slice_.strip(p, 0.84, 0.15, ["XPB", "VDD"], ["XP"], "sense amp")
-    slice_.strip(p, 0.84, 0.15, ["XP", "VDD"], ["SAE"], "sense amp")
-    slice_.strip(p, 1.0, 0.3, ["XP", "VDD", "XN"], ["XN", "XP"], "latch pfets")
-    slice_.strip(p, 0.84, 0.15, ["VDD", "XN"], ["SAE"], "sense amp")
-    slice_.strip(p, 0.84, 0.15, ["VDD", "XNB"], ["XN"], "sense amp")
-    slice_.strip(p, 0.42, 0.15, ["VDD", "DN"], ["SAE"], "sense amp")
+    slice_.strip(p, 0.42, 0.15, ["DP", "VDDP"], ["SAE"], "sense amp")
+    slice_.strip(p, 1.26, 0.15, ["XPB", "VDDP"], ["XP"], "sense amp")
+    slice_.strip(p, 0.84, 0.15, ["XP", "VDDP"], ["SAE"], "sense amp")
+    slice_.strip(p, 1.0, 0.3, ["XP", "VDDP", "XN"], ["XN", "XP"], "latch pfets")
+    slice_.strip(p, 0.84, 0.15, ["VDDP", "XN"], ["SAE"], "sense amp")
+    slice_.strip(p, 1.26, 0.15, ["VDDP", "XNB"], ["XN"], "sense amp")
+    slice_.strip(p, 0.42, 0.15, ["VDDP", "DN"], ["SAE"], "sense amp")
     slice_.tap(p)
 
     slice_.strip(n, 2.0, 0.3, ["DN", "XN", "DN"], ["XP", "XP"], "latch nfets")
-    slice_.strip(n, 1.68, 0.15, ["VSS", "XNB"], ["XN"], "sense amp")
+    slice_.strip(n, 1.26, 0.15, ["VSS", "XNB", "VSS"], ["XN", "XN"], "sense amp")
     slice_.tap(n)
     slice_.strip(n, 1.5, 0.5, ["TAIL", "DN", "TAIL", "DP", "TAIL", "TAIL"], ["SBLB", "SBLB", "SBL", "SBL", "TAIL"],
                  "input pair")
@@ -304,13 +326,20 @@ def build(slice_):
     slice_.tap(n)
     slice_.auto_taps = True
 
-    # output latch and pin driver
-    slice_.strip(n, 0.84, 0.15, ["VSS", "HOLD", "VSS", "HOLD_B", "VSS"], ["XNB", "HOLD_B", "XPB", "HOLD"],
+    # isolation clamps on the latch inputs
+    slice_.strip(n, 0.42, 0.15, ["XPB", "VSS", "XNB"], ["ISO", "ISO"], "isolation")
+
+    # Output latch and pin driver on VDD. The 4 um pfets are drawn as two 2 um fingers, so the stacks'
+    # middle nodes get contacts and a track of their own.
+    slice_.strip(n, 1.26, 0.25, ["VSS", "HOLD", "VSS", "HOLD_B", "VSS"], ["XNB", "HOLD_B", "XPB", "HOLD"],
                  "output latch")
-    slice_.strip(n, 1.0, 0.15, ["DOUT", "VSS"], ["HOLD_B"], "driver")
-    slice_.strip(p, 2.0, 0.15, ["HOLD", "HPMID", "VDD", "HBPMID", "HOLD_B"], ["HOLD_B", "XNB", "XPB", "HOLD"],
+    slice_.strip(n, 2.0, 0.25, ["DOUT", "VSS"], ["HOLD_B"], "driver")
+    slice_.use_well("VDD")
+    slice_.strip(p, 2.0, 0.25, ["HOLD", "HPMID", "VDD", "HPMID", "HOLD"], ["HOLD_B", "XNB", "XNB", "HOLD_B"],
                  "output latch")
-    slice_.strip(p, 2.0, 0.15, ["VDD", "DOUT"], ["HOLD_B"], "driver")
+    slice_.strip(p, 2.0, 0.25, ["HOLD_B", "HBPMID", "VDD", "HBPMID", "HOLD_B"], ["HOLD", "XPB", "XPB", "HOLD"],
+                 "output latch")
+    slice_.strip(p, 2.0, 0.25, ["VDD", "DOUT", "VDD"], ["HOLD_B", "HOLD_B"], "driver")
 
     # tie the rails at the far end
     slice_.strap()
