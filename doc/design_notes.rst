@@ -136,6 +136,33 @@ Input pair dummies in LVS
    end dummies of the input pair have their gates on TAIL, like their
    diffusion.
 
+Drawn slice on the gated rail
+   The slice script places pfets in a well of the rail that it names, so the
+   precharge, read mux, output latch and DOUT driver sit in VDD wells and the
+   write driver and StrongARM in VDDP wells, each with its own N-tap and at
+   least 1.27 um from a well of the other rail. VDDP has its own met2 rail
+   below VSS. Devices wider than the 2 um strip (the output inverter nfets,
+   the latch and driver pfets at 4 um) are drawn as two fingers, and the
+   middle nodes of the latch's pfet stacks then need a track, because the
+   two fingers' halves would otherwise be separate nets. The slice is now
+   121.12 x 23.10 um with 367.4 fF of wiring, and the offset bench gives
+   1.216 mV (tt), 0.894 mV (ss_cold) and 1.421 mV (ff_hot).
+
+VDDP wake
+   ``benches/dev/vddp_wake.sp`` drives the macro's gated load (the schematic
+   timing block and 16 wordline drivers, eight extracted slices, wordlines
+   and bitlines as capacitors) through the schematic ``vddp_switch`` from
+   VDDP at 0 V. Run it with ``signoff sim benches/dev/extracted.toml
+   vddp_wake --corner ss_cold``.
+
+   =======  ======================================  ========  ======
+   corner   figure                                  value     limit
+   =======  ======================================  ========  ======
+   ss_cold  VDDP_EN at 50 % to VDDP at 95 % of VDD  2.19 ns   8.5 ns
+   ff_hot   switch supply current, asleep           0.093 nA  150 nA
+   ff_hot   load leakage sunk by the pull-down      0.69 nA
+   =======  ======================================  ========  ======
+
 Controller in ngspice
 ---------------------
 
