@@ -305,7 +305,8 @@ def retention_sequence(settle_us=SETTLE_US, sleep_us=40.0):
 
 
 def access_sequence(settle_us=SETTLE_US):
-    """Reads of 0x00 and 0xFF from one awake row, each after the other."""
+    """Reads of 0x00 and 0xFF from one awake row, each after the other, then reads of one
+    column right after a write of the other word to it."""
     s = Schedule(settle_us)
     reset(s)
     s.start_up()
@@ -313,6 +314,14 @@ def access_sequence(settle_us=SETTLE_US):
     s.request(3, 1, 0xFF)
     for column in (0, 1, 0, 1):
         s.request(3, column)
+
+    # read each word right after the column was written with the other one (rows on VDD)
+    s.request(4, 0, 0xFF)
+    s.request(4, 0)
+    s.request(4, 0, 0xFF)
+    s.request(3, 0)
+    s.request(3, 0, 0x00)
+    s.request(4, 0)
     s.idle()
     return s
 
