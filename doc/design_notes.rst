@@ -148,6 +148,25 @@ Drawn slice on the gated rail
    121.12 x 23.10 um with 367.4 fF of wiring, and the offset bench gives
    1.216 mV (tt), 0.894 mV (ss_cold) and 1.421 mV (ff_hot).
 
+DOUT late on reads of 0
+   With the reads right after a write of the other word to the same column,
+   the access bench at ss_cold gave 5.0 ns against 5 ns (extracted slice).
+   DOUT fell 5.05 ns after CLK on reads of 0 and rose 4.5 ns after it on reads
+   of 1. The output latch on VDD is a NOR pair at L 0.25, so HOLD_B rises
+   through two series pfets, and the drawn slice couples 8.7 fF between HOLD
+   and HOLD_B, which the rising side has to swing as well. A grounded met1
+   track between the two cut that coupling to 6.4 fF and gained nothing that
+   the bench could measure, so it was taken out. The fix is in the DOUT
+   driver: it is now a NOR of HOLD_B and XNB, so the latch input that sets a
+   0 pulls DOUT down directly, without waiting for the latch. XNB is 0 between
+   reads and in sleep (ISO clamps it), so DOUT follows the latch there and
+   holds through sleep. On a deck of the extracted slice alone at ss_cold the
+   fall from SAE went from 1.915 to 1.117 ns and the rise from 1.364 to
+   1.428 ns; the access bench now gives 4.7 ns at ss_cold with 0 bit errors
+   and a split of 138.1 mV at SAE (``signoff sim signoff/islandretentionram.toml
+   access --corner ss_cold``, extracted slice). The slice grew to
+   126.12 x 23.56 um (2971.4 um²) for the driver's two 6 um pfets.
+
 VDDP wake
    ``benches/dev/vddp_wake.sp`` drives the macro's gated load (the schematic
    timing block and 16 wordline drivers, eight extracted slices, wordlines

@@ -42,7 +42,7 @@ PAIRS = [("SBL", "SBLB"), ("DP", "DN"), ("XP", "XN"), ("XPB", "XNB"), ("HOLD", "
 # XP and XN, whose coupling the latch would have to swing twice.
 SHIELD = "|"
 TRACK_ORDER = [SHIELD, "XP", SHIELD, "XN", SHIELD, "DP", "DN", SHIELD, "XPB", "XNB", SHIELD, "SBL", "SBLB", SHIELD,
-               "SAE", "ISO", "TAIL", "HOLD", "HOLD_B", "HPMID", "HBPMID", "DOUT", SHIELD,
+               "SAE", "ISO", "TAIL", "HOLD", "HOLD_B", "HPMID", "HBPMID", "DMID", "DOUT", SHIELD,
                "BL0", "BLB0", SHIELD, "BL1", "BLB1", SHIELD,
                "PRE_N", "RSEL_N0", "RSEL_N1", "WSEL0", "WSEL1", "WBL", "WBLB", "WEN", "D", "DB"]
 
@@ -329,17 +329,18 @@ def build(slice_):
     # isolation clamps on the latch inputs
     slice_.strip(n, 0.42, 0.15, ["XPB", "VSS", "XNB"], ["ISO", "ISO"], "isolation")
 
-    # Output latch and pin driver on VDD. The 4 um pfets are drawn as two 2 um fingers, so the stacks'
+    # Output latch and pin driver on VDD. The 4 and 6 um pfets are drawn as 2 um fingers, so the stacks'
     # middle nodes get contacts and a track of their own.
     slice_.strip(n, 1.26, 0.25, ["VSS", "HOLD", "VSS", "HOLD_B", "VSS"], ["XNB", "HOLD_B", "XPB", "HOLD"],
                  "output latch")
-    slice_.strip(n, 2.0, 0.25, ["DOUT", "VSS"], ["HOLD_B"], "driver")
+    slice_.strip(n, 2.0, 0.25, ["VSS", "DOUT", "VSS"], ["HOLD_B", "XNB"], "driver")
     slice_.use_well("VDD")
     slice_.strip(p, 2.0, 0.25, ["HOLD", "HPMID", "VDD", "HPMID", "HOLD"], ["HOLD_B", "XNB", "XNB", "HOLD_B"],
                  "output latch")
     slice_.strip(p, 2.0, 0.25, ["HOLD_B", "HBPMID", "VDD", "HBPMID", "HOLD_B"], ["HOLD", "XPB", "XPB", "HOLD"],
                  "output latch")
-    slice_.strip(p, 2.0, 0.25, ["VDD", "DOUT", "VDD"], ["HOLD_B", "HOLD_B"], "driver")
+    slice_.strip(p, 2.0, 0.25, ["VDD", "DMID", "DOUT", "DMID", "VDD", "DMID", "DOUT"],
+                 ["XNB", "HOLD_B", "HOLD_B", "XNB", "XNB", "HOLD_B"], "driver")
 
     # tie the rails at the far end
     slice_.strap()

@@ -47,7 +47,13 @@ XHBP1 HOLD_B HOLD HBPMID VDD sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=0.58 
 XHBN0 HOLD_B XPB VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.25 ad=0.1827 as=0.3654 pd=1.55 ps=3.1
 XHBN1 HOLD_B HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.25 ad=0.1827 as=0.3654 pd=1.55 ps=3.1
 
-* pin driver on VDD: 4 / 2 um at L 0.25 switches 20 fF plus a gate in about 0.1 ns
-XDRP DOUT HOLD_B VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* pin driver on VDD: a NOR of HOLD_B and XNB
+* XNB pulls DOUT down directly, because HOLD_B rises through two pfets against the latch's own coupling
+* and an inverter on HOLD_B alone put DOUT's fall at 5.05 ns after CLK at ss_cold. XNB is 0 between reads
+* and in sleep, so DOUT follows HOLD_B there. The series pfets at 6 um keep the rise within 0.07 ns of
+* a single 4 um pfet, and 2 um nfets switch 20 fF plus a gate in about 0.1 ns.
+XDRPX DMID XNB VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XDRP DOUT HOLD_B DMID VDD sky130_fd_pr__pfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XDRN DOUT HOLD_B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDRNX DOUT XNB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends sense_amp
