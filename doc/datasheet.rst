@@ -60,6 +60,10 @@ Pins
      - input
      - 1 keeps only the row of the last access on VDD; 0 keeps every row on
        VDD
+   * - RET_EN
+     - input
+     - 1 runs the retention rail generator, so idle rows may sit on VRET; 0
+       powers the generator down and keeps every row on VDD
 
 Using the macro
 ---------------
@@ -97,8 +101,39 @@ request. A held request completes first. A request made while SLEEP is 1 is
 dropped and answered with STALL, and no row wakes while SLEEP is 1. Give at
 least two rising edges with SLEEP at 1 before you stop the clock, because the
 first of them can be taken by a held request. The clock may then stay low for
-as long as you like. To wake, raise the clock again with SLEEP at 0. The first
-request to each row stalls once.
+as long as you like. To wake, raise the clock again with SLEEP at 0.
+
+At that same sleep edge the macro switches off the supply of its access
+periphery (the timing block, sense amplifiers, write drivers and wordline
+drivers), and a pull-down holds that rail at 0 V through sleep. Isolation
+clamps keep the wordlines off, the bitlines precharged to VDD and the output
+latches closed, so DOUT holds the last read's data through sleep. The output
+latches, DOUT drivers, precharge, row switches and controller stay on VDD.
+
+The first request after SLEEP falls stalls once, whatever the mode, because
+the periphery is switched on at that edge. Every later request to a row on VRET
+stalls once as well. The periphery is within 5 % of VDD 2.19 ns after the
+controller switches it on at ss_cold (``benches/dev/vddp_wake.sp``,
+extracted slices), well inside the stall cycle.
+
+Retention off
+~~~~~~~~~~~~~
+
+With RET_EN at 0 every row stays on VDD, asleep or awake, and SLEEP and
+DROWSY_EN drop no row. Once every row has been on VDD for a whole cycle, the
+controller powers the generator down: its bias, amplifiers, follower and
+discharger, and the divider's current from VREF. SLEEP still switches the
+periphery off. Use this mode where the array's leakage at VDD is below the
+generator's own current, which is the case at low temperature (see the sleep
+power table below).
+
+When RET_EN rises, the generator starts, and every row stays on VDD for
+20,000 rising edges of CLK (the controller's START_EDGES). The slowest
+start-up of the generator from power-down with VDD already up is 118.2 us at
+ss_cold (``doc/runs/startup_gen_on.txt``, schematic), or 11,815 edges at
+100 MHz. A clock that stops during the count keeps the rows on VDD, which is
+safe, and the count goes on when it restarts. RET_EN can change at any edge,
+asleep or awake.
 
 Retention level
 ~~~~~~~~~~~~~~~
@@ -112,15 +147,18 @@ V_L after 4.6 us at tt and 6.9 us at ss_cold (``make dumps``, schematic,
 Reset and power-up
 ~~~~~~~~~~~~~~~~~~
 
-RST_N at 0 puts every row on VRET, drops any held request and clears STALL.
+RST_N at 0 puts every row on VDD, powers the generator down, restarts the
+start-up count, drops any held request and clears STALL.
 Hold CE at 0 while RST_N is low and at the first two rising edges after it
 rises, because the controller leaves reset through a two-flop synchroniser and
 performs nothing at those edges. A request there would be lost with STALL at 0.
 An access whose cycle RST_N cuts short has an undefined result. DOUT is
 undefined from power-up until the first read, and reset does not change it.
 
-After power-up, keep every request back until the generator has settled: at
-most 140.7 us after the supply ramp (start-up bench, ss_cold, schematic).
+After power-up and after each reset, requests are served on VDD rows at once.
+No row drops to VRET until the start-up count has run, which at 100 MHz
+(200 us) covers the generator's start-up from the supply ramp, at most
+140.7 us (start-up bench, ss_cold, schematic).
 
 Timing
 ------

@@ -165,7 +165,12 @@ DOUT late on reads of 0
    1.428 ns; the access bench now gives 4.7 ns at ss_cold with 0 bit errors
    and a split of 138.1 mV at SAE (``signoff sim signoff/islandretentionram.toml
    access --corner ss_cold``, extracted slice). The slice grew to
-   126.12 x 23.56 um (2971.4 um²) for the driver's two 6 um pfets.
+   126.12 x 23.56 um (2971.4 um²) for the driver's two 6 um pfets. The
+   driver loads XNB and not XPB, and the systematic offset rose from 1.216 to
+   1.362 mV at tt, 0.894 to 1.011 mV at ss_cold and 1.421 to 1.714 mV at
+   ff_hot against 2 mV (``signoff run signoff/column_slice.toml``,
+   extracted). A matching dummy load on XPB belongs with the slice's
+   matching work, which is still open.
 
 VDDP wake
    ``benches/dev/vddp_wake.sp`` drives the macro's gated load (the schematic
