@@ -299,6 +299,22 @@ Clock-to-output above the contract
    slowest AWAKE.
    The denser placement gained 9 ps for a CPU minute more and was not kept.
 
+Set flops at the outputs
+   With VDDP_EN, ISO and GEN_ON added, the slowest outputs settled 1.782 ns
+   after CLK (ISO) and 1.589 to 1.611 ns (the sixteen AWAKE) at the slow
+   Liberty, against 1.31 ns. Both reset high, so synthesis gave them set
+   flops (dfstp), which are about 0.3 ns slower from CLK than the kit's reset
+   flops, and ISO's buffer drives about 70 fF of clamp gates. The controller
+   now holds both inverted in reset flops, with an inverter at the pin, and
+   the flops of AWAKE and ISO stay on CLK itself instead of a band buffer.
+   That gave 1.314 ns at the slow Liberty, now with VDDP_EN the slowest and
+   a setup slack of -0.004 ns on the outputs. With the VDDP_EN and GEN_ON
+   flops on CLK as well, the slowest output settles 1.260 ns after CLK at the
+   slow Liberty, 0.665 ns at typical and 0.455 ns at the fast one, with
+   0.050 ns of setup slack, all under the controller-to-array contract's
+   1.3, 0.7 and 0.5 ns (``make flow``, ``doc/runs/flow_ctrl_delay.txt``).
+   CLK now loads the SoC with about 130 fF instead of 65 to 70 fF.
+
 Retention rail generator
 ------------------------
 

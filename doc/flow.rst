@@ -68,7 +68,9 @@ What the flow runs
    * - repair margins
      - 0.05 ns for setup and for hold, all violating endpoints
    * - clock tree
-     - TritonCTS, then six ``clkbuf_16`` from CLK (``CTRL_CLOCK_BANDS = 6``)
+     - TritonCTS, then six ``clkbuf_16`` from CLK (``CTRL_CLOCK_BANDS = 6``),
+       and the flops of AWAKE, ISO, VDDP_EN and GEN_ON on CLK itself
+       (``CTRL_DIRECT_CLOCK_OUTPUTS``)
    * - output flops
      - their logic loads behind a ``buf_2``
    * - repair after the tree
@@ -103,13 +105,18 @@ comes straight out of the output budget. TritonCTS puts a root buffer
 over its sink buffers, and on this block it builds two levels of
 ``clkbuf_16`` whatever its cluster settings, 0.56 to 0.65 ns at the slow
 Liberty. The step after the tree (``flow/post_cts.tcl``) therefore folds that
-tree back onto CLK, sorts the 83 sinks by x position into six bands of about
-14, and drives each band from its own ``clkbuf_16`` at the band's centre.
-Every flop is then one buffer from the pin. The log of the clock tree step
-prints the cells removed and each band's size and buffer location.
+tree back onto CLK, sorts the remaining sinks by x position into six bands of
+10 or 11, and drives each band from its own ``clkbuf_16`` at the band's
+centre. Every flop is then one buffer from the pin. The 19 flops behind AWAKE,
+ISO, VDDP_EN and GEN_ON are the slowest outputs, so they stay on CLK itself
+and skip the buffer's 0.24 to 0.28 ns. The step finds each of them from its
+output pin, through at most one inverter, and stops with an error if a named
+output is driven by anything else. The log of the clock tree step prints the
+cells removed, the flops on CLK and each band's size and buffer location.
 
-Note that CLK then loads the SoC's clock driver with six buffer inputs and
-their wire, 65 to 70 fF at the slow Liberty, where the TritonCTS tree
+Note that CLK then loads the SoC's clock driver with six buffer inputs, 19
+flop clock pins and their wire, 127.7 fF at the slow Liberty and 131.6 fF at
+the fast one (``doc/runs/flow_ctrl_delay.txt``), where the TritonCTS tree
 presented one buffer.
 
 An output flop whose Q also feeds the controller's logic (AWAKE, D, COLSEL,

@@ -40,10 +40,59 @@ proc ctrl_fold_clock_tree {clock_net} {
     return $removed
 }
 
+# Find the flop behind each named output
+# An output may leave its flop through one inverter, since AWAKE and ISO are
+# held inverted in reset flops. Anything else between flop and pin is an error.
+proc ctrl_output_flops {clock_net patterns} {
+    set block [ord::get_db_block]
+    set flops {}
+    foreach pattern $patterns {
+        set matched 0
+        foreach bterm [$block getBTerms] {
+            if {[$bterm getIoType] != "OUTPUT" || ![string match $pattern [$bterm getName]]} {
+                continue
+            }
+            incr matched
+            set flop [ctrl_driving_flop [$bterm getNet] $clock_net]
+            if {$flop == ""} {
+                error "output [$bterm getName] is not driven by a flop, directly or through an inverter"
+            }
+            lappend flops $flop
+        }
+        if {$matched == 0} {
+            error "no output port matches $pattern"
+        }
+    }
+    return $flops
+}
+
+proc ctrl_driving_flop {net clock_net {inverters 0}} {
+    foreach iterm [$net getITerms] {
+        if {![$iterm isOutputSignal]} {
+            continue
+        }
+        set inst [$iterm getInst]
+        foreach pin [$inst getITerms] {
+            if {[[$pin getMTerm] getName] == "CLK" && [$pin getNet] == $clock_net} {
+                return [$inst getName]
+            }
+        }
+        if {$inverters == 0 && [string match *inv_* [[$inst getMaster] getName]]} {
+            foreach pin [$inst getITerms] {
+                if {[$pin isInputSignal]} {
+                    return [ctrl_driving_flop [$pin getNet] $clock_net 1]
+                }
+            }
+        }
+    }
+    return ""
+}
+
 # Root every sink on one of a few buffers beside the sinks
 # The sinks are split into bands across the core by their x position, and each
 # band's buffer sits at the band's centre, so every flop is one buffer from CLK.
-proc ctrl_build_clock_tree {clock_net buffer_cell bands} {
+# The flops named in direct stay on CLK itself.
+proc ctrl_build_clock_tree {clock_net buffer_cell bands {direct {}}} {
 
     # Collect the flops' clock pins by x position
     set sinks {}
@@ -51,6 +100,9 @@ proc ctrl_build_clock_tree {clock_net buffer_cell bands} {
         if {[$iterm isInputSignal]} {
             if {[[$iterm getMTerm] getName] != "CLK"} {
                 error "clock net still drives [[$iterm getInst] getName], not a flop"
+            }
+            if {[lsearch -exact $direct [[$iterm getInst] getName]] >= 0} {
+                continue
             }
             set location [$iterm getAvgXY]
             lappend sinks [list [lindex $location 1] [lindex $location 2] $iterm]

@@ -55,6 +55,7 @@ export POST_CTS_TCL           = $(FLOW_SOURCE)/post_cts.tcl
 # One-level clock tree, in six bands of sinks
 export CTRL_CLOCK_TREE_TCL = $(FLOW_SOURCE)/clock_tree.tcl
 export CTRL_CLOCK_BANDS    = 6
+export CTRL_DIRECT_CLOCK_OUTPUTS = awake* iso vddp_en gen_on
 
 # Routing
 export OR_SEED = 7

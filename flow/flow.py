@@ -41,9 +41,11 @@ STA_PATTERNS = {
     "output": re.compile(rf"^output (\S+) max {NUMBER} min {NUMBER}$"),
     "group": re.compile(rf"^group (inputs|outputs) setup {NUMBER} hold {NUMBER}$"),
     "derate": re.compile(rf"^derate late {NUMBER} early {NUMBER}$"),
+    "clock_load": re.compile(rf"^clock_load_ff {NUMBER}$"),
     "done": re.compile(r"^sta done$"),
 }
-STA_KEYWORDS = ("corner", "setup_slack_ns", "hold_slack_ns", "group", "output", "derate", "sta done")
+STA_KEYWORDS = ("corner", "setup_slack_ns", "hold_slack_ns", "group", "output", "derate", "clock_load_ff",
+                "sta done")
 
 
 class ReportError(Exception):
@@ -85,7 +87,7 @@ def parse_sta(text):
         else:
             result[key] = float(match.group(1))
 
-    for key in ("corner", "setup", "hold", "derate", "done"):
+    for key in ("corner", "setup", "hold", "derate", "clock_load", "done"):
         if key not in result:
             raise ReportError(f"timing log has no {key} line")
     if not result["outputs"]:
@@ -210,6 +212,8 @@ def write_record(path, timing, cpu_minutes, wall_minutes, cores):
                         ("hold, from inputs", lambda result: result["groups"]["inputs"][1]),
                         ("hold, to outputs", lambda result: result["groups"]["outputs"][1])):
         lines.append(f"{label:<18} " + "  ".join(f"{pick(timing[corner]):16.3f}" for corner in timing))
+    lines += ["", f"{'CLK pin load (fF)':<18} " + "  ".join(f"{timing[corner]['clock_load']:16.1f}"
+                                                               for corner in timing)]
 
     lines += ["", "corner    Liberty   routed max   routed min   locked ctrl_delay   routed - locked"]
     for corner, delay in locked_delays().items():

@@ -7,7 +7,14 @@ source $::env(CTRL_CLOCK_TREE_TCL)
 set clock_net [[ord::get_db_block] findNet clk]
 puts "drowsy_ctrl clock tree: removed [ctrl_fold_clock_tree $clock_net] cells of the TritonCTS tree"
 estimate_parasitics -placement
-ctrl_build_clock_tree $clock_net sky130_fd_sc_hd__clkbuf_16 $::env(CTRL_CLOCK_BANDS)
+
+# Keep the slowest outputs' flops on CLK itself
+# A band buffer costs about 0.29 ns at the slow corner, which those outputs
+# cannot spare. Their flops then launch before the rest, which only the input
+# paths into them feel.
+set direct_flops [ctrl_output_flops $clock_net $::env(CTRL_DIRECT_CLOCK_OUTPUTS)]
+puts "drowsy_ctrl clock tree: [llength $direct_flops] output flops on CLK itself"
+ctrl_build_clock_tree $clock_net sky130_fd_sc_hd__clkbuf_16 $::env(CTRL_CLOCK_BANDS) $direct_flops
 
 # Let every output flop drive its pin alone
 ctrl_isolate_output_loads sky130_fd_sc_hd__buf_2

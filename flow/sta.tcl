@@ -33,6 +33,15 @@ foreach {group selection} [list inputs [list -from [all_inputs -no_clocks]] \
         [group_slack max {*}$selection] [group_slack min {*}$selection]]
 }
 
+# Report the load on the CLK pin, wire included
+sta::redirect_string_begin
+report_net -digits 4 clk
+set clock_net_report [sta::redirect_string_end]
+if {![regexp {Total capacitance: *(?:[0-9.]+-)?([0-9.]+)} $clock_net_report -> clock_load]} {
+    error "no capacitance in the report of net clk"
+}
+puts [format "clock_load_ff %.1f" [expr {$clock_load * 1000.0}]]
+
 # Report clock to output of every output port
 proc port_arrival {port min_max} {
     set path [find_timing_paths -to $port -path_delay $min_max]

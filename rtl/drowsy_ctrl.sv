@@ -35,6 +35,8 @@ module drowsy_ctrl #(
     logic [7:0] held_din;
     logic [3:0] last_row;
     logic [COUNT_BITS-1:0] start_count;
+    logic [15:0] asleep;
+    logic       iso_n;
 
     logic        request;
     logic        request_we;
@@ -68,6 +70,12 @@ module drowsy_ctrl #(
     end
 
     assign rst_n_sync = reset_sync[1];
+
+    // Hold AWAKE and ISO inverted
+    // Both reset high, and the kit's set flops (dfstp) are about 0.3 ns slower
+    // from CLK than its reset flops. Their registers therefore hold the inverse.
+    assign awake = ~asleep;
+    assign iso   = !iso_n;
 
     // Pick the held request over the pins
     always_comb begin
@@ -157,7 +165,7 @@ module drowsy_ctrl #(
     // Register rails, held request, supplies and STALL
     always_ff @(posedge clk or negedge rst_n_sync) begin
         if (!rst_n_sync) begin
-            awake       <= 16'hffff;
+            asleep      <= 16'b0;
             stall       <= 1'b0;
             held        <= 1'b0;
             held_we     <= 1'b0;
@@ -167,15 +175,15 @@ module drowsy_ctrl #(
             gen_on      <= 1'b0;
             start_count <= '0;
             vddp_en     <= 1'b0;
-            iso         <= 1'b1;
+            iso_n       <= 1'b0;
         end else begin
-            awake       <= awake_next;
+            asleep      <= ~awake_next;
             stall       <= stall_next;
             held        <= hold_next;
             gen_on      <= gen_on_next;
             start_count <= start_count_next;
             vddp_en     <= vddp_en_next;
-            iso         <= iso_next;
+            iso_n       <= !iso_next;
 
             // Load the pins at every edge with nothing held
             // Only a held request reads these flops, so loading them also at

@@ -20,6 +20,7 @@ group outputs setup 0.4000 hold 0.0567
 output awake[0] max 1.2500 min 1.1000
 output rowsel[3] max 1.2900 min 1.1200
 output stall max 1.0100 min 0.9300
+clock_load_ff 64.9
 derate late 1.0500 early 0.9500
 sta done
 """
@@ -52,6 +53,7 @@ def test_sta_log_reads():
     assert len(timing["outputs"]) == 3
     assert timing["groups"]["outputs"] == (0.4, 0.0567)
     assert flow.derate_pct(*timing["derate"]) == pytest.approx(5.0)
+    assert timing["clock_load"] == pytest.approx(64.9)
 
 
 @pytest.mark.parametrize("garble", [
@@ -60,6 +62,8 @@ def test_sta_log_reads():
     lambda text: text.replace("sta done\n", ""),
     lambda text: text.replace("max 1.2900", "max"),
     lambda text: text.replace("derate late 1.0500 early 0.9500\n", ""),
+    lambda text: text.replace("clock_load_ff 64.9\n", ""),
+    lambda text: text.replace("clock_load_ff 64.9", "clock_load_ff 64.9 pF"),
     lambda text: text + "corner fast\n",
     lambda text: text.replace("group outputs", "group clocks"),
     lambda text: text.replace("group inputs setup 0.1234 hold 0.3000\n", ""),
