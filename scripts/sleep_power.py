@@ -1,17 +1,18 @@
 #!/usr/bin/env python3
 """Net sleep power in both modes
 
-Reads what `signoff sim ... standby standby_off --corner ... --at temp=...` printed and
-writes the record of make sleep-power: the macro's net sleep power with retention on and
+Reads the run folders of `signoff sim ... standby standby_off --corner ... --at temp=...
+--out DIR` and writes the record of make sleep-power: the macro's net sleep power with retention on and
 off at each corner and temperature, the temperature where the two cross, and the split by
 block of every run.
 """
 import argparse
+import pathlib
 import re
 import sys
 
-LINE = re.compile(r"^(standby|standby_off) (\w+) temp=(-?[\d.]+)(?: vdd=[\d.]+)?: (.*)$")
-FIGURE = re.compile(r"^(\w+)=(\S+)$")
+FOLDER = re.compile(r"^(\w+?)_temp_(-?[\d.]+)$")
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
 BLOCKS = ["generator_na", "reference_na", "rail_switches_na", "header_na", "timing_vdd_na",
           "slices_vdd_na", "controller_na", "timing_na", "wordline_drivers_na", "slices_vddp_na",
           "load_na"]
@@ -22,26 +23,39 @@ class RecordError(Exception):
     pass
 
 
-def read_runs(text):
-    """Figures of every run, keyed by (mode, corner, temperature)."""
-    runs = {}
-    for line in text.splitlines():
-        match = LINE.match(line.strip())
-        if not match:
+def read_log(path):
+    """Figures that a run's deck printed as 'name = value', the last of each."""
+    figures = {}
+    for line in path.read_text().splitlines():
+        figure = FIGURE.match(line.strip())
+        if not figure:
             continue
-        bench, corner, temperature, rest = match.groups()
-        figures = {}
-        for item in rest.split(", "):
-            figure = FIGURE.match(item.strip())
-            if not figure:
-                raise RecordError(f"unreadable figure {item!r} in: {line.strip()}")
-            try:
-                figures[figure.group(1)] = float(figure.group(2))
-            except ValueError:
-                raise RecordError(f"{figure.group(1)} is not a number in: {line.strip()}") from None
-        runs[(MODES[bench], corner, float(temperature))] = figures
-    if not runs:
-        raise RecordError("no standby or standby_off run in the input")
+        try:
+            figures[figure.group(1)] = float(figure.group(2))
+        except ValueError:
+            raise RecordError(f"{figure.group(1)} is not a number in {path}: {line.strip()}") from None
+    if not figures:
+        raise RecordError(f"{path} holds no figure")
+    return figures
+
+
+def read_runs(out_dir):
+    """Figures of every run under OUT/spec, keyed by (mode, corner, temperature)."""
+    runs = {}
+    for bench, mode in MODES.items():
+        bench_dir = pathlib.Path(out_dir) / "spec" / bench
+        if not bench_dir.is_dir():
+            raise RecordError(f"no {bench} runs in {bench_dir}")
+        for run_dir in sorted(bench_dir.iterdir()):
+            if not run_dir.is_dir():
+                continue
+            match = FOLDER.match(run_dir.name)
+            if not match:
+                raise RecordError(f"run folder {run_dir} is not CORNER_temp_T")
+            log = run_dir / "run.log"
+            if not log.is_file():
+                raise RecordError(f"{log} is missing")
+            runs[(mode, match.group(1), float(match.group(2)))] = read_log(log)
     return runs
 
 
@@ -93,11 +107,10 @@ def record(runs):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("runs", help="what signoff sim printed")
+    parser.add_argument("out", help="the --out folder of signoff sim")
     arguments = parser.parse_args(argv)
     try:
-        with open(arguments.runs) as handle:
-            print(record(read_runs(handle.read())), end="")
+        print(record(read_runs(arguments.out)), end="")
     except (OSError, RecordError) as error:
         print(f"sleep_power: {error}", file=sys.stderr)
         return 1

@@ -11,66 +11,80 @@ import sleep_power  # noqa: E402
 BLOCKS = {name: 1.0 for name in sleep_power.BLOCKS}
 
 
-def line(bench, corner, temperature, power, total=100.0):
+def write_run(out, bench, corner, temperature, power, total=100.0):
+    run_dir = out / "spec" / bench / f"{corner}_temp_{temperature:.1f}"
+    run_dir.mkdir(parents=True)
     figures = dict(BLOCKS, total_na=total, power_nw=power)
-    text = ", ".join(f"{name}={value:g}" for name, value in figures.items())
-    return f"{bench} {corner} temp={temperature:.1f}: {text}"
+    text = "\n".join(f"{name} = {value:g}" for name, value in figures.items())
+    (run_dir / "run.log").write_text(f"Circuit: * standby\n{text}\n")
 
 
-def runs_text(on, off, corner="tt"):
-    lines = [line("standby", corner, t, p) for t, p in on]
-    lines += [line("standby_off", corner, t, p) for t, p in off]
-    return "\n".join(["== some progress line"] + lines) + "\n"
+def runs_dir(out, on, off, corner="tt"):
+    for temperature, power in on:
+        write_run(out, "standby", corner, temperature, power)
+    for temperature, power in off:
+        write_run(out, "standby_off", corner, temperature, power)
+    return out
 
 
-def test_crossing_is_interpolated():
+def test_crossing_is_interpolated(tmp_path):
     print("retention on costs 100 nW flat, off grows from 20 to 220 nW: cross at 40 C")
-    text = runs_text([(0, 100), (27, 100), (70, 100)], [(0, 20), (27, 74), (70, 160)])
-    record = sleep_power.record(sleep_power.read_runs(text))
+    out = runs_dir(tmp_path, [(0, 100), (27, 100), (70, 100)], [(0, 20), (27, 74), (70, 160)])
+    record = sleep_power.record(sleep_power.read_runs(out))
     assert "the modes cross near 40 C; retention off costs less below it, retention on above it" in record
     assert "tt            0            100.0              20.0  off" in record
 
 
-def test_crossing_in_the_other_direction():
+def test_crossing_in_the_other_direction(tmp_path):
     print("retention on cheaper when cold, off when hot")
-    text = runs_text([(0, 10), (27, 60), (70, 200)], [(0, 50), (27, 50), (70, 50)])
-    record = sleep_power.record(sleep_power.read_runs(text))
+    out = runs_dir(tmp_path, [(0, 10), (27, 60), (70, 200)], [(0, 50), (27, 50), (70, 50)])
+    record = sleep_power.record(sleep_power.read_runs(out))
     assert "the modes cross near 22 C; retention on costs less below it, retention off above it" in record
 
 
 @pytest.mark.parametrize("order", [(300, 20), (20, 300)])
-def test_no_crossing(order):
+def test_no_crossing(tmp_path, order):
     print(f"one mode cheaper everywhere, on={order[0]} off={order[1]}")
     on = [(t, order[0]) for t in (0, 27, 70)]
     off = [(t, order[1]) for t in (0, 27, 70)]
-    record = sleep_power.record(sleep_power.read_runs(runs_text(on, off)))
+    record = sleep_power.record(sleep_power.read_runs(runs_dir(tmp_path, on, off)))
     mode = "off" if order[0] > order[1] else "on"
     assert f"tt: retention {mode} costs less at every temperature run" in record
 
 
-def test_missing_mode_fails():
+def test_missing_mode_fails(tmp_path):
     print("a corner run in one mode only")
-    text = runs_text([(0, 100), (27, 100)], [(0, 20)])
+    out = runs_dir(tmp_path, [(0, 100), (27, 100)], [(0, 20)])
     with pytest.raises(sleep_power.RecordError):
-        sleep_power.record(sleep_power.read_runs(text))
+        sleep_power.record(sleep_power.read_runs(out))
 
 
-def test_garbled_figure_fails():
+def test_garbled_figure_fails(tmp_path):
     print("a figure that is not a number")
-    text = runs_text([(0, 100)], [(0, 20)]).replace("power_nw=100", "power_nw=abc")
+    out = runs_dir(tmp_path, [(0, 100)], [(0, 20)])
+    log = out / "spec" / "standby" / "tt_temp_0.0" / "run.log"
+    log.write_text(log.read_text().replace("power_nw = 100", "power_nw = abc"))
     with pytest.raises(sleep_power.RecordError):
-        sleep_power.read_runs(text)
+        sleep_power.read_runs(out)
 
 
-def test_missing_block_fails():
+def test_missing_block_fails(tmp_path):
     print("a run without the header's current")
-    text = runs_text([(0, 100)], [(0, 20)]).replace("header_na=1, ", "")
+    out = runs_dir(tmp_path, [(0, 100)], [(0, 20)])
+    log = out / "spec" / "standby_off" / "tt_temp_0.0" / "run.log"
+    log.write_text(log.read_text().replace("header_na = 1\n", ""))
     with pytest.raises(sleep_power.RecordError):
-        sleep_power.record(sleep_power.read_runs(text))
+        sleep_power.record(sleep_power.read_runs(out))
 
 
 def test_empty_input_fails(tmp_path):
     print("no run at all")
-    path = tmp_path / "runs.txt"
-    path.write_text("signoff sim: nothing ran\n")
-    assert sleep_power.main([str(path)]) == 1
+    assert sleep_power.main([str(tmp_path)]) == 1
+
+
+def test_crashed_run_fails(tmp_path):
+    print("a run folder whose deck printed nothing")
+    out = runs_dir(tmp_path, [(0, 100)], [(0, 20)])
+    (out / "spec" / "standby" / "tt_temp_0.0" / "run.log").write_text("Error: no convergence\n")
+    with pytest.raises(sleep_power.RecordError):
+        sleep_power.read_runs(out)
