@@ -181,7 +181,7 @@ CLK is high, so CLK must stay high for at least 3.5 ns. ``make clk-high`` read
      - limit
    * - read access, CLK to DOUT
      - 2.98 ns
-     - 4.49 ns
+     - 4.7 ns
      - 2.27 ns
      - 3.76 ns
      - 3.72 ns
@@ -194,10 +194,14 @@ CLK is high, so CLK must stay high for at least 3.5 ns. ``make clk-high`` read
      - 13.8 ns
      - 20 ns
 
-Read access comes from the access bench on the extracted slice: ss_cold from
-the CI run, the other corners from ``signoff sim ... access --corner NAME`` on
-the build before the reset synchroniser and the 4.0 ns input setup (design
-review, R13 SAE), which were not run again on this build.
+Read access comes from the access bench on the extracted slice. The ss_cold
+figure is from ``signoff sim signoff/islandretentionram.toml access --corner
+ss_cold`` on this build, whose bench also reads each word right after a write
+of the other word to the same column. The other corners are from the same
+command on the build before the reset synchroniser, the 4.0 ns input setup,
+the gated periphery and the NOR output driver, and were not run again.
+The column slice is extracted with the metal at its nominal thickness and
+spacing, capacitance only.
 The wake read is the worst woken row of the retention bench (CI run,
 extracted). The benches present the inputs 4.0 ns before the rising edge of
 CLK through 200 Ω, and load each output with a kit buffer and 10 fF.
@@ -210,8 +214,8 @@ CLK through 200 Ω, and load each output with a kit buffer and 10 fF.
      - from
    * - setup time of CE, WE, ADDR, DIN, SLEEP, DROWSY_EN and RET_EN before CLK rises
      - 4.0 ns
-     - controller flow, slow Liberty, 5 % derate: 0.193 ns of slack left
-       (``make flow`` at commit 25d0dd6)
+     - controller flow, slow Liberty, 5 % derate: 0.379 ns of slack left
+       (``make flow``, ``doc/runs/flow_ctrl_delay.txt``)
    * - hold time after CLK rises
      - 0.5 ns
      - controller flow, both corners
@@ -219,16 +223,17 @@ CLK through 200 Ω, and load each output with a kit buffer and 10 fF.
      - at least 3.5 ns
      - ``make clk-high`` at ss_cold, extracted
    * - CLK pin load
-     - 65 to 70 fF
-     - six clock buffers of the routed controller and their wire
+     - 127.7 fF (slow Liberty) to 131.6 fF (fast)
+     - six clock buffers and 19 output flops of the routed controller, and
+       their wire
    * - RST_N release
      - CE at 0 for two rising edges
      - two-flop synchroniser
 
 The controller is placed and routed with the kit's OpenROAD flow
 (``make flow``, see the controller flow guide ``doc/flow.rst``). Its outputs
-settle at most 1.258 ns after CLK at the slow Liberty, 0.660 ns at typical and
-0.449 ns at the fast one (``doc/runs/flow_ctrl_delay.txt``, routed with
+settle at most 1.260 ns after CLK at the slow Liberty, 0.665 ns at typical and
+0.455 ns at the fast one (``doc/runs/flow_ctrl_delay.txt``, routed with
 extracted parasitics). The array's wordline delay waits for them with at least
 1.30 times that margin at every corner. With those routed delays at the
 controller's outputs the function bench reads 0 bit errors at every corner
@@ -374,14 +379,126 @@ against extracted):
 
 .. image:: leakage_temp.png
 
-Standby current
----------------
+Sleep current and power
+-----------------------
 
-With every row on V_L and the clock stopped, the whole macro draws 350.8 nA
-at tt and 27 °C, 69.9 nA of it from VREF (standby bench, CI run, extracted;
-limit 600 nA). At 70 °C it draws 675 nA at tt (``make crossings``, schematic),
-because the array's leakage at VDD-side devices grows, and the specification
-gives no limit there.
+Asleep with the clock stopped, the macro draws from VDD and VREF. The standby
+bench feeds each block from its own source and prints the current by block.
+The figures below come from ``signoff sim signoff/islandretentionram.toml
+standby --corner tt,ff_hot`` (extracted column slices, schematic array,
+periphery and generator), with every row on V_L and RET_EN at 1. The
+specification's limit is 600 nA at tt and 27 °C.
+
+.. list-table:: Sleep current by block, RET_EN = 1 (nA)
+   :header-rows: 1
+
+   * - block
+     - tt, 1.8 V, 27 °C
+     - ff_hot, 1.98 V, 70 °C
+   * - generator, from VDD
+     - 252.7
+     - 493.8
+   * - divider and bias, from VREF
+     - 69.9
+     - 83.1
+   * - rail switches and their drive, array rails
+     - 1.71
+     - 2.96
+   * - column slices on VDD (precharge, output latch, DOUT driver)
+     - 1.52
+     - 3.43
+   * - column slices on VDDP (sense amplifier, write driver)
+     - -1.14
+     - -1.28
+   * - timing block on VDDP
+     - -0.11
+     - 1.43
+   * - wordline drivers on VDDP
+     - -0.01
+     - -0.02
+   * - periphery header, off
+     - 0.03
+     - 0.09
+   * - controller's output buffers
+     - 0.40
+     - 3.01
+   * - whole macro
+     - 326.3
+     - 586.4
+
+A negative figure is current that a block returns into its source, through
+junctions to a rail held by another block. The gated periphery rail VDDP sits
+at 1 uV at tt and 0.06 uV at ff_hot, and DOUT stays within 0.02 uV of its rail
+through sleep. The benches run the controller as a logic model with the kit's
+buffers at its outputs, so the controller's own cells are not in these
+figures. The kit's Liberty gives the routed controller 1.13 nA at
+tt_025C_1v80 and 2,909.9 nA at ff_100C_1v95 (``make ctrl-leakage``), the
+largest part of the sleep current at a fast, hot corner.
+
+Choosing the mode
+~~~~~~~~~~~~~~~~~
+
+With RET_EN at 0 the generator is powered down and every row leaks at VDD.
+The net sleep power of both modes, VDD times its current plus VREF times its
+current, is given below at every corner and at 0, 27 and 70 °C (``make
+sleep-power``, ``doc/runs/sleep_power.txt``, extracted column slices,
+schematic array, periphery and generator; the controller's cells are not
+included).
+
+.. list-table:: Net sleep power (nW)
+   :header-rows: 1
+
+   * - corner
+     - RET_EN = 1, 0 °C
+     - RET_EN = 0, 0 °C
+     - RET_EN = 1, 27 °C
+     - RET_EN = 0, 27 °C
+     - RET_EN = 1, 70 °C
+     - RET_EN = 0, 70 °C
+   * - tt, 1.8 V
+     - 488.5
+     - 8.5
+     - 545.4
+     - 13.4
+     - 676.4
+     - 109.4
+   * - ss, 1.62 V
+     - 361.4
+     - 6.0
+     - 393.8
+     - 5.7
+     - 466.2
+     - 13.6
+   * - ff, 1.98 V
+     - 702.7
+     - 27.4
+     - 811.8
+     - 117.5
+     - 1,096.3
+     - 1,018.8
+   * - sf, 1.62 V
+     - 534.4
+     - 6.1
+     - 627.8
+     - 6.8
+     - 823.9
+     - 18.5
+   * - fs, 1.62 V
+     - 390.3
+     - 29.9
+     - 422.8
+     - 139.9
+     - 512.5
+     - 1,076.0
+
+Retention off costs less at every corner and temperature run, except fs at
+70 °C. At fs the modes cross near 41 °C, and at ff the two come within 8 %
+at 70 °C. The generator draws 175 to 494 nA wherever it runs. With RET_EN at
+0 the whole macro draws 4 to 87 nA up to 27 °C and 8 to 664 nA at 70 °C, most
+of it the array's leakage at VDD. You should therefore sleep with RET_EN at
+0, and set it to 1 only when the die is known to be above about 40 °C on
+fast-nfet silicon. The rows then stay on VDD, and a
+wake from sleep costs one stall cycle as in the other mode.
 
 Energy
 ------
@@ -481,8 +598,8 @@ Layout
 
 The column slice (two columns: precharge and equalize, the 2:1 mux, a
 StrongARM sense amplifier with a common-centroid input pair, and the write
-driver) is drawn by ``layout/column_slice.py``. It measures 107.32 × 21.22 um,
-2277.3 um², and passes the kit's KLayout DRC, Magic's full DRC and Netgen LVS
+driver) is drawn by ``layout/column_slice.py``. It measures 126.12 × 23.56 um,
+2971.4 um², and passes the kit's KLayout DRC, Magic's full DRC and Netgen LVS
 (``signoff run signoff/column_slice.toml``). The array, row periphery, timing
 and generator are not drawn.
 
