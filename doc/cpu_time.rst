@@ -165,6 +165,49 @@ effect (the tt figures equal the old deck's to the last digit).
      - unchanged
      -
 
+Runs of the gated periphery and retention-off build
+---------------------------------------------------
+
+The function bench now switches RET_EN both ways with rows written, pulses
+RST_N with RET_EN at 0 and reads at the edge where SLEEP falls, and the
+access bench reads each word right after a write to the same column. The
+times below are the wall times of one-thread runs made on 2026-12-25 with
+five to seven other runs beside them on the 8-core machine, so they stand in
+for CPU time to about 10 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - runs in CI
+     - time a run
+     - figures
+   * - function
+     - 5
+     - 11.6 min at tt
+     - 0 bit errors, lowest bitline 13.5 mV under VDD
+   * - retention
+     - 5
+     - 22.9 min at tt
+     - 0 bit errors, rail error 3.49 mV, wake read 13.14 ns
+   * - access
+     - 1 (ss_cold)
+     - 3.9 min at ss_cold
+     - 4.7 ns
+   * - standby
+     - 1 (tt)
+     - 2.6 min at tt and at ff_hot
+     - 326.3 and 586.4 nA
+   * - standby_off (``make sleep-power`` only)
+     - 0
+     - 1.0 min at tt
+     - 7.4 nA at tt
+
+The function bench's time doubled with its new sequences, about 30 CPU
+minutes more over its five corners in CI, so the whole of CI is expected
+near 215 CPU minutes against the budget of 200 until a clean-clone run
+measures it (``ci_time``).
+
 Whole run
 ---------
 

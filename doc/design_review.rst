@@ -380,3 +380,202 @@ schematic runs named in each row.
        and the generator.
      - ``make pytest``; ``make check-generated``; aging bench at tt
        (``pfets_shifted = 71``, each moved 30 mV).
+
+Review of the signed build
+--------------------------
+
+The build signed on both configurations was reviewed from a clean clone, and
+the periphery gating added after it was reviewed again by hand calculation on
+the netlists and recorded figures. The rows below give what this build does
+about each finding. A finding whose fix is not built yet names the row of
+``signoff/pending`` that keeps it open, and that row is printed by every CI
+run. Figures are from the runs named in each row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - id
+     - failing case
+     - fix
+     - test or run
+   * - R25
+     - The drawn slice is about 18 times the column pitch, so the extracted
+       figures belong to a layout that can't be assembled.
+     - Not built yet. The slice was redrawn for the gated rail (121.12 × 23.10
+       um) and is still one row of devices.
+     - Open as ``core_to_pitch`` (the bitcell, row driver and core
+       configurations).
+   * - R26, R27
+     - The sense amplifier's dummies and latch devices are not placed for
+       matching, and the systematic offset uses most of its limit.
+     - Not built yet. The redrawn slice reads a systematic offset of 1.216 mV
+       at tt, 0.894 mV at ss_cold and 1.421 mV at ff_hot (``signoff run
+       signoff/column_slice.toml``, extracted).
+     - Open as ``slice_matching``.
+   * - R28
+     - Bitline neighbours are lopsided and no bench discharges the neighbour
+       column.
+     - Not built yet (mirrored strips in the slice drawn to pitch).
+     - Open as ``slice_matching``.
+   * - R29
+     - The design configurations list the periphery as schematic, so ``make
+       crossings`` read the schematic slice's offset.
+     - Not built yet. The ``crossings`` row now says its offset figure is the
+       schematic slice's.
+     - Open as ``design_configs``.
+   * - R30
+     - The generator draws about 60 times the array leakage that it saves at
+       tt, and nothing powers it down.
+     - RET_EN = 0 keeps every row on VDD and lowers GEN_ON, which powers the
+       generator down. The net sleep power in both modes, and the temperature
+       where they cross, is in the datasheet. The bias sink sized to the
+       measured push is the generator's second cut, not built yet.
+     - Standby bench by block (326.3 nA at tt, of which the generator 252.7 nA
+       and VREF 69.9 nA, ``signoff sim signoff/islandretentionram.toml standby
+       --corner tt``, extracted slices). ``make sleep-power``
+       (``doc/runs/sleep_power.txt``). Function bench switching RET_EN both
+       ways (0 bit errors, 0 stall errors, DOUT unchanged, VDDP never on at a
+       wake, lowest bitline 13.5 mV under VDD at tt, ``signoff sim
+       signoff/islandretentionram.toml function --corner tt``, extracted
+       slices; all five corners in the CI run). The sink and the 200 nA target
+       are open as ``generator_second_cut``.
+   * - R31, R32, R33, R42
+     - The discharger's rest current, its loop below 0.5 uA, the main loop's DC
+       gain at the clamp floor, and a slow start-up with the sink sized to the
+       push.
+     - Not built yet (the generator's second cut).
+     - Open as ``generator_second_cut`` and ``discharger_design``.
+   * - R34
+     - Read stability and write margin are never run with mismatch.
+     - Not built yet.
+     - Open as ``margins``.
+   * - R35
+     - The model's agreement compares it with the runs that built it.
+     - Not built yet.
+     - Open as ``model``.
+   * - R36, R37, R43
+     - The request's setup time, the hand-built clock tree and the wordline
+       strobe.
+     - The flow uses the stock tree. The decoded look-up and the strobe are not
+       built yet.
+     - Open as ``flow`` and ``setup_time``.
+   * - R38
+     - DOUT is not counted after reset, and the last row after reset is not
+       tested.
+     - Not built yet.
+     - Open as ``logic_reset``.
+   * - R39
+     - The output latch started metastable in the leakage deck, and no bench
+       timed a read right after a write to the same column.
+     - The leakage deck starts every output latch at 0. The access bench reads
+       each word right after the other word was written to the same column.
+     - Leakage bench. Access bench at ss_cold (4.7 ns with 0 bit errors and a
+       138.1 mV split at SAE, ``signoff sim ... access --corner ss_cold``,
+       extracted slices). The neighbour column in ``core_access`` is open as
+       ``core_to_pitch``.
+   * - R40
+     - The extraction is at nominal metal only, the common-centroid claim is
+       not checked, and CI did not check its tools.
+     - ``.ci/run`` checks ``patch``, the klayout module and d_cosim before
+       anything runs. The datasheet says the slice is extracted at nominal
+       metal.
+     - ``.ci/run``. The high-cap access run and the placement test are open as
+       ``slice_matching``.
+   * - R44
+     - The second phase adds 40 to 55 CPU minutes to CI.
+     - Each new bench has a measured CPU line in ``doc/cpu_time.rst``.
+     - ``doc/cpu_time.rst``; the clean-clone CI run in ``ci_time``.
+   * - R45
+     - With RET_EN = 0 a reset put every row on a floating VRET.
+     - RST_N puts every row on VDD, lowers GEN_ON and restarts the start-up
+       count. No row drops while GEN_ON is low or the count runs.
+     - Logic bench assertion through resets (``make logic``: 17,389 edges and
+       410,014 checks with 0 failures, 137 RET_EN changes, 190 generator
+       start-ups, 146 resets and 108 VDDP stalls; the planted fault that drops
+       rows before the count ends is caught in the CI run). Function bench:
+       writes, RET_EN = 0, RST_N pulsed, reads back (0 bit errors, 0 stall
+       errors, DOUT unchanged, VDDP never on at a wake, lowest bitline 13.5 mV
+       under VDD at tt, ``signoff sim signoff/islandretentionram.toml function
+       --corner tt``, extracted slices; all five corners in the CI run).
+   * - R46
+     - AGE_TICK sampled by CLK loses most ticks, and a reset would lower an
+       aged part's level.
+     - Not built yet (the lifetime level).
+     - Open as ``lifetime``.
+   * - R47
+     - The 15,000 um² area target can't hold.
+     - Not built yet.
+     - Open as ``area``.
+   * - R48
+     - The standby figure hides which block draws the sleep current.
+     - The standby bench feeds each block through its own ammeter and prints
+       the split.
+     - Standby bench at every corner it runs, and ``make sleep-power`` at five
+       corners and three temperatures.
+   * - R49
+     - With every row on VDD through sleep, a request at the edge where SLEEP
+       falls was performed on an unpowered periphery.
+     - A request is performed only if VDDP's enable was on through the whole
+       previous cycle, so the first request after SLEEP falls stalls once in
+       every mode.
+     - Logic bench assertion (``make logic``: 17,389 edges and 410,014 checks
+       with 0 failures, 137 RET_EN changes, 190 generator start-ups, 146 resets
+       and 108 VDDP stalls; the planted fault that drops rows before the count
+       ends is caught in the CI run). Function bench reads at the edge where
+       SLEEP falls with RET_EN = 0 (0 bit errors, 0 stall errors, DOUT
+       unchanged, VDDP never on at a wake, lowest bitline 13.5 mV under VDD at
+       tt, ``signoff sim signoff/islandretentionram.toml function --corner
+       tt``, extracted slices; all five corners in the CI run). VDDP wake deck:
+       VDDP within 5 % of VDD 2.19 ns after VDDP_EN at ss_cold
+       (``benches/dev/vddp_wake.sp``, extracted slices), against 8.5 ns.
+       Retention bench from VDDP at 0 V (0 bit errors, rail error 3.49 mV, wake
+       read 13.14 ns, lowest bitline 0.64 mV under VDD at tt, ``signoff sim ...
+       retention --corner tt``, extracted slices; all five corners in the CI
+       run).
+   * - R50
+     - An output latch on VDD fed VDDP backwards through its driver, and an
+       undefined DOUT woke the latch at random.
+     - The latch and the DOUT driver sit on VDD, and ISO forces their inputs to
+       0 from the sleep edge until VDDP is good. DOUT holds through sleep.
+     - Standby bench: DOUT within 50 mV of its rail and the output loads' own
+       supply (586.4 nA at ff_hot 1.98 V, header 0.09 nA, DOUT within 0.02 uV
+       of its rail, the output loads' own supply 0.58 nA, the PRE_N driver's
+       peak 1.05 nA, ``signoff sim ... standby --corner ff_hot``). Function
+       bench: DOUT unchanged from SLEEP to the first read with all ones and all
+       zeros (0 bit errors, 0 stall errors, DOUT unchanged, VDDP never on at a
+       wake, lowest bitline 13.5 mV under VDD at tt, ``signoff sim
+       signoff/islandretentionram.toml function --corner tt``, extracted
+       slices; all five corners in the CI run).
+   * - R51
+     - A VDD-side PRE_N inverter fed by a VDDP gate turned the precharge off in
+       sleep.
+     - ISO forces PRE_N to 0 at a VDD gate, so the precharge stays on. Every
+       crossing from VDDP to VDD has its clamp (WL 0, PRE_N 0, latch inputs 0,
+       WSEL 0).
+     - Function bench: lowest bitline in sleep (0 bit errors, 0 stall errors,
+       DOUT unchanged, VDDP never on at a wake, lowest bitline 13.5 mV under
+       VDD at tt, ``signoff sim signoff/islandretentionram.toml function
+       --corner tt``, extracted slices; all five corners in the CI run).
+       Standby bench: the PRE_N driver's peak current (586.4 nA at ff_hot 1.98
+       V, header 0.09 nA, DOUT within 0.02 uV of its rail, the output loads'
+       own supply 0.58 nA, the PRE_N driver's peak 1.05 nA, ``signoff sim ...
+       standby --corner ff_hot``).
+   * - R52
+     - VDDP decayed only by leakage, so every wake in CI started from a nearly
+       charged rail.
+     - An nfet pulls VDDP to VSS while the header is off, non-overlapping with
+       it.
+     - Function bench: VDDP below 50 mV before each wake (0 bit errors, 0 stall
+       errors, DOUT unchanged, VDDP never on at a wake, lowest bitline 13.5 mV
+       under VDD at tt, ``signoff sim signoff/islandretentionram.toml function
+       --corner tt``, extracted slices; all five corners in the CI run).
+   * - R53
+     - What stays on VDD already leaked 1.6 to 1.9 uA at ff_hot.
+     - Every device that stays on VDD and blocks the supply in sleep, and the
+       header, is at L 0.25 or more.
+     - Standby bench by block at ff_hot 1.98 V (586.4 nA at ff_hot 1.98 V,
+       header 0.09 nA, DOUT within 0.02 uV of its rail, the output loads' own
+       supply 0.58 nA, the PRE_N driver's peak 1.05 nA, ``signoff sim ...
+       standby --corner ff_hot``), with the controller's Liberty leakage beside
+       it in ``make sleep-power``.
