@@ -14,11 +14,14 @@ VREF 1.2 V -> res_xhigh_po divider -> tap mux <- LEVEL
                          ^----------- feedback -----------+
          V_L + 30 mV tap -> discharger 5T OTA (error-driven boost, current limit) -> nfet discharger (VRET -> VSS)
 
-CLK RST_N CE WE ADDR DIN SLEEP DROWSY_EN
+CLK RST_N CE WE ADDR DIN SLEEP DROWSY_EN RET_EN
   -> drowsy controller (SystemVerilog, d_cosim) -> AWAKE[15:0] -> rail switch -> VDDR[i] = VDD or VRET
                                                 -> ROWSEL[15:0] -> wordline driver (with WLEN)
-CLK -> timing (PRE_N WLEN SAE WEN, replica bitline)
-16 rows x 16 6T cells -> 8 column slices: precharge, 2:1 mux, StrongARM sense amplifier, write driver -> DOUT[7:0]
+                                                -> GEN_ON -> generator power-down
+                                                -> VDDP_EN, ISO -> periphery header and pull-down, clamps
+CLK -> timing (PRE_N WLEN SAE WEN, replica bitline), on VDDP
+16 rows x 16 6T cells -> 8 column slices: precharge, 2:1 mux, StrongARM sense amplifier, write driver,
+                         output latch and DOUT driver on VDD -> DOUT[7:0]
 ```
 
 Every analog block is a hand-written SPICE subcircuit in `netlist/` on the kit's devices. The
@@ -108,6 +111,8 @@ Other targets:
 |---|---|
 | `make logic`, `make logic-mutants` | the logic bench around the model, and the controller mutants it must catch (`doc/runs/logic_mutants.txt`) |
 | `make flow` | the controller through the kit's OpenROAD flow, with its routed clock-to-output (`doc/runs/flow_ctrl_delay.txt`) |
+| `make sleep-power` | sleep current by block and net sleep power with RET_EN at 1 and at 0, at five corners and 0, 27 and 70 °C (`doc/runs/sleep_power.txt`; needs `make flow` first) |
+| `make ctrl-leakage` | the routed controller's cell leakage from the kit's Liberty |
 | `make energy` | energy against access ratio from the model at tt and ff_hot (`doc/runs/energy.txt`, `doc/energy.png`) |
 | `make traffic` | 200 edges of random-address traffic on transistors and on the model (`doc/runs/traffic_*.txt`) |
 | `make leakage-temp` | array leakage at tt against temperature at both levels (`doc/runs/leakage_temp.txt`) |
