@@ -85,8 +85,8 @@ def record(runs):
         missing = [name for name in ["total_na", *BLOCKS] if name not in figures]
         if missing:
             raise RecordError(f"retention {mode} at {corner} {temperature:g} C lacks {missing}")
-        split = ", ".join(f"{name[:-3]} {figures[name]:.1f}" for name in BLOCKS)
-        lines.append(f"retention {mode:3s} {corner} {temperature:g} C: total {figures['total_na']:.1f}, "
+        split = ", ".join(f"{name[:-3]} {figures[name]:.3f}" for name in BLOCKS)
+        lines.append(f"retention {mode:3s} {corner} {temperature:g} C: total {figures['total_na']:.3f}, "
                      f"{split}")
     return "\n".join(lines) + "\n"
 
