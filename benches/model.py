@@ -290,6 +290,66 @@ def array_deck(header, netlist, mode):
     return "\n".join(lines) + "\n"
 
 
+def periphery_deck(header, netlist):
+    """The periphery asleep with its header off, then awake with VDDP on and CLK stopped.
+
+    Bitlines are capacitors here, since the rows already count the bitline current into the array.
+    """
+    lines = preamble("Periphery asleep and idle", header, netlist,
+                     ("vddp_switch", "timing", "column_slice", "precharge", "colmux", "sense_amp", "write_driver"))
+    lines += [
+        "vvdd vdd 0 {vdd}",
+        "vsw vdd_switch 0 {vdd}",
+        "ven en_src 0 pwl(0 0 3u 0 3.0001u {vdd})",
+        "ren en_src en 200",
+        "viso iso_src 0 pwl(0 {vdd} 3.01u {vdd} 3.0101u 0)",
+        "riso iso_src iso 200",
+        "rclk clk 0 1k",
+        "rrden rden 0 1k",
+        "rwren wren 0 1k",
+        "rcolsel colsel 0 1k",
+        "XPSW en iso vddp vdd_switch 0 vddp_switch",
+        "XTIM clk rden wren colsel iso pre_n wlen sae wen rsel_n0 rsel_n1 wsel0 wsel1 vddp vdd 0 timing",
+    ]
+    for slice_index in range(COLUMNS // 2):
+        bitlines = " ".join(f"bl{c} blb{c}" for c in (2 * slice_index, 2 * slice_index + 1))
+        lines += [
+            f"XCOL{slice_index} pre_n rsel_n0 rsel_n1 wsel0 wsel1 sae wen iso d{slice_index} do{slice_index} "
+            f"{bitlines} vddp vdd 0 column_slice",
+            f"rd{slice_index} d{slice_index} 0 1k",
+            f"cdo{slice_index} do{slice_index} 0 20f",
+        ]
+    for row in range(COLUMNS):
+        lines += [f"XWL{row} rowsel{row} wlen iso wl{row} vddp 0 wl_driver", f"rrowsel{row} rowsel{row} 0 1k",
+                  f"cwl{row} wl{row} 0 35f"]
+    for column in range(COLUMNS):
+        lines += [f"cbl{column} bl{column} 0 15f", f"cblb{column} blb{column} 0 15f"]
+
+    # each output latch starts set, since both its inputs sit at 0 while ISO is high
+    lines.append(".ic " + " ".join(f"v(xcol{s}.xsa.hold)=0" for s in range(COLUMNS // 2)))
+    lines += [
+        ".option klu", ".control", "set num_threads=1",
+        "save v(vddp) i(vvdd) i(vsw)",
+        "tran 10n 8u 0 10n",
+        "meas tran vdd_asleep avg i(vvdd) from=1.5u to=3u",
+        "meas tran switch_asleep avg i(vsw) from=1.5u to=3u",
+        "meas tran vdd_idle avg i(vvdd) from=6u to=8u",
+        "meas tran switch_idle avg i(vsw) from=6u to=8u",
+        "meas tran vddp_idle_v avg v(vddp) from=6u to=8u",
+        "let vdd_asleep_na = -vdd_asleep*1e9",
+        "let switch_asleep_na = -switch_asleep*1e9",
+        "let vdd_idle_na = -vdd_idle*1e9",
+        "let switch_idle_na = -switch_idle*1e9",
+        'echo "vdd_asleep_na = $&vdd_asleep_na"',
+        'echo "switch_asleep_na = $&switch_asleep_na"',
+        'echo "vdd_idle_na = $&vdd_idle_na"',
+        'echo "switch_idle_na = $&switch_idle_na"',
+        'echo "vddp_idle_v = $&vddp_idle_v"',
+        ".endc", ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
 def cell_deck(header, netlist, rails):
     """Hold butterflies of one cell on a forced rail, n-well and bitlines at VDD."""
     lines = preamble("Hold SNM against the rail", header, netlist)
@@ -408,7 +468,12 @@ def block_runs(workdir, header, netlist, supply, vref):
     for rail, value in zip(rails, snm):
         report(f"model: hold SNM {value:7.2f} mV at a {rail:.3f} V rail")
     v_min = hold_knee(rails, snm)
-    return generator, low, high, leakage, dynamics, row_capacitance, v_min
+
+    periphery = read_figures(simulate(workdir, "periphery", periphery_deck(header, netlist)),
+                             ("vdd_asleep_na", "switch_asleep_na", "vdd_idle_na", "switch_idle_na", "vddp_idle_v"))
+    if periphery["vddp_idle_v"] < 0.95 * supply:
+        raise BenchError(f"VDDP sits at {periphery['vddp_idle_v']:.3f} V with its header on")
+    return generator, low, high, leakage, dynamics, row_capacitance, v_min, periphery
 
 
 def main():
@@ -430,7 +495,9 @@ def main():
         blocks = block_runs(workdir, header, netlist, supply, vref)
     finally:
         dump_log, drowsy_log = array_thread.result()
-    generator, low, high, leakage, dynamics, row_capacitance, v_min = blocks
+    generator, low, high, leakage, dynamics, row_capacitance, v_min, periphery = blocks
+    periphery_asleep_na = periphery["vdd_asleep_na"] + periphery["switch_asleep_na"]
+    periphery_idle_na = periphery["vdd_idle_na"] + periphery["switch_idle_na"]
 
     array = read_figures(dump_log, ("active_rails_array_nw", "active_bitline_array_nw", "vret_before", "vret_peak"))
     array.update(read_figures(drowsy_log, ("rails_array_nw", "bitline_array_nw", "vret_drowsy")))
@@ -462,6 +529,7 @@ def main():
         "e_write_header_j": dynamics["eh_write"],
         "access_ns": ACCESS_NS,
         "ctrl_delay_ns": ctrl_delay,
+        "vddp_on_w": supply * (periphery_idle_na - periphery_asleep_na) * 1e-9,
     }
     params = workdir / "model_params.txt"
     write_params(params, scalars, leakage, recovery,
@@ -507,6 +575,8 @@ def main():
     print(f"e_read_pj = {dynamics['e_read'] * 1e12:.4f}")
     print(f"e_write_pj = {dynamics['e_write'] * 1e12:.4f}")
     print(f"e_wake_pj = {dynamics['e_wake'] * 1e12:.4f}")
+    print(f"periphery_asleep_na = {periphery_asleep_na:.4f}")
+    print(f"periphery_idle_na = {periphery_idle_na:.4f}")
 
 
 if __name__ == "__main__":

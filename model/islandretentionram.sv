@@ -50,6 +50,12 @@ module islandretentionram #(
     real access_ns      = 4.49;
     real ctrl_delay_ns  = 0.6;
 
+    // Generator with GEN_ON low, and the periphery asleep, from the sleep power record at tt
+    // and 27 C (extracted slices); the periphery's rise with VDDP on from the model bench
+    real generator_off_w    = 1.464e-10;
+    real periphery_asleep_w = 1.848e-09;
+    real vddp_on_w          = 3.513e-08;
+
     // One row's leakage currents against temperature: header, VRET switch and bitlines,
     // awake, drowsy at the low level and drowsy at the high level
     int  leak_rows = 1;
@@ -93,6 +99,7 @@ module islandretentionram #(
     real array_power_w;
     real bitline_power_w;
     real supply_power_w;
+    real periphery_power_w;
     real energy_j;
     real leakage_energy_j;
     real header_power_w;
@@ -251,6 +258,12 @@ module islandretentionram #(
                 access_ns = value;
             else if (key == "ctrl_delay_ns")
                 ctrl_delay_ns = value;
+            else if (key == "generator_off_w")
+                generator_off_w = value;
+            else if (key == "periphery_asleep_w")
+                periphery_asleep_w = value;
+            else if (key == "vddp_on_w")
+                vddp_on_w = value;
             else
                 $fatal(1, "model: %s line %0d: unknown parameter %s", path, line_number, key);
         end
@@ -319,8 +332,8 @@ module islandretentionram #(
 
         now = $realtime;
         step = (now - last_update) * 1e-12;
-        energy_j += supply_power_w * step;
-        leakage_energy_j += supply_power_w * step;
+        energy_j += (supply_power_w + periphery_power_w) * step;
+        leakage_energy_j += (supply_power_w + periphery_power_w) * step;
         header_energy_j += header_power_w * step;
         vret_excess_vs += (vret - level_now()) * step;
         scale = (VDD / supply_v) * (VDD / supply_v);
@@ -381,7 +394,11 @@ module islandretentionram #(
         array_power_w = 0.0;
         header_power_w = 0.0;
         bitline_power_w = 0.0;
-        supply_power_w = LEVEL ? generator_high_w : generator_low_w;
+        if (gen_on === 1'b1)
+            supply_power_w = LEVEL ? generator_high_w : generator_low_w;
+        else
+            supply_power_w = generator_off_w;
+        periphery_power_w = periphery_asleep_w + (vddp_en === 1'b1 ? vddp_on_w : 0.0);
         for (int row = 0; row < ROWS; row++) begin
             if (awake_seen[row]) begin
                 header = leak_now[0];
@@ -425,6 +442,7 @@ module islandretentionram #(
         header_energy_j = 0.0;
         vret_excess_vs = 0.0;
         supply_power_w = 0.0;
+        periphery_power_w = 0.0;
         last_update = 0.0;
         reads = 0;
         writes = 0;
@@ -438,11 +456,11 @@ module islandretentionram #(
             else if (vret > level_now()) begin
                 fork : recovering
                     #(tick_ps < TICK_PS ? TICK_PS : tick_ps);
-                    @(awake or LEVEL or VREF or VDD or temperature);
+                    @(awake or LEVEL or VREF or VDD or temperature or gen_on or vddp_en);
                 join_any
                 disable recovering;
             end else
-                @(awake or LEVEL or VREF or VDD or temperature or posedge CLK);
+                @(awake or LEVEL or VREF or VDD or temperature or gen_on or vddp_en or posedge CLK);
         end
     end
 
