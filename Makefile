@@ -234,19 +234,26 @@ logic:
 logic-mutants:
 	$(PYTHON) scripts/logic_mutants.py
 
-# energy against access ratio from the model, its parameters from the model bench at each corner;
-# the record goes to doc/runs/energy.txt and the plot to doc/energy.png
+# energy against access ratio from the model in both retention modes, its parameters from the model
+# bench at each corner with the generator's off figure and the periphery's sleep figure from the sleep
+# power record; the record goes to doc/runs/energy.txt and the plot to doc/energy.png
 ENERGY_CORNERS = tt ff_hot
 ENERGY_OUT = build/energy
+SLEEP_RECORD ?= doc/runs/sleep_power.txt
 
 energy: $(ENERGY_CORNERS:%=$(ENERGY_OUT)/%/model_params.txt)
 	$(PYTHON) scripts/energy.py $^
 
-$(ENERGY_OUT)/%/model_params.txt: benches/model.py measure/model_fit.py model/islandretentionram.sv model/tb_model.sv $(wildcard netlist/*.spice)
+.PRECIOUS: $(ENERGY_OUT)/%/bench_params.txt
+
+$(ENERGY_OUT)/%/bench_params.txt: benches/model.py measure/model_fit.py model/islandretentionram.sv model/tb_model.sv $(wildcard netlist/*.spice)
 	mkdir -p $(@D)
 	$(SIGNOFF) sim $(CONFIG) model --corner $* --out $(ENERGY_OUT)/sim-$* > $(ENERGY_OUT)/$*.txt
 	cat $(ENERGY_OUT)/$*.txt
 	cp $(ENERGY_OUT)/sim-$*/spec/model/$*/model_params.txt $@
+
+$(ENERGY_OUT)/%/model_params.txt: $(ENERGY_OUT)/%/bench_params.txt $(SLEEP_RECORD) scripts/sleep_params.py
+	$(PYTHON) scripts/sleep_params.py $(SLEEP_RECORD) $< --corner $* --out $@
 
 # the model's leakage tables at tt beside the transistor points of make leakage-temp
 leakage-plot: $(ENERGY_OUT)/tt/model_params.txt doc/runs/leakage_temp.txt

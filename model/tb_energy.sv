@@ -53,7 +53,7 @@ module tb_energy;
 
     initial begin
         real ratio, start_energy, start_leakage, start_excess, energy, leakage;
-        int  total_cycles, gap, seed, accesses, policy;
+        int  total_cycles, gap, seed, accesses, policy, retention;
         logic [31:0] draw;
 
         if (!$value$plusargs("ratio=%f", ratio))
@@ -64,6 +64,8 @@ module tb_energy;
             seed = 1;
         if (!$value$plusargs("drowsy=%d", policy))
             policy = 1;
+        if (!$value$plusargs("retention=%d", retention))
+            retention = 1;
         if (!(ratio > 0.0 && ratio <= 1.0))
             $fatal(1, "tb_energy: ratio %f is not in (0, 1]", ratio);
 
@@ -72,9 +74,10 @@ module tb_energy;
         vdd = dut.supply_v;
         vref = dut.vref_v;
         drowsy_en = policy[0];
+        ret_en = retention[0];
         gap = $rtoi(BURST / ratio) - BURST;
-        $display("tb_energy: ratio %.4f, bursts of %0d, %0d idle cycles between, drowsy %0d",
-                 ratio, BURST, gap, policy);
+        $display("tb_energy: ratio %.4f, bursts of %0d, %0d idle cycles between, drowsy %0d, retention %0d",
+                 ratio, BURST, gap, policy, retention);
 
         // reset, two idle edges, and every word written once
         repeat (2) @(posedge clk);
@@ -116,6 +119,14 @@ module tb_energy;
         $display("leakage_per_cycle_pj = %.6f", leakage / cycles * 1e12);
         $display("vret_excess_mean_mv = %.4f", (dut.vret_excess_vs - start_excess) / (cycles * 10e-9) * 1e3);
         $display("wakes = %0d", dut.wakes);
+
+        // power at rest after 20 us in the state between bursts
+        @(negedge clk);
+        sleep = policy[0];
+        repeat (2000) @(negedge clk);
+        $display("rest_power_nw = %.6f", (dut.supply_power_w + dut.periphery_power_w) * 1e9);
+        $display("rest_generator_on = %0d", dut.gen_on);
+        $display("rest_vddp_on = %0d", dut.vddp_en);
         $finish;
     end
 
