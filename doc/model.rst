@@ -4,11 +4,12 @@ Real-number model
 ``model/islandretentionram.sv`` is a SystemVerilog model of the macro on its
 own pins. It contains the drowsy controller (``rtl/drowsy_ctrl.sv``, instance
 ``controller``, unchanged) and replaces the array, the row switches and the
-retention rail generator by real-valued equations. You use it for logic
-testbenches and for records too long to run on transistors, such as energy
-against access ratio. Every parameter comes from block simulations that the
-model bench makes at the same corner, so the model follows the circuit as it
-changes.
+retention rail generator by real-valued equations, and it carries the
+leakage of the periphery (timing block, column slices, wordline drivers, VDDP
+header and controller). You use it for logic testbenches and for records too
+long to run on transistors, such as energy against access ratio. Every
+parameter comes from block simulations at the same corner, most of them made
+by the model bench, so the model follows the circuit as it changes.
 
 Compile it with the controller and your testbench in Icarus::
 
@@ -32,6 +33,10 @@ Signals that testbenches read
    * - ``awake``, ``rowsel``, ``colsel``, ``rden``, ``wren``, ``d``, ``stall``
      - logic
      - controller outputs
+   * - ``gen_on``, ``vddp_en``, ``iso``
+     - logic
+     - controller outputs that power the generator, switch the VDDP header
+       and clamp the periphery's outputs
    * - ``vddr[0:15]``
      - real, V
      - row rails, updated on a 1 ns tick while they move
@@ -48,11 +53,14 @@ Signals that testbenches read
    * - ``array_power_w``, ``bitline_power_w``, ``supply_power_w``
      - real, W
      - array power as the specification defines it, bitline power beside it,
-       and power from the pins with the generator included
+       and power of the array and generator from the pins
+   * - ``periphery_power_w``
+     - real, W
+     - leakage of the periphery from VDD, asleep or awake by ``vddp_en``
    * - ``energy_j``, ``leakage_energy_j``, ``header_energy_j``
      - real, J
-     - energy from the pins since time 0, its leakage part, and the part
-       that flows through the row headers
+     - energy from the pins since time 0 (array, generator and periphery),
+       its leakage part, and the part that flows through the row headers
    * - ``reads``, ``writes``, ``wakes``, ``drops``
      - int
      - event counts
@@ -104,21 +112,40 @@ rail voltage, and beyond them it extends the same line. Then::
 
    array_power_w   = sum( I_header VDD + I_switch VRET )
    bitline_power_w = sum( I_bitline VDD )
-   supply_power_w  = P_generator(LEVEL) + sum( (I_header + I_switch + I_bitline) VDD )
+   supply_power_w  = P_generator + sum( (I_header + I_switch + I_bitline) VDD )
 
 The last line holds because the follower supplies the rail's current from
-VDD. ``P_generator`` is the generator's own power from VDD and VREF at rest.
+VDD. ``P_generator`` is the generator's own power from VDD and VREF at rest:
+``generator_low_w`` or ``generator_high_w`` by LEVEL while GEN_ON is 1, and
+``generator_off_w`` while it is 0.
 
-Energy. ``energy_j`` integrates ``supply_power_w`` and adds, at each event,
-the energy drawn from VDD in the row run: ``e_wake_j`` for a wake (scaled by
-the rail's distance from VDD), ``e_drop_j`` for a drop, ``e_read_j`` and
-``e_write_j`` for an access. Dynamic terms scale with (VDD / supply_v)².
+Periphery. The periphery draws a constant leakage that depends only on
+VDDP_EN::
+
+   periphery_power_w = periphery_asleep_w + VDDP_EN vddp_on_w
+
+``periphery_asleep_w`` is the periphery asleep, with VDDP off behind its
+header and ISO high. ``vddp_on_w`` is what the periphery adds while VDDP is on
+and ISO is low, so the sum is its awake-idle figure. The bitline current into
+the array is counted by the rows and is left out of both.
+
+Energy. ``energy_j`` integrates ``supply_power_w + periphery_power_w`` and
+adds, at each event, the energy drawn from VDD in the row run: ``e_wake_j``
+for a wake (scaled by the rail's distance from VDD), ``e_drop_j`` for a drop,
+``e_read_j`` and ``e_write_j`` for an access. Dynamic terms scale with (VDD / supply_v)².
 ``header_energy_j`` counts the same events with their header parts. A wake
 draws more through the header (0.179 pJ at tt) than from the VDD pin as a
 whole (0.132 pJ), because the rising rail returns charge to VDD through the
 junctions of the pull-ups in the n-well.
-The sense amplifiers, timing chain, controller and output drivers are not in
-the model.
+The periphery's switching energy (sense amplifiers, timing chain, controller,
+output drivers and the VDDP header's wake charge) is not in the model.
+
+Retention off. With RET_EN = 0 the controller keeps every row on VDD and
+lowers GEN_ON, so the model counts every row at its awake leakage and the
+generator at ``generator_off_w``. SLEEP still turns VDDP off. VRET keeps its
+level in the model, although no row uses it. When RET_EN rises again, GEN_ON
+rises at the next edge and the rows stay on VDD until the start-up count has
+run.
 
 Corruption. A row whose rail falls below ``v_min_v`` loses both its words,
 which then read X.
@@ -133,6 +160,19 @@ The command bench ``model`` (``benches/model.py``) writes its own decks around
 signoff/islandretentionram.toml model --corner CORNER --out
 build/energy/sim-CORNER``), on the schematic.
 
+Two figures come from the whole macro instead, because they need the
+generator and periphery in their sleep state with everything around them.
+``make energy`` reads them from the sleep power record
+(``doc/runs/sleep_power.txt``, made by ``make sleep-power`` with the extracted
+column slices) at the corner and at the temperature of its parameter file,
+which is 27 °C at tt and 70 °C at ff_hot. ``scripts/sleep_params.py`` appends
+them to the bench's parameters in ``build/energy/CORNER/model_params.txt``.
+A missing record, corner, temperature or block, or a block line that does not
+parse, stops ``make energy``. Without them in its file the model runs on its
+built-in tt figures, so ``make energy`` refuses a parameter file that lacks
+any of the three sleep parameters. Another record can be named with
+``SLEEP_RECORD=FILE``.
+
 .. list-table::
    :header-rows: 1
 
@@ -142,12 +182,12 @@ build/energy/sim-CORNER``), on the schematic.
      - ff_hot
    * - ``vret_low_v``, ``vret_high_v``
      - generator alone at each LEVEL, reference behind 10 kohm, 5 to 10 us
-     - 0.4964, 0.5955 V
+     - 0.4965, 0.5956 V
      - 0.4965, 0.5956 V
    * - ``generator_low_w``, ``generator_high_w``
      - same run, power from VDD and VREF
-     - 540.5, 822.3 nW
-     - 1118.7, 1765.2 nW
+     - 540.0, 820.5 nW
+     - 1077.0, 1718.4 nW
    * - leak table
      - three rows (awake, drowsy on a source at each measured level),
        precharged bitlines with ammeters, one transient a temperature
@@ -158,32 +198,32 @@ build/energy/sim-CORNER``), on the schematic.
    * - ``wake_ns``, ``drop_tau_ns``
      - one row on VRET woken and dropped; AWAKE at 50 % to VDDR within
        50 mV of VDD, and to VDDR at 1/e of its swing
-     - 1.345, 0.948 ns
-     - 1.027, 0.612 ns
+     - 1.347, 1.172 ns
+     - 1.120, 0.763 ns
    * - ``c_row_f``
      - same run, charge into the VRET source on the drop over (VDD - V_L)
-     - 63.96 fF
-     - 64.01 fF
+     - 63.61 fF
+     - 63.67 fF
    * - ``e_wake_j``, ``e_drop_j``, ``e_read_j``, ``e_write_j``
      - same run, energy from VDD over 200 ns around each event less the
        leakage; the read and write open the wordline 2 ns with the
        precharge off, the write pulls eight BLB lines low through 1 um nfets
-     - 0.132, 0.055, 0.583, 0.746 pJ
-     - 0.169, 0.072, 0.718, 0.960 pJ
+     - 0.136, 0.061, 0.584, 0.747 pJ
+     - 0.171, 0.081, 0.718, 0.962 pJ
    * - ``e_wake_header_j``, ``e_read_header_j``, ``e_write_header_j``
      - same run, the part through the row's header alone
-     - 0.179, -0.007, 0.055 pJ
-     - 0.219, 0.012, 0.115 pJ
+     - 0.161, 0.003, 0.066 pJ
+     - 0.224, 0.005, 0.108 pJ
    * - ``c_vret_f``
      - array on the generator, 16 rows dropped at once; charge sharing from
        the rail's rise (122.4 mV at tt, 154.8 mV at ff_hot)
-     - 9.88 pF
-     - 8.79 pF
+     - 9.82 pF
+     - 8.75 pF
    * - recovery table
      - same run, C times the rail's slope between excess points from 120 to
        5 mV
      - 0.06 uA at 6.5 mV to 13.6 uA at 90 mV
-     - 0.10 uA at 6.5 mV to 12.8 uA at 110 mV
+     - 0.10 uA at 6.5 mV to 11.3 uA at 110 mV
    * - ``v_min_v``
      - one cell, rail forced at 0, 0.1, 0.2, 0.3 V, V_L - 0.1 V and V_L,
        butterfly hold SNM (``measure/snm.py``)
@@ -196,8 +236,28 @@ build/energy/sim-CORNER``), on the schematic.
      - 4.49 ns
    * - ``ctrl_delay_ns``
      - the corner's ``ctrl_delay``
-     - 0.6 ns
-     - 0.4 ns
+     - 0.7 ns
+     - 0.5 ns
+   * - ``vddp_on_w``
+     - periphery run: the VDDP header, timing block, eight column slices
+       and 16 wordline drivers, bitlines and wordlines as capacitors, CLK
+       stopped; asleep (VDDP_EN 0, ISO 1) 1.5 to 3 us, then awake (VDDP_EN 1,
+       ISO 0) 6 to 8 us; the rise of the VDD current times VDD
+     - 35.13 nW (0.150 nA asleep, 19.67 nA awake)
+     - 5117 nW (0.963 nA asleep, 2585 nA awake)
+   * - ``generator_off_w``
+     - not from this bench: ``make sleep-power``, retention off run at the
+       corner and its temperature, generator current times VDD plus
+       reference current times VREF
+     - 0.146 nW
+     - 2.59 nW
+   * - ``periphery_asleep_w``
+     - not from this bench: ``make sleep-power``, retention on run at the
+       corner and its temperature, the controller, the VDD sides of the
+       timing block and slices and the VDDP header, times VDD, less the
+       16 rows' bitline current from the leak table
+     - 1.85 nW
+     - 7.76 nW
 
 V_min needs a definition of its own. With the n-well at VDD, a nominal cell at
 tt keeps a butterfly down to a 0 V rail (73.7 mV of hold SNM there), held only
@@ -230,10 +290,10 @@ bench, on the schematic.
      - ff_hot
    * - drowsy leakage, model against array (judged at tt)
      - 1.3088 against 1.3088 nW, 0.000 %
-     - 5.6746 against 5.6746 nW, 0.000 %
+     - 5.6749 against 5.6749 nW, 0.000 %
    * - rails alone (specification's array power)
      - -0.3666 against -0.3666 nW
-     - 0.4883 against 0.4883 nW
+     - 0.4886 against 0.4886 nW
    * - bitlines
      - 1.6753 against 1.6753 nW
      - 5.1863 against 5.1863 nW
@@ -266,40 +326,110 @@ figures as the ``make energy`` run in the table above).
 Energy against access ratio
 ---------------------------
 
-``make energy`` runs the model bench at tt and ff_hot, then the model on
-``model/tb_energy.sv`` for each access ratio from 0.001 to 1, twice: drowsy
-(DROWSY_EN = 1, SLEEP between bursts) and every row awake. Requests come in
-bursts of eight random reads and writes (seed 7) with idle cycles between
-bursts. The record is ``doc/runs/energy.txt`` and the plot ``doc/energy.png``.
-
-.. image:: energy.png
+``make energy`` runs the model bench at tt and ff_hot, adds the sleep figures
+from the sleep power record, then runs the model on ``model/tb_energy.sv`` for
+each access ratio from 0.001 to 1 in three modes:
 
 .. list-table::
    :header-rows: 1
 
+   * - mode
+     - RET_EN
+     - DROWSY_EN
+     - between bursts
+   * - drowsy
+     - 1
+     - 1
+     - SLEEP, every row on VRET, VDDP off
+   * - awake
+     - 1
+     - 0
+     - no SLEEP, every row on VDD, VDDP on
+   * - off
+     - 0
+     - 1
+     - SLEEP, every row on VDD, generator and VDDP off
+
+Requests come in bursts of eight random reads and writes (seed 7) with idle
+cycles between bursts. The record is ``doc/runs/energy.txt`` and the plot
+``doc/energy.png``. It also gives each mode's power at rest, 20 us after the
+last burst.
+
+.. image:: energy.png
+
+.. list-table:: Energy per access (pJ)
+   :header-rows: 1
+
    * - accesses per cycle (target)
-     - tt, drowsy against every row awake, energy per access
-     - ff_hot, the same
+     - tt, drowsy
+     - tt, awake
+     - tt, off
+     - ff_hot, drowsy
+     - ff_hot, awake
+     - ff_hot, off
    * - 0.001
-     - 6.23 against 6.14 pJ, 1.5 % more
-     - 12.3 against 22.0 pJ, 44 % less
+     - 6.25
+     - 6.50
+     - 0.751
+     - 12.1
+     - 72.9
+     - 11.0
    * - 0.01
-     - 1.37 against 1.19 pJ, 14.5 % more
-     - 2.17 against 2.93 pJ, 26 % less
+     - 1.38
+     - 1.23
+     - 0.654
+     - 2.25
+     - 8.02
+     - 1.88
    * - 0.1
-     - 0.885 against 0.708 pJ, 25 % more
-     - 1.16 against 1.03 pJ, 13 % more
+     - 0.893
+     - 0.709
+     - 0.652
+     - 1.28
+     - 1.54
+     - 0.975
    * - 1
-     - 0.834 against 0.657 pJ, 27 % more
-     - 1.06 against 0.833 pJ, 27 % more
+     - 0.841
+     - 0.656
+     - 0.650
+     - 1.17
+     - 0.886
+     - 0.876
+
+.. list-table:: Power at rest (nW)
+   :header-rows: 1
+
+   * - corner
+     - drowsy, asleep
+     - awake, idle
+     - off, asleep
+     - transistors asleep, retention on and off (``make sleep-power``)
+   * - tt, 27 °C
+     - 542.2
+     - 586.6
+     - 11.6
+     - 545.4, 13.4
+   * - ff_hot, 70 °C
+     - 1091.8
+     - 7206.8
+     - 1015.1
+     - 1096.3, 1018.8
 
 At tt the generator's own 540 nW is far above the array's leakage (9.6 nW
-awake, 1.3 nW drowsy), so drowsy mode saves almost nothing and pays a wake
-and a drop for each row change. At ff_hot the awake array leaks about 1 uW,
-and drowsy mode saves energy below about 0.04 accesses a cycle. Above that
-the wakes cost more than the leakage saved. A request to another row also
-stalls a cycle in drowsy mode, so a stream that asks for an access at every
-edge gets about half of them (0.52 a cycle in this stimulus).
+awake, 1.3 nW drowsy), so retention off is the cheapest mode at every ratio,
+and drowsy mode costs more than every row awake above about 0.003 accesses a
+cycle, because it pays a wake and a drop for each row change. At ff_hot the
+periphery awake leaks 5.1 uW, so both sleeping modes save most of the energy
+at low ratios. Retention off still costs less than drowsy mode there, since
+the rows on VDD leak 1.0 uW against the generator's 1.08 uW. A request to
+another row, and the first request after sleep, stalls a cycle, so a stream
+that asks for an access at every edge gets about half of them in drowsy mode
+(0.52 a cycle in this stimulus).
+
+The model's sleep power lies within 3.2 nW of the whole macro at tt and
+within 4.5 nW at ff_hot. With retention off at tt it is 1.8 nW (13 %) under the
+transistors, because the rows' headers in the macro leak 5.43 nA against
+the 4.42 nA of the model's row run.
 
 Row-to-row traffic
 ------------------
