@@ -349,9 +349,11 @@ Energy
 ------
 
 The model gives the macro's energy against the access ratio (``make energy``,
-``doc/runs/energy.txt``, model). Requests come in bursts of eight with the
-macro asleep between bursts in drowsy mode, and every row stays awake in the
-comparison run. The generator's own power (541 nW at tt) is part of both.
+``doc/runs/energy.txt``, model). Requests come in bursts of eight. In drowsy
+mode the macro sleeps between bursts on VRET, in the awake run every row
+stays on VDD without sleep, and with RET_EN = 0 the macro sleeps between
+bursts with every row on VDD and the generator off. The periphery's leakage
+is part of all three. Its switching energy is not.
 
 .. image:: energy.png
 
@@ -360,38 +362,46 @@ comparison run. The generator's own power (541 nW at tt) is part of both.
 
    * - accesses a cycle
      - tt, drowsy
-     - tt, every row awake
+     - tt, awake
+     - tt, RET_EN = 0
      - ff_hot, drowsy
-     - ff_hot, every row awake
+     - ff_hot, awake
+     - ff_hot, RET_EN = 0
    * - 0.001
-     - 6.23
-     - 6.14
-     - 12.29
-     - 22.02
+     - 6.25
+     - 6.50
+     - 0.75
+     - 12.08
+     - 72.86
+     - 11.00
    * - 0.01
-     - 1.37
-     - 1.19
-     - 2.17
-     - 2.93
+     - 1.38
+     - 1.23
+     - 0.65
+     - 2.25
+     - 8.02
+     - 1.88
    * - 0.1
-     - 0.88
+     - 0.89
      - 0.71
-     - 1.16
-     - 1.03
+     - 0.65
+     - 1.28
+     - 1.54
+     - 0.98
    * - 1 (0.52 achieved in drowsy mode)
-     - 0.83
+     - 0.84
      - 0.66
-     - 1.06
-     - 0.83
+     - 0.65
+     - 1.17
+     - 0.89
+     - 0.88
 
-At ff_hot the drowsy mode saves 44 % of the energy per access at 0.001
-accesses a cycle and breaks even near 0.04. At tt the array leaks so little
-(9.6 nW with every row awake) that the wake charge of each row change costs
-more than the drowsy rows save, by 1.5 % at 0.001 accesses a cycle and 27 % at
-full rate. At full rate a drowsy macro also performs only about half of the
-requests, because a request to another row stalls a cycle. The model holds
-the array, its rails and the generator; the sense amplifiers, timing,
-controller and output drivers carry no energy in it.
+At tt the generator's 540 nW dominates, so RET_EN = 0 costs the least at every
+ratio, and drowsy mode costs more than every row awake above about 0.003
+accesses a cycle. At ff_hot the awake periphery leaks 5.1 uW, so both sleeping
+modes save most of the energy at low ratios, and RET_EN = 0 still costs less
+than drowsy mode. At full rate a drowsy macro performs only about half of the
+requests, because a request to another row stalls a cycle.
 
 Under heavy traffic the rail sits above its level. ``make traffic`` runs 200
 cycles of random requests in drowsy mode, with a row change at almost every
