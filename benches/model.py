@@ -23,7 +23,7 @@ LEAK_TEMPERATURES = (0.0, 10.0, 20.0, 27.0, 35.0, 45.0, 55.0, 70.0)
 # excess of VRET over its level at which the recovery current is taken, in volts
 RECOVERY_POINTS = (0.12, 0.1, 0.08, 0.06, 0.045, 0.035, 0.025, 0.018, 0.012, 0.008, 0.005)
 # the read access row's figure at ss_cold, the slowest corner; this bench does not simulate a read path
-ACCESS_NS = 4.49
+ACCESS_NS = 4.7
 MODEL_SOURCES = ("model/islandretentionram.sv", "rtl/drowsy_ctrl.sv", "model/tb_model.sv")
 
 

@@ -231,9 +231,9 @@ any of the three sleep parameters. Another record can be named with
      - 0.083 V
    * - ``access_ns``
      - not simulated by this bench: the read access figure at ss_cold
-       (4.49 ns, datasheet), used at every corner
-     - 4.49 ns
-     - 4.49 ns
+       (4.7 ns, access bench, extracted slice), used at every corner
+     - 4.7 ns
+     - 4.7 ns
    * - ``ctrl_delay_ns``
      - the corner's ``ctrl_delay``
      - 0.7 ns

@@ -47,7 +47,7 @@ module islandretentionram #(
     real e_wake_header_j  = 1.787e-13;
     real e_read_header_j  = -7.424e-15;
     real e_write_header_j = 5.517e-14;
-    real access_ns      = 4.49;
+    real access_ns      = 4.7;
     real ctrl_delay_ns  = 0.6;
 
     // Generator with GEN_ON low, and the periphery asleep, from the sleep power record at tt
