@@ -198,6 +198,11 @@ for CPU time to about 10 %.
      - 1 (tt)
      - 2.6 min at tt and at ff_hot
      - 326.3 and 586.4 nA
+   * - model, with the periphery run
+     - 1 (tt)
+     - 2.35 CPU min at tt (``/usr/bin/time``, 134.7 s user and 6.4 s
+       system)
+     - model_agreement 0 %
    * - standby_off (``make sleep-power`` only)
      - 0
      - 1.0 min at tt
