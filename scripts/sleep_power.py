@@ -105,12 +105,38 @@ def record(runs):
     return "\n".join(lines) + "\n"
 
 
+def block_split(out_dir, bench="standby"):
+    """The current by block of every run of one bench under OUT/spec, a line each."""
+    bench_dir = pathlib.Path(out_dir) / "spec" / bench
+    if not bench_dir.is_dir():
+        raise RecordError(f"no {bench} runs in {bench_dir}")
+    lines = []
+    for run_dir in sorted(path for path in bench_dir.iterdir() if path.is_dir()):
+        log = run_dir / "run.log"
+        if not log.is_file():
+            raise RecordError(f"{log} is missing")
+        figures = read_log(log)
+        missing = [name for name in ["total_na", *BLOCKS] if name not in figures]
+        if missing:
+            raise RecordError(f"{log} lacks {missing}")
+        split = ", ".join(f"{name[:-3]} {figures[name]:.3f}" for name in BLOCKS)
+        lines.append(f"{bench} {run_dir.name} nA: total {figures['total_na']:.3f}, {split}")
+    if not lines:
+        raise RecordError(f"no run folder in {bench_dir}")
+    return "\n".join(lines) + "\n"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("out", help="the --out folder of signoff sim")
+    parser.add_argument("--split", action="store_true",
+                        help="print only the standby bench's current by block, for each of its runs")
     arguments = parser.parse_args(argv)
     try:
-        print(record(read_runs(arguments.out)), end="")
+        if arguments.split:
+            print(block_split(arguments.out), end="")
+        else:
+            print(record(read_runs(arguments.out)), end="")
     except (OSError, RecordError) as error:
         print(f"sleep_power: {error}", file=sys.stderr)
         return 1

@@ -88,3 +88,20 @@ def test_crashed_run_fails(tmp_path):
     (out / "spec" / "standby" / "tt_temp_0.0" / "run.log").write_text("Error: no convergence\n")
     with pytest.raises(sleep_power.RecordError):
         sleep_power.read_runs(out)
+
+
+def test_split_of_each_run(tmp_path):
+    print("standby runs at two crossings, split printed a line each")
+    for corner in ("ss_cold_hivdd", "ff_hot_lovdd"):
+        run_dir = tmp_path / "spec" / "standby" / corner
+        run_dir.mkdir(parents=True)
+        figures = dict(BLOCKS, total_na=12.5, power_nw=20.0)
+        (run_dir / "run.log").write_text("\n".join(f"{name} = {value:g}" for name, value in figures.items()))
+    text = sleep_power.block_split(tmp_path)
+    assert text.count("\n") == 2
+    assert text.startswith("standby ff_hot_lovdd nA: total 12.500, generator 1.000")
+
+
+def test_split_without_runs_fails(tmp_path):
+    print("no standby folder at all")
+    assert sleep_power.main([str(tmp_path), "--split"]) == 1
