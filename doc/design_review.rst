@@ -421,8 +421,8 @@ run. Figures are from the runs named in each row.
    * - R29
      - The design configurations list the periphery as schematic, so ``make
        crossings`` read the schematic slice's offset.
-     - Not built yet. The ``crossings`` row now says its offset figure is the
-       schematic slice's.
+     - Not built yet. The ``design_configs`` row gives the schematic slice's
+       figure beside the extracted one.
      - Open as ``design_configs``.
    * - R30
      - The generator draws about 60 times the array leakage that it saves at
