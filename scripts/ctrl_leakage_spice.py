@@ -278,7 +278,7 @@ def register_bit(instance_name):
     return match.group(1), int(match.group(2) or 0)
 
 
-def convert(netlist, def_path, subcircuits, directions, count_done):
+def convert(netlist, def_path, subcircuits, directions):
     """The routed netlist as X lines, its pins and flops, and what was left out"""
     module, ports, instances = read_verilog(netlist)
     nets = Names()
@@ -316,6 +316,9 @@ def convert(netlist, def_path, subcircuits, directions, count_done):
         nodes = []
         for pin in subcircuit["pins"]:
             net = instance.pins.get(pin)
+            if net is not None and pin in RAILS:
+                raise LeakageError(f"{instance.name}: supply pin {pin} is connected in the netlist "
+                                   "(pass a netlist written without power pins)")
             if net is not None:
                 nodes.append(nets(net))
             elif pin in RAILS:
@@ -359,7 +362,6 @@ def convert(netlist, def_path, subcircuits, directions, count_done):
             lines.append(f"{names(name)} {' '.join(RAILS[p] for p in subcircuits[cell]['pins'])} {cell}")
 
     summary["floating"] = floating
-    summary["registers"] = sorted({flop["register"] for flop in flops})
     return lines, port_bits, flops, summary
 
 
@@ -555,7 +557,7 @@ def main(argv=None):
         subcircuits = read_subcircuits(cell_spice)
         directions = read_lef_directions(pathlib.Path(pdk) / CELL_LEF)
         count_done = read_start_edges()
-        conversion = convert(args.netlist, def_path, subcircuits, directions, count_done)
+        conversion = convert(args.netlist, def_path, subcircuits, directions)
         lines, port_bits, flops, summary = conversion
         print(f"ctrl_leakage_spice: {args.netlist}: module {summary['module']}, {summary['cells']} cells "
               f"with {summary['devices']} devices, {len(flops)} flops, "

@@ -26,7 +26,7 @@ def kit():
 
 def convert(kit, netlist=NETLIST, def_path=DEF):
     _, subcircuits, directions = kit
-    return spice.convert(netlist, def_path, subcircuits, directions, 3)
+    return spice.convert(netlist, def_path, subcircuits, directions)
 
 
 def test_cells_follow_the_kit_pin_order(kit):
@@ -88,6 +88,14 @@ def test_unconnected_input_fails(kit, tmp_path):
     netlist = tmp_path / "open.v"
     netlist.write_text(NETLIST.read_text().replace(".B(addr[1]),", ""))
     with pytest.raises(spice.LeakageError, match="input B of sky130_fd_sc_hd__nand2_1 is not connected"):
+        convert(kit, netlist)
+
+
+def test_connected_supply_pin_fails(kit, tmp_path):
+    print("a netlist written with power pins is refused")
+    netlist = tmp_path / "power.v"
+    netlist.write_text(NETLIST.read_text().replace(".Y(awake[0]));", ".Y(awake[0]), .VPWR(vdd));"))
+    with pytest.raises(spice.LeakageError, match="supply pin VPWR is connected"):
         convert(kit, netlist)
 
 
