@@ -6,7 +6,7 @@ CONFIG = signoff/islandretentionram.toml
 DEV_CONFIG = benches/dev/dev.toml
 GEN_CHECK = build/generated
 
-.PHONY: all rtl test-rtl test demo sleep-power generated check-generated pytest signoff pending dumps dumps-all dump-record gen-mismatch level-sweep crossings layout layout-png sa-split clk-high traffic leakage-temp leakage-plot routed-delay logic logic-mutants flow ctrl-leakage energy clean
+.PHONY: all rtl test-rtl test demo sleep-power generated check-generated pytest signoff pending dumps dumps-all dump-record gen-mismatch level-sweep crossings layout layout-png sa-split clk-high traffic leakage-temp leakage-plot routed-delay logic logic-mutants flow ctrl-leakage ctrl-leakage-spice energy clean
 
 all: rtl
 
@@ -193,6 +193,14 @@ CTRL_NETLIST = build/flow/results/sky130hd/drowsy_ctrl/base/6_final.v
 
 ctrl-leakage:
 	$(PYTHON) scripts/ctrl_leakage.py --netlist $(CTRL_NETLIST)
+
+# the same netlist on the kit's transistors asleep, at the Liberty check corners and every sleep
+# corner with RET_EN at 1 and at 0, recorded in doc/runs/ctrl_leakage_spice.txt. A run takes about
+# 7.5 CPU minutes and 2 GB, so two run at once
+CTRL_SPICE_JOBS ?= 2
+
+ctrl-leakage-spice:
+	$(PYTHON) scripts/ctrl_leakage_spice.py --netlist $(CTRL_NETLIST) --jobs $(CTRL_SPICE_JOBS)
 
 # the function bench with the routed controller delays at the bridges, in copies of the project,
 # recorded in doc/runs/routed_delay.txt

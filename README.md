@@ -113,6 +113,7 @@ Other targets:
 | `make flow` | the controller through the kit's OpenROAD flow, with its routed clock-to-output (`doc/runs/flow_ctrl_delay.txt`) |
 | `make sleep-power` | sleep current by block and net sleep power with RET_EN at 1 and at 0, at five corners and 0, 27 and 70 °C (`doc/runs/sleep_power.txt`; needs `make flow` first) |
 | `make ctrl-leakage` | the routed controller's cell leakage from the kit's Liberty |
+| `make ctrl-leakage-spice` | the routed controller's leakage asleep on the kit's transistors at the Liberty check corners and every sleep corner, RET_EN at 1 and 0 (`doc/runs/ctrl_leakage_spice.txt`; needs `make flow` first) |
 | `make energy` | energy against access ratio from the model at tt and ff_hot (`doc/runs/energy.txt`, `doc/energy.png`) |
 | `make traffic` | 200 edges of random-address traffic on transistors and on the model (`doc/runs/traffic_*.txt`) |
 | `make leakage-temp` | array leakage at tt against temperature at both levels (`doc/runs/leakage_temp.txt`) |
