@@ -339,6 +339,45 @@ Set flops at the outputs
    1.3, 0.7 and 0.5 ns (``make flow``, ``doc/runs/flow_ctrl_delay.txt``).
    CLK now loads the SoC with about 130 fF instead of 65 to 70 fF.
 
+Controller leakage asleep
+   The controller's sleep current was simulated on the routed netlist of kit
+   cells on transistors: every cell of ``make flow``'s netlist is its
+   sky130_fd_sc_hd subcircuit, with the fill and tap cells of the layout,
+   whose SPICE views hold no devices. The pins are held asleep with CLK
+   stopped low, every flop is set by ``.ic`` to the state it holds asleep,
+   and the current from VDD is read after 2 us, once each flop is checked to
+   hold with D equal to Q (``make ctrl-leakage-spice``,
+   ``doc/runs/ctrl_leakage_spice.txt``, about 7.5 CPU minutes a run). At
+   ff_hot the controller draws 25.3 nA with RET_EN at 1, against the plan's
+   200 nA. Against the Liberty sum of ``make ctrl-leakage`` the transistor
+   figure is 1.45 times higher at tt_025C_1v80 (1.64 against 1.13 nA) and
+   18.6 times lower at ff_100C_1v95 (156.2 against 2,909.9 nA). In a scratch
+   run a lone inv_1 at ff, 100 °C and 1.95 V drew 0.24 nA with its input high
+   against the fast Liberty's 7.5 nA, so the gap lies in the Liberty, and you
+   should take sleep current from the transistor figures below.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - corner
+        - RET_EN 1 (nA)
+        - RET_EN 0 (nA)
+      * - tt
+        - 1.647
+        - 1.554
+      * - ss_cold
+        - 0.438
+        - 0.403
+      * - ff_hot
+        - 25.344
+        - 26.261
+      * - sf_hot
+        - 6.083
+        - 5.572
+      * - fs_hot
+        - 8.631
+        - 8.286
+
 Retention rail generator
 ------------------------
 
