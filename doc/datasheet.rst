@@ -431,9 +431,14 @@ junctions to a rail held by another block. The gated periphery rail VDDP sits
 at 1 uV at tt and 0.06 uV at ff_hot, and DOUT stays within 0.02 uV of its rail
 through sleep. The benches run the controller as a logic model with the kit's
 buffers at its outputs, so the controller's own cells are not in these
-figures. The kit's Liberty gives the routed controller 1.13 nA at
-tt_025C_1v80 and 2,909.9 nA at ff_100C_1v95 (``make ctrl-leakage``), the
-largest part of the sleep current at a fast, hot corner.
+figures. The routed controller on the kit's transistors, held in its sleep
+state, draws 1.65 nA at tt and 25.3 nA at ff_hot (``make
+ctrl-leakage-spice``, ``doc/runs/ctrl_leakage_spice.txt``, routed netlist of
+kit cells), so the whole macro asleep draws about 328 nA at tt and 609 nA at
+ff_hot. The kit's Liberty gives 1.13 nA at tt_025C_1v80 but 2,909.9 nA at
+ff_100C_1v95 (``make ctrl-leakage``), where the same transistor run gives
+156.2 nA. The fast Liberty overstates the leakage of the kit's own cell
+netlists by about 19 times, so use the transistor figure.
 
 Choosing the mode
 ~~~~~~~~~~~~~~~~~
@@ -442,8 +447,9 @@ With RET_EN at 0 the generator is powered down and every row leaks at VDD.
 The net sleep power of both modes, VDD times its current plus VREF times its
 current, is given below at every corner and at 0, 27 and 70 °C (``make
 sleep-power``, ``doc/runs/sleep_power.txt``, extracted column slices,
-schematic array, periphery and generator; the controller's cells are not
-included).
+schematic array, periphery and generator). The controller's cells add 3 nW
+at tt and 50 nW at ff (1.98 V, 70 °C) in either mode, which the table does
+not include.
 
 .. list-table:: Net sleep power (nW)
    :header-rows: 1
