@@ -384,10 +384,9 @@ schematic runs named in each row.
 Review of the signed build
 --------------------------
 
-The build signed on both configurations was reviewed from a clean clone, and
-the periphery gating added after it was reviewed again by hand calculation on
-the netlists and recorded figures. The rows below give what this build does
-about each finding. A finding whose fix is not built yet names the row of
+The findings below were raised against the build signed on both
+configurations and against the plan for the gated periphery. The rows give
+what this build does about each finding. A finding whose fix is not built yet names the row of
 ``signoff/pending`` that keeps it open, and that row is printed by every CI
 run. Figures are from the runs named in each row.
 
@@ -402,16 +401,17 @@ run. Figures are from the runs named in each row.
    * - R25
      - The drawn slice is about 18 times the column pitch, so the extracted
        figures belong to a layout that can't be assembled.
-     - Not built yet. The slice was redrawn for the gated rail (121.12 × 23.10
-       um) and is still one row of devices.
+     - Not built yet. The slice was redrawn for the gated rail (126.12 × 23.56
+       um with the NOR output driver) and is still one row of devices.
      - Open as ``core_to_pitch`` (the bitcell, row driver and core
        configurations).
    * - R26, R27
      - The sense amplifier's dummies and latch devices are not placed for
        matching, and the systematic offset uses most of its limit.
-     - Not built yet. The redrawn slice reads a systematic offset of 1.216 mV
-       at tt, 0.894 mV at ss_cold and 1.421 mV at ff_hot (``signoff run
-       signoff/column_slice.toml``, extracted).
+     - Not built yet. The redrawn slice reads a systematic offset of 1.362 mV
+       at tt, 1.011 mV at ss_cold and 1.714 mV at ff_hot (``signoff run
+       signoff/column_slice.toml``, extracted), up from 1.216, 0.894 and
+       1.421 mV before the NOR output driver loaded XNB alone.
      - Open as ``slice_matching``.
    * - R28
      - Bitline neighbours are lopsided and no bench discharges the neighbour
