@@ -214,7 +214,7 @@ CLK through 200 Ω, and load each output with a kit buffer and 10 fF.
      - from
    * - setup time of CE, WE, ADDR, DIN, SLEEP, DROWSY_EN and RET_EN before CLK rises
      - 4.0 ns
-     - controller flow, slow Liberty, 5 % derate: 0.379 ns of slack left
+     - controller flow, slow Liberty, 5 % derate: 0.429 ns of slack left
        (``make flow``, ``doc/runs/flow_ctrl_delay.txt``)
    * - hold time after CLK rises
      - 0.5 ns
@@ -223,7 +223,7 @@ CLK through 200 Ω, and load each output with a kit buffer and 10 fF.
      - at least 3.5 ns
      - ``make clk-high`` at ss_cold, extracted
    * - CLK pin load
-     - 127.7 fF (slow Liberty) to 131.6 fF (fast)
+     - 137.8 fF (slow Liberty) to 141.7 fF (fast)
      - six clock buffers and 19 output flops of the routed controller, and
        their wire
    * - RST_N release
@@ -232,8 +232,8 @@ CLK through 200 Ω, and load each output with a kit buffer and 10 fF.
 
 The controller is placed and routed with the kit's OpenROAD flow
 (``make flow``, see the controller flow guide ``doc/flow.rst``). Its outputs
-settle at most 1.260 ns after CLK at the slow Liberty, 0.665 ns at typical and
-0.455 ns at the fast one (``doc/runs/flow_ctrl_delay.txt``, routed with
+settle at most 1.262 ns after CLK at the slow Liberty, 0.669 ns at typical and
+0.459 ns at the fast one (``doc/runs/flow_ctrl_delay.txt``, routed with
 extracted parasitics). The array's wordline delay waits for them with at least
 1.30 times that margin at every corner. With those routed delays at the
 controller's outputs the function bench reads 0 bit errors at every corner
@@ -435,7 +435,7 @@ figures. The routed controller on the kit's transistors, held in its sleep
 state, draws 1.65 nA at tt and 25.3 nA at ff_hot (``make
 ctrl-leakage-spice``, ``doc/runs/ctrl_leakage_spice.txt``, routed netlist of
 kit cells), so the whole macro asleep draws about 328 nA at tt and 609 nA at
-ff_hot. The kit's Liberty gives 1.13 nA at tt_025C_1v80 but 2,909.9 nA at
+ff_hot. The kit's Liberty gives 1.13 nA at tt_025C_1v80 but 2,899.8 nA at
 ff_100C_1v95 (``make ctrl-leakage``), where the same transistor run gives
 156.2 nA. The fast Liberty overstates the leakage of the kit's own cell
 netlists by about 19 times, so use the transistor figure.

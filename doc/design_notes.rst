@@ -333,11 +333,21 @@ Set flops at the outputs
    the flops of AWAKE and ISO stay on CLK itself instead of a band buffer.
    That gave 1.314 ns at the slow Liberty, now with VDDP_EN the slowest and
    a setup slack of -0.004 ns on the outputs. With the VDDP_EN and GEN_ON
-   flops on CLK as well, the slowest output settles 1.260 ns after CLK at the
-   slow Liberty, 0.665 ns at typical and 0.455 ns at the fast one, with
+   flops on CLK as well, the slowest output settled 1.260 ns after CLK at
+   the slow Liberty, 0.665 ns at typical and 0.455 ns at the fast one, with
    0.050 ns of setup slack, all under the controller-to-array contract's
-   1.3, 0.7 and 0.5 ns (``make flow``, ``doc/runs/flow_ctrl_delay.txt``).
-   CLK now loads the SoC with about 130 fF instead of 65 to 70 fF.
+   1.3, 0.7 and 0.5 ns.
+
+   That layout took one detailed-route clip of 10 to 12 minutes alone, so
+   the flow bench of the clean-clone CI run did not finish within its 15
+   minutes. Tried on copies of the flow: router seeds 3 and 11 gave the same
+   violation counts and the same stall, utilisation 30 % left a 4 minute
+   clip, density 0.50 a 2.6 minute clip, and both together a 2.3 minute clip
+   and 3.4 minutes for the whole flow. The flow now places at 30 % and 0.50.
+   The slowest output settles 1.262 ns after CLK at the slow Liberty, 0.669
+   ns at typical and 0.459 ns at the fast one, with 0.048 ns of setup slack
+   (``make flow``, ``doc/runs/flow_ctrl_delay.txt``). CLK loads the SoC with
+   about 140 fF instead of 65 to 70 fF, and the core grew to 12,620 um².
 
 Controller leakage asleep
    The controller's sleep current was simulated on the routed netlist of kit

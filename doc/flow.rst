@@ -76,7 +76,7 @@ What the flow runs
    * - repair after the tree
      - ``SKIP_CTS_REPAIR_TIMING = 1`` and ``POST_CTS_TCL``
    * - utilisation and density
-     - 35 %, 0.55
+     - 30 %, 0.50 (core 12,620 um²)
    * - port buffers
      - inputs only, ``sky130_fd_sc_hd__buf_2``
    * - antenna repair after detailed route
@@ -115,7 +115,7 @@ output is driven by anything else. The log of the clock tree step prints the
 cells removed, the flops on CLK and each band's size and buffer location.
 
 Note that CLK then loads the SoC's clock driver with six buffer inputs, 19
-flop clock pins and their wire, 127.7 fF at the slow Liberty and 131.6 fF at
+flop clock pins and their wire, 137.8 fF at the slow Liberty and 141.7 fF at
 the fast one (``doc/runs/flow_ctrl_delay.txt``), where the TritonCTS tree
 presented one buffer.
 

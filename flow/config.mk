@@ -36,8 +36,10 @@ export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export ABC_CLOCK_PERIOD_IN_PS = 1000
 
 # Floorplan and placement
-export CORE_UTILIZATION = 35
-export PLACE_DENSITY    = 0.55
+# With 19 flops on CLK itself, 35 % and 0.55 left one detailed-route clip that
+# took 10 to 12 minutes alone; 30 % and 0.50 route in about 3.5 minutes.
+export CORE_UTILIZATION = 30
+export PLACE_DENSITY    = 0.50
 
 # Buffer the inputs only
 # Output flops drive their pins, because a port buffer costs a fifth of the
