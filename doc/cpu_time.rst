@@ -209,9 +209,10 @@ for CPU time to about 10 %.
      - 7.4 nA at tt
 
 The function bench's time doubled with its new sequences, about 30 CPU
-minutes more over its five corners in CI, so the whole of CI is expected
-near 215 CPU minutes against the budget of 200 until a clean-clone run
-measures it (``ci_time``).
+minutes more over its five corners in CI. The clean-clone CI run of commit
+a83cae8 took 36 min 58 s on 8 cores and 233.4 CPU minutes, with other
+simulations beside it for about half of the run, against the budget of 200
+(``ci_time``).
 
 Whole run
 ---------

@@ -645,35 +645,35 @@ several corners, the worst is given with its corner.
      - 0
    * - rail distance from its level at the end of a sleep
      - worst corner
-     - 4.13 mV (sf_hot; 3.21 to 4.13 mV)
+     - 4.07 mV (sf_hot; 3.16 to 4.07 mV)
      - at most 20 mV
    * - wake: request to valid data for a row on VRET
      - worst corner
-     - 14.45 ns (ss_cold; 12.31 to 14.45 ns)
+     - 14.60 ns (ss_cold; 12.43 to 14.60 ns)
      - at most 20 ns
    * - read access, clock to valid output
      - ss_cold (1.62 V, 0 °C)
-     - 4.485 ns, SAE at a 171 mV split
+     - 4.7 ns, SAE at a 138 mV split
      - at most 5 ns
    * - sense-amplifier offset, sigma
      - tt, 30 fixed-seed mismatch samples
-     - 5.80 mV
+     - 4.98 mV
      - at most 10 mV
    * - sense-amplifier systematic offset
      - worst corner, extracted slice
-     - 1.51 mV (ff_hot; 0.97 mV at ss_cold)
+     - 1.71 mV (ff_hot; 1.01 mV at ss_cold)
      - at most 2 mV
    * - hold SNM of a sleeping cell at V_L
      - 40 mismatched cells a corner, worst corner
-     - 82.1 mV (fs_hot, schematic cell)
+     - 82.0 mV (fs_hot, schematic cell)
      - at least 60 mV
    * - hold SNM at V_H aged, less the unshifted SNM at V_L
      - worst corner
-     - 34.4 mV (sf_hot)
+     - 35.0 mV (sf_hot)
      - at least 0 mV (stretch)
    * - array leakage at V_L as a share of that at 1.8 V
      - ff_hot, 1.8 V
-     - 0.072 % (767.9 nW at VDD, 0.55 nW at V_L; 0.61 % with the bitlines)
+     - 0.104 % (767.9 nW at VDD, 0.80 nW at V_L; 0.64 % with the bitlines)
      - at most 30 %
    * - bitline leakage at V_L
      - ff_hot, 1.8 V
@@ -681,7 +681,7 @@ several corners, the worst is given with its corner.
      - reported
    * - standby current
      - tt, 27 °C
-     - 350.7 nA, 69.9 nA of it from VREF, VRET at 496.4 mV
+     - 326.3 nA, 69.9 nA of it from VREF, VRET at 495.2 mV
      - at most 600 nA
    * - VRET range while running and sleeping
      - function and retention benches, every corner
@@ -705,11 +705,11 @@ several corners, the worst is given with its corner.
      - at most 25 %
    * - logic bench, failed checks and unknown outputs after reset
      - Icarus
-     - 0 and 0, 12,163 edges
+     - 0 and 0, 17,389 edges
      - 0 and 0
    * - controller slack, 5 % derate
      - slow and fast Liberty
-     - setup 0.052 and 0.371 ns, hold 0.383 and 0.175 ns (slow, fast)
+     - setup 0.048 and 0.361 ns, hold 0.407 and 0.188 ns (slow, fast)
      - at least 0 ns
    * - controller route violations
      - final layout
@@ -725,6 +725,7 @@ the model reads 1.309 nW where the transistors give 1.357 nW at tt, 3.6 % low
 (``doc/model.rst``).
 
 What is still open stands in ``signoff/pending`` with its figures: the
-generator's behaviour under mismatch and under row bursts at some corners, the
-model's VRET peak in traffic, the routed controller delays against the delays
-the benches apply, and CI's CPU time.
+generator's behaviour under mismatch and under row bursts at some corners and
+its second cut, the model's VRET peak in traffic, the stock clock tree, the
+controller's fast Liberty leakage, the core drawn to pitch and the slice's
+matching, and CI's CPU time.

@@ -32,8 +32,8 @@ ngspice through d_cosim and Icarus, with every output driven through a kit
 
 ## Results
 
-Figures from the clean-clone CI run of commit b0b3aeb on 2026-12-25 (`.ci/run`, 31 min 0 s on 8
-cores, 210.5 CPU minutes of user and system time), the worst corner of those the row holds.
+Figures from the clean-clone CI run of commit a83cae8 on 2026-12-25 (`.ci/run`, 36 min 58 s on 8
+cores, 233.4 CPU minutes of user and system time), the worst corner of those the row holds.
 `signoff run` ended SIGNOFF PASS for both `signoff/column_slice.toml` and
 `signoff/islandretentionram.toml`. The macro benches simulate the extracted column slice (C-only
 extraction) with the schematic array, timing and generator; signoff labels such a run "schematic"
@@ -42,51 +42,53 @@ model, the RTL in Icarus and the routed controller.
 
 | row | limit | figure | where | view | status |
 |---|---|---|---|---|---|
-| function_typical, function_corners | 0 bit errors | 0 at every corner | all five | extracted slice | met |
+| function_typical, function_corners | 0 bit errors | 0 at every corner, RET_EN switched both ways, DOUT held through sleep | all five | extracted slice | met |
 | retention_errors | 0 bit errors after 40 us asleep at each level | 0 at every corner | all five | extracted slice | met |
-| retention_rail | at most 20 mV from the level | 4.13 mV | sf_hot | extracted slice | met |
-| retention_wake | at most 20 ns | 14.45 ns | ss_cold | extracted slice | met |
-| sa_offset_sigma | at most 10 mV | 5.80 mV, 30 samples | tt | extracted slice | met |
-| sa_offset_systematic | at most 2 mV | 1.51 mV (0.97 at ss_cold, 1.27 at tt) | ff_hot | extracted slice, both configurations | met |
-| hold_snm | at least 60 mV, 40 cells a corner | 82.1 mV at V_L = 0.50 V | fs_hot | schematic | met |
-| read_access | at most 5 ns | 4.485 ns (SAE at a 171 mV split) | ss_cold | extracted slice | met |
-| leakage_ratio | at most 30 % | 0.072 % (0.61 % with the bitlines) | ff_hot, 1.8 V | extracted slice | met |
+| retention_rail | at most 20 mV from the level | 4.07 mV | sf_hot | extracted slice | met |
+| retention_wake | at most 20 ns | 14.60 ns | ss_cold | extracted slice | met |
+| sa_offset_sigma | at most 10 mV | 4.98 mV, 30 samples | tt | extracted slice | met |
+| sa_offset_systematic | at most 2 mV | 1.71 mV (1.01 at ss_cold, 1.36 at tt) | ff_hot | extracted slice, both configurations | met |
+| hold_snm | at least 60 mV, 40 cells a corner | 82.0 mV at V_L = 0.50 V | fs_hot | schematic | met |
+| read_access | at most 5 ns | 4.7 ns (SAE at a 138 mV split), reads right after a write to the same column included | ss_cold | extracted slice | met |
+| leakage_ratio | at most 30 % | 0.104 % (0.64 % with the bitlines) | ff_hot, 1.8 V | extracted slice | met |
 | bitline_leakage | reported | 4.15 nW | ff_hot, 1.8 V | extracted slice | reported |
-| standby_current | at most 600 nA | 350.7 nA | tt | extracted slice | met |
+| standby_current | at most 600 nA | 326.3 nA | tt | extracted slice | met |
 | generator_stability | at least 60 degrees | 69.5 degrees | ss_cold | schematic | met |
-| generator_discharger_stability | at least 60 degrees | 74.0 degrees over 0.5 to 6 uA pushed | ff_hot | schematic | met |
+| generator_discharger_stability | at least 60 degrees | 73.9 degrees over 0.5 to 6 uA pushed | ff_hot | schematic | met |
 | generator_startup | at most 200 us | 140.7 us | ss_cold | schematic | met |
-| model_agreement | at most 25 % | 0.000 % (drowsy array 1.309 nW, rails and bitlines) | tt | model against schematic | met |
-| logic_bench | 0 failed checks | 0 over 12,163 edges and 175,837 checks | | model and RTL, Icarus | met |
+| model_agreement | at most 25 % | 0 % (drowsy array, rails and bitlines) | tt | model against schematic | met |
+| logic_bench | 0 failed checks | 0 over 17,389 edges and 410,014 checks | | model and RTL, Icarus | met |
 | logic_reset | 0 unknown outputs after reset | 0 | | model and RTL, Icarus | met |
-| flow_setup_slow, flow_hold_slow | at least 0 ns | setup 0.052 ns, hold 0.383 ns | slow Liberty | routed controller | met |
-| flow_setup_fast, flow_hold_fast | at least 0 ns | setup 0.371 ns, hold 0.175 ns | fast Liberty | routed controller | met |
+| flow_setup_slow, flow_hold_slow | at least 0 ns | setup 0.048 ns, hold 0.407 ns | slow Liberty | routed controller | met |
+| flow_setup_fast, flow_hold_fast | at least 0 ns | setup 0.361 ns, hold 0.188 ns | fast Liberty | routed controller | met |
 | flow_route_violations | 0 | 0 | | routed controller | met |
 | flow_derate | at least 5 % | 5 % | | routed controller | met |
-| aging_snm (stretch) | at least 0 mV | 34.4 mV, every pfet shifted | sf_hot | schematic | met |
-| area (stretch) | reported | 2277.3 um2 (107.32 x 21.22 um) | | extracted slice | reported |
+| aging_snm (stretch) | at least 0 mV | 35.0 mV, every pfet shifted | sf_hot | schematic | met |
+| area (stretch) | reported | 2971.4 um2 (126.12 x 23.56 um) | | extracted slice | reported |
+
+Asleep, the access periphery sits on a rail that the controller switches off, and with RET_EN at
+0 the generator is powered down and every row stays on VDD. The standby bench prints the sleep
+current by block: at tt 326.3 nA, of which the generator 252.7 nA and VREF 69.9 nA, and at
+ff_hot 1.98 V 586.4 nA, of which the generator 493.8 nA and VREF 83.1 nA. `make sleep-power`
+(`doc/runs/sleep_power.txt`) gives the net sleep power in both modes at every corner and at 0,
+27 and 70 °C. Retention off costs less everywhere except at fs above about 41 °C, so the datasheet
+advises RET_EN at 0 for most parts.
 
 The drawn column slice has zero DRC errors (KLayout deck and Magic's full rules) and matches its
-schematic in Netgen. The four planted faults are each caught: a missing contact stride in the
+schematic in Netgen. The five planted faults are each caught: a missing contact stride in the
 slice (by lvs), the main amplifier's compensation at a tenth (by generator_stability), the
-discharger amplifier's input pair with its gates swapped (by generator_discharger_stability; it
-also moves the model's generator figures) and a controller that drops the last-accessed row in
-drowsy idle cycles (by logic_bench). The model's agreement is taken on the whole drowsy array,
-because at tt the rails alone are a difference of nearly equal currents; its comparison array is
-16 copies of the row that gives the model its tables, so the 0.000 % says little, and the model
-reads 3.6 % under the leakage bench's array on the generator (`doc/model.rst`).
+discharger amplifier's input pair with its gates swapped (by generator_discharger_stability), a
+controller that drops the last-accessed row in drowsy idle cycles, and one that drops rows
+before the generator's start-up count has run (both by logic_bench).
 
-Runs made outside CI are recorded in `doc/runs/`: energy against access ratio and traffic from
-the model, leakage against temperature, the clock's high time, the controller's routed delays
-and mutants, the crossings of the supply, temperature and passive ranges, the generator under
-mismatch, the rail dumps, the sense amplifier's offset split and the write-driver fault. The
-datasheet (`doc/datasheet.rst`) is the user guide. What is still open stands in
-`signoff/pending`: the generator under mismatch and under row bursts at some corners
-(`discharger_design`, `dumps_corners`, `dumps_traffic_burst`), the model's VRET peak in traffic,
-the routed controller delays against the delays that the benches apply, standby at 70 °C and
-CI's CPU time, which was 187.6 CPU minutes (28 min 12 s on 8 cores) in the clean-clone run of
-commit 4ca42b1 with nothing else running, and 203.5 to 210.5 with other simulations beside it.
-CPU times are in `doc/cpu_time.rst`.
+Runs made outside CI are recorded in `doc/runs/`: sleep power by block in both modes, the
+controller's leakage from its Liberty and on transistors, energy against access ratio and
+traffic from the model, leakage against temperature, the clock's high time, the controller's
+routed delays and mutants, the crossings of the supply, temperature and passive ranges, the
+generator's start-up from GEN_ON and under mismatch, the rail dumps, the sense amplifier's offset
+split and the write-driver fault. The datasheet (`doc/datasheet.rst`) is the user guide. What is
+still open stands in `signoff/pending`, which CI prints, with its figures. CPU times are in
+`doc/cpu_time.rst`.
 
 ## Getting started
 
