@@ -685,7 +685,8 @@ several corners, the worst is given with its corner.
      - at most 600 nA
    * - VRET range while running and sleeping
      - function and retention benches, every corner
-     - 488.9 to 664.0 mV
+     - 487.0 to 741.1 mV, except a fall to 102.8 mV for about 0.4 us at
+       fs_hot in the retention bench's read-back, which is still open
      -
    * - generator main loop phase margin
      - 0 to 16 drowsy rows, both levels, worst corner

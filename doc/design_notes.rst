@@ -552,6 +552,18 @@ Traffic dumps too slow with the boosted discharger
    yet. The likely one is the boost's short pfets and their series node,
    which respond within nanoseconds at every one of the 2,500 row changes.
 
+VRET fall at fs_hot in the read-back
+   The clean-clone CI run of this build gave the retention bench a lowest
+   VRET of 102.8 mV at fs_hot, with 0 bit errors. A rerun of the same deck
+   to 192 us, with VRET, the follower's gate and GEN_ON saved, shows the
+   rail at 524 mV, 24 mV above its level, during the row-by-row read-back
+   after the low-level sleep, then falling to 117 mV within 10 ns at
+   190.76 us while GEN_ON stays high and the follower's gate does not move.
+   It is back above 480 mV at 191.20 us. The earlier signed build read 488.9
+   to 664.0 mV at every corner. The discharger's gate was not saved, so the
+   cause is not found yet. The row ``vret_collapse`` in ``signoff/pending``
+   keeps it open.
+
 Benches and measurement
 -----------------------
 
