@@ -432,12 +432,13 @@ at 1 uV at tt and 0.06 uV at ff_hot, and DOUT stays within 0.02 uV of its rail
 through sleep. The benches run the controller as a logic model with the kit's
 buffers at its outputs, so the controller's own cells are not in these
 figures. The routed controller on the kit's transistors, held in its sleep
-state, draws 1.65 nA at tt and 25.3 nA at ff_hot (``make
+state, draws 1.64 nA at tt and 25.0 nA at ff_hot (``make
 ctrl-leakage-spice``, ``doc/runs/ctrl_leakage_spice.txt``, routed netlist of
-kit cells), so the whole macro asleep draws about 328 nA at tt and 609 nA at
-ff_hot. The kit's Liberty gives 1.13 nA at tt_025C_1v80 but 2,899.8 nA at
+kit cells). With that figure in place of the buffers the whole macro asleep
+draws about 328 nA at tt and 608 nA at ff_hot. The kit's Liberty gives
+1.12 nA at tt_025C_1v80 but 2,899.8 nA at
 ff_100C_1v95 (``make ctrl-leakage``), where the same transistor run gives
-156.2 nA. The fast Liberty overstates the leakage of the kit's own cell
+153.8 nA. The fast Liberty overstates the leakage of the kit's own cell
 netlists by about 19 times, so use the transistor figure.
 
 Choosing the mode

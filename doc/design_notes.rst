@@ -357,11 +357,12 @@ Controller leakage asleep
    stopped low, every flop is set by ``.ic`` to the state it holds asleep,
    and the current from VDD is read after 2 us, once each flop is checked to
    hold with D equal to Q (``make ctrl-leakage-spice``,
-   ``doc/runs/ctrl_leakage_spice.txt``, about 7.5 CPU minutes a run). At
-   ff_hot the controller draws 25.3 nA with RET_EN at 1, against the plan's
-   200 nA. Against the Liberty sum of ``make ctrl-leakage`` the transistor
-   figure is 1.45 times higher at tt_025C_1v80 (1.64 against 1.13 nA) and
-   18.6 times lower at ff_100C_1v95 (156.2 against 2,909.9 nA). In a scratch
+   ``doc/runs/ctrl_leakage_spice.txt``, about 8 CPU minutes a run, on the
+   netlist placed at 30 %). At ff_hot the controller draws 25.0 nA with
+   RET_EN at 1, against the plan's 200 nA. Against the Liberty sum of ``make
+   ctrl-leakage`` the transistor figure is 1.45 times higher at
+   tt_025C_1v80 (1.63 against 1.12 nA) and 18.9 times lower at ff_100C_1v95
+   (153.8 against 2,899.8 nA). In a scratch
    run a lone inv_1 at ff, 100 °C and 1.95 V drew 0.24 nA with its input high
    against the fast Liberty's 7.5 nA, so the gap lies in the Liberty, and you
    should take sleep current from the transistor figures below.
@@ -373,20 +374,20 @@ Controller leakage asleep
         - RET_EN 1 (nA)
         - RET_EN 0 (nA)
       * - tt
-        - 1.647
-        - 1.554
+        - 1.637
+        - 1.551
       * - ss_cold
-        - 0.438
+        - 0.436
         - 0.403
       * - ff_hot
-        - 25.344
-        - 26.261
+        - 25.028
+        - 26.089
       * - sf_hot
-        - 6.083
-        - 5.572
+        - 6.073
+        - 5.529
       * - fs_hot
-        - 8.631
-        - 8.286
+        - 8.623
+        - 8.292
 
 Retention rail generator
 ------------------------
