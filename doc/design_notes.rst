@@ -561,9 +561,14 @@ VRET fall at fs_hot in the read-back
    after the low-level sleep, then falling to 117 mV within 10 ns at
    190.76 us while GEN_ON stays high and the follower's gate does not move.
    It is back above 480 mV at 191.20 us. The earlier signed build read 488.9
-   to 664.0 mV at every corner. The discharger's gate was not saved, so the
-   cause is not found yet. The row ``vret_collapse`` in ``signoff/pending``
-   keeps it open.
+   to 664.0 mV at every corner. A third rerun with the discharger's nodes
+   saved shows its gate creeping from 0.45 to 0.60 V while VRET sits 8 mV
+   under the engagement tap, then jumping to 1.79 V, above VDD, within 2.5
+   ns at 190.756 us. The four discharger units are then fully on until VRET
+   is at 0.11 V, and the gate falls back. The discharger's engagement runs
+   away at fs_hot. It is not fixed in this build, and the row
+   ``vret_collapse`` in ``signoff/pending`` keeps it open until the
+   generator's second cut.
 
 Benches and measurement
 -----------------------
