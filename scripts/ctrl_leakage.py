@@ -87,8 +87,8 @@ def read_liberty(path):
     return name.group(1).removeprefix(LIB_PREFIX), float(voltage.group(1)), cells
 
 
-def read_netlist(path):
-    """Instances of each cell in a flat structural Verilog netlist"""
+def read_module(path):
+    """Name and comment-free text of the one module in a flat structural Verilog netlist"""
     path = pathlib.Path(path)
     if not path.is_file():
         raise LeakageError(f"netlist {path} is missing (run make flow first)")
@@ -97,6 +97,12 @@ def read_netlist(path):
     modules = re.findall(r"\bmodule\s+(\w+)", text)
     if len(modules) != 1:
         raise LeakageError(f"{path.name}: expected one flat module, found {modules or 'none'}")
+    return modules[0], text
+
+
+def read_netlist(path):
+    """Instances of each cell in a flat structural Verilog netlist"""
+    module, text = read_module(path)
 
     counts = collections.Counter()
     for statement in text.split(";"):
@@ -104,8 +110,8 @@ def read_netlist(path):
         if match and match.group(1) not in VERILOG_KEYWORDS:
             counts[match.group(1)] += 1
     if not counts:
-        raise LeakageError(f"{path.name}: no cell instances")
-    return modules[0], counts
+        raise LeakageError(f"{pathlib.Path(path).name}: no cell instances")
+    return module, counts
 
 
 def total_leakage(counts, cells, liberty_name):

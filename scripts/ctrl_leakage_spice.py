@@ -14,7 +14,7 @@ import time
 import tomllib
 
 import ctrl_leakage
-from ctrl_leakage import LeakageError, strip_comments
+from ctrl_leakage import LeakageError
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 NETLIST = ctrl_leakage.NETLIST
@@ -172,13 +172,7 @@ def net_key(expression):
 def read_verilog(path):
     """Module name, ports as (direction, name, width) and the cell instances with their connections"""
     path = pathlib.Path(path)
-    if not path.is_file():
-        raise LeakageError(f"netlist {path} is missing (run make flow first)")
-    text = strip_comments(path.read_text(errors="replace"))
-
-    modules = re.findall(r"\bmodule\s+(\w+)", text)
-    if len(modules) != 1:
-        raise LeakageError(f"{path.name}: expected one flat module, found {modules or 'none'}")
+    module, text = ctrl_leakage.read_module(path)
 
     ports = []
     instances = []
@@ -226,7 +220,7 @@ def read_verilog(path):
 
     if not instances:
         raise LeakageError(f"{path.name}: no cell instances")
-    return modules[0], ports, instances
+    return module, ports, instances
 
 
 def read_def_components(path):
