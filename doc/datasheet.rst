@@ -426,6 +426,11 @@ specification's limit is 600 nA at tt and 27 °C.
      - 326.3
      - 586.4
 
+These figures are for a part without mismatch. Under mismatch the discharger
+of some parts stays on at rest (one of 30 samples at tt drew 2.47 mA in
+``make gen-mismatch``, ``doc/runs/gen_mismatch.txt``, and 3.3 uA with its
+deck rerun alone), which is still open.
+
 A negative figure is current that a block returns into its source, through
 junctions to a rail held by another block. The gated periphery rail VDDP sits
 at 1 uV at tt and 0.06 uV at ff_hot, and DOUT stays within 0.02 uV of its rail
@@ -500,12 +505,12 @@ not include.
 
 Retention off costs less at every corner and temperature run, except fs at
 70 °C. At fs the modes cross near 41 °C, and at ff the two come within 8 %
-at 70 °C. The generator draws 175 to 494 nA wherever it runs. With RET_EN at
-0 the whole macro draws 4 to 87 nA up to 27 °C and 8 to 664 nA at 70 °C, most
-of it the array's leakage at VDD. You should therefore sleep with RET_EN at
-0, and set it to 1 only when the die is known to be above about 40 °C on
-fast-nfet silicon. The rows then stay on VDD, and a
-wake from sleep costs one stall cycle as in the other mode.
+at 70 °C. The generator of a part without mismatch draws 175 to 494 nA
+wherever it runs. With RET_EN at 0 the whole macro draws 4 to 87 nA up to
+27 °C and 8 to 664 nA at 70 °C, most of it the array's leakage at VDD. You
+should therefore sleep with RET_EN at 0, and set it to 1 only when the die is
+known to be above about 40 °C on fast-nfet silicon. The rows then stay on VDD,
+and a wake from sleep costs one stall cycle as in the other mode.
 
 Energy
 ------
@@ -681,7 +686,7 @@ several corners, the worst is given with its corner.
      - 4.15 nW
      - reported
    * - standby current
-     - tt, 27 °C
+     - tt, 27 °C, no mismatch
      - 326.3 nA, 69.9 nA of it from VREF, VRET at 495.2 mV
      - at most 600 nA
    * - VRET range while running and sleeping

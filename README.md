@@ -52,7 +52,7 @@ model, the RTL in Icarus and the routed controller.
 | read_access | at most 5 ns | 4.7 ns (SAE at a 138 mV split), reads right after a write to the same column included | ss_cold | extracted slice | met |
 | leakage_ratio | at most 30 % | 0.104 % (0.64 % with the bitlines) | ff_hot, 1.8 V | extracted slice | met |
 | bitline_leakage | reported | 4.15 nW | ff_hot, 1.8 V | extracted slice | reported |
-| standby_current | at most 600 nA | 326.3 nA | tt | extracted slice | met |
+| standby_current | at most 600 nA | 326.3 nA | tt, no mismatch | extracted slice | met |
 | generator_stability | at least 60 degrees | 69.5 degrees | ss_cold | schematic | met |
 | generator_discharger_stability | at least 60 degrees | 73.9 degrees over 0.5 to 6 uA pushed | ff_hot | schematic | met |
 | generator_startup | at most 200 us | 140.7 us | ss_cold | schematic | met |
@@ -69,7 +69,9 @@ model, the RTL in Icarus and the routed controller.
 Asleep, the access periphery sits on a rail that the controller switches off, and with RET_EN at
 0 the generator is powered down and every row stays on VDD. The standby bench prints the sleep
 current by block: at tt 326.3 nA, of which the generator 252.7 nA and VREF 69.9 nA, and at
-ff_hot 1.98 V 586.4 nA, of which the generator 493.8 nA and VREF 83.1 nA. `make sleep-power`
+ff_hot 1.98 V 586.4 nA, of which the generator 493.8 nA and VREF 83.1 nA. These figures are for
+a part without mismatch: under mismatch the discharger of some parts stays on at rest (one of 30
+samples at tt drew 2.47 mA in `make gen-mismatch`), which is still open. `make sleep-power`
 (`doc/runs/sleep_power.txt`) gives the net sleep power in both modes at every corner and at 0,
 27 and 70 °C. Retention off costs less everywhere except at fs above about 41 °C, so the datasheet
 advises RET_EN at 0 for most parts.
