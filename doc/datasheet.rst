@@ -427,9 +427,10 @@ specification's limit is 600 nA at tt and 27 °C.
      - 586.4
 
 These figures are for a part without mismatch. Under mismatch the discharger
-of some parts stays on at rest (one of 30 samples at tt drew 2.47 mA in
-``make gen-mismatch``, ``doc/runs/gen_mismatch.txt``, and 3.3 uA with its
-deck rerun alone), which is still open.
+of some parts stays on at rest, which is still open: one of 30 samples at tt
+drew 2.47 mA in ``make gen-mismatch`` (``doc/runs/gen_mismatch.txt``,
+schematic generator alone), and 3.3 uA with its deck rerun alone (listed under
+discharger_design in ``signoff/pending``).
 
 A negative figure is current that a block returns into its source, through
 junctions to a rail held by another block. The gated periphery rail VDDP sits

@@ -66,15 +66,15 @@ model, the RTL in Icarus and the routed controller.
 | aging_snm (stretch) | at least 0 mV | 35.0 mV, every pfet shifted | sf_hot | schematic | met |
 | area (stretch) | reported | 2971.4 um2 (126.12 x 23.56 um) | | extracted slice | reported |
 
-Asleep, the access periphery sits on a rail that the controller switches off, and with RET_EN at
-0 the generator is powered down and every row stays on VDD. The standby bench prints the sleep
-current by block: at tt 326.3 nA, of which the generator 252.7 nA and VREF 69.9 nA, and at
-ff_hot 1.98 V 586.4 nA, of which the generator 493.8 nA and VREF 83.1 nA. These figures are for
-a part without mismatch: under mismatch the discharger of some parts stays on at rest (one of 30
-samples at tt drew 2.47 mA in `make gen-mismatch`), which is still open. `make sleep-power`
-(`doc/runs/sleep_power.txt`) gives the net sleep power in both modes at every corner and at 0,
-27 and 70 °C. Retention off costs less everywhere except at fs above about 41 °C, so the datasheet
-advises RET_EN at 0 for most parts.
+Asleep, the access periphery sits on a rail that the controller switches off, and with RET_EN at 0
+the generator is powered down and every row stays on VDD. The standby bench prints the sleep current
+by block: at tt 326.3 nA, of which the generator 252.7 nA and VREF 69.9 nA, and at ff_hot 1.98 V
+586.4 nA, of which the generator 493.8 nA and VREF 83.1 nA. These figures are for a part without
+mismatch: under mismatch the discharger of some parts stays on at rest (one of 30 samples at tt drew
+2.47 mA in `make gen-mismatch`, `doc/runs/gen_mismatch.txt`, schematic), which is still open.
+`make sleep-power` (`doc/runs/sleep_power.txt`) gives the net sleep power in both modes at every corner
+and at 0, 27 and 70 °C. Retention off costs less everywhere except at fs above about 41 °C, so the
+datasheet advises RET_EN at 0 for most parts.
 
 The drawn column slice has zero DRC errors (KLayout deck and Magic's full rules) and matches its
 schematic in Netgen. The five planted faults are each caught: a missing contact stride in the
